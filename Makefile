@@ -1,0 +1,32 @@
+# Tintune build and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all test measure-test signoff sweep bench clean
+
+all: test
+
+# the README's test command
+test: measure-test signoff
+
+measure-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# typical tuning sweep, the main job
+sweep:
+	$(SIGNOFF) sim signoff/tintune.toml sweep --corner $(CORNER)
+
+# one bench at one corner: make bench BENCH=wake CORNER=ss_cold
+bench:
+	$(SIGNOFF) sim signoff/tintune.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+* tintune_converter: three-follower voltage-to-current converter
+.subckt tintune_converter vdd vss vin pd iconv
+
+* local pd_b
+xinvp pd_b pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xinvn pd_b pd vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* summing diode and output copy
+* Wide with L = 0.5 um keeps Vsg below 0.47 V at 30 uA at ss, 0 C, so the clip level stays high.
+xmd ndio ndio vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
+xmo nout ndio vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 ; ratio 1 to the diode
+xso iconv pd nout vdd sg13_lv_pmos w=4u l=0.13u ; narrow off switch in front of the wide copy, its drop is in the ictl headroom
+
+* diode gate to vdd in power-down
+* No switch may sit in series with the diode, because its drop comes off the clip level.
+xmoff ndio pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, only holds the node
+
+* R1 follower
+xmn1 ndio vin n1 vss sg13_lv_nmos w=20u l=1u ng=2 ; long and wide, weak inversion: Vgs near 0.4 V, Vds_sat under 0.1 V
+xr1a n1 r1b vss rppd w=0.5u l=25u ; R1 = 3 x 50 squares, about 40 kOhm
+xr1b r1b r1c vss rppd w=0.5u l=25u
+xr1c r1c s1 vss rppd w=0.5u l=25u
+xs1 s1 pd_b vss vss sg13_lv_nmos w=4u l=0.13u ; leg switch at the ground end, about 10 mV at 20 uA
+
+* R2 follower lifts VIN by Vsg2
+xr2a vdd r2b vss rppd w=0.5u l=25u ; R2 = 6 x 50 squares, about 80 kOhm, 8 uA at VIN = 0
+xr2b r2b r2c vss rppd w=0.5u l=25u
+xr2c r2c r2d vss rppd w=0.5u l=25u
+xr2d r2d r2e vss rppd w=0.5u l=25u
+xr2e r2e r2f vss rppd w=0.5u l=25u
+xr2f r2f n2 vss rppd w=0.5u l=25u
+xmp1 s2 vin n2 n2 sg13_lv_pmos w=20u l=1u ng=2 ; bulk on its source, long and at low density so that the lift stays near -0.15 V
+xs2 s2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; drain side of MP1, its drop is harmless
+
+* R3 follower on the lifted node
+xmn3 ndio n2 n3 vss sg13_lv_nmos w=20u l=1u ng=2 ; same as MN1
+xr3a n3 r3b vss rppd w=0.5u l=25u ; R3 equal to R1
+xr3b r3b r3c vss rppd w=0.5u l=25u
+xr3c r3c s3 vss rppd w=0.5u l=25u
+xs3 s3 pd_b vss vss sg13_lv_nmos w=4u l=0.13u ; as xs1
+
+* wire loads
+xcd ndio vss cparasitic c=3f
+xcn1 n1 vss cparasitic c=1f
+xcn2 n2 vss cparasitic c=1f
+xcn3 n3 vss cparasitic c=1f
+xcout nout vss cparasitic c=1f
+xcpd pd_b vss cparasitic c=1f
+.ends tintune_converter

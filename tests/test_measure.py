@@ -1,0 +1,475 @@
+"""Known-answer tests of tintune_measure on the generated cases in tests/cases/."""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(CASES))
+
+import make_cases as truth  # noqa: E402
+from tintune_measure import read_raw  # noqa: E402
+from tintune_measure.__main__ import main, spice_number  # noqa: E402
+
+FIGURE = re.compile(r"[a-z0-9_]+ = -?\d+(\.\d+)?")
+SWEEP_OPTIONS = ["--start", "20n", "--dwell", "30n", "--settle", "10n"]
+
+
+# helpers
+def measure(capsys, bench, directory, *options, vdd="1.2"):
+    arguments = [bench, "--dir", str(directory), *options]
+    if vdd is not None:
+        arguments += ["--vdd", vdd]
+    code = main(arguments)
+    captured = capsys.readouterr()
+    return code, captured
+
+
+def passes(capsys, bench, directory, *options, vdd="1.2"):
+    code, captured = measure(capsys, bench, directory, *options, vdd=vdd)
+    assert code == 0, captured.err
+    figures = {}
+    for line in captured.out.splitlines():
+        if "=" in line:
+            assert FIGURE.fullmatch(line), line
+            name, _, value = line.partition(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+def fails(capsys, bench, directory, *options, vdd="1.2"):
+    code, captured = measure(capsys, bench, directory, *options, vdd=vdd)
+    assert code == 1
+    assert "=" not in captured.out
+    assert captured.err.strip()
+    return captured.err
+
+
+def folder(tmp_path, case, renames=None):
+    """Run folder holding the files of one case under their bench names."""
+    target = tmp_path / case
+    target.mkdir(exist_ok=True)
+    for source in CASES.glob(f"{case}.*.raw"):
+        name = source.name[len(case) + 1:]
+        shutil.copy(source, target / (renames or {}).get(name, name))
+    assert any(target.iterdir()), f"no files for case {case}"
+    return target
+
+
+def inner_linearity(points, vdd):
+    inner = [(vin, rate) for vin, rate in points if 0.1 - 1e-3 <= vin <= vdd - 0.2 + 1e-3]
+    assert len(inner) == 11
+    vins, rates = np.array(inner).T
+    slope, offset = np.polyfit(vins, rates, 1)
+    return np.max(np.abs(rates - slope * vins - offset)) / (rates.max() - rates.min()) * 100
+
+
+# frequency
+def test_sine_frequency(capsys, tmp_path):
+    figures = passes(capsys, "floor", folder(tmp_path, "sine_binary"), "--stop", "200n", "--from",
+                     "20n")
+    assert figures["f_mhz"] == pytest.approx(truth.SINE["rate"] / 1e6, rel=1e-3)
+
+
+def test_binary_and_ascii_alike(capsys, tmp_path):
+    binary = passes(capsys, "floor", folder(tmp_path, "sine_binary"), "--stop", "200n", "--from",
+                    "20n")
+    text = passes(capsys, "floor", folder(tmp_path, "sine_ascii"), "--stop", "200n", "--from",
+                  "20n")
+    assert binary == text
+    first = read_raw(CASES / "sine_binary.floor.raw")[0]
+    second = read_raw(CASES / "sine_ascii.floor.raw")[0]
+    assert first.variables == second.variables
+    assert np.allclose(first.data, second.data, rtol=1e-14, atol=0)
+
+
+@pytest.mark.parametrize("case", ["square", "square_inverted"])
+def test_square_clock_either_sense(capsys, tmp_path, case):
+    figures = passes(capsys, "floor", folder(tmp_path, case), "--stop", "100n", "--from", "10n")
+    assert figures["f_mhz"] == pytest.approx(truth.SQUARE["rate"] / 1e6, rel=1e-9)
+
+
+def test_mid_reads_its_own_file(capsys, tmp_path):
+    directory = folder(tmp_path, "square", {"floor.raw": "mid.raw"})
+    figures = passes(capsys, "mid", directory, "--stop", "100n", "--from", "10n")
+    assert figures["f_mhz"] == pytest.approx(150, rel=1e-9)
+    fails(capsys, "floor", directory, "--stop", "100n", "--from", "10n")
+
+
+def test_stopped_ring_fails(capsys, tmp_path):
+    error = fails(capsys, "floor", folder(tmp_path, "stopped"), "--stop", "100n", "--from", "1n")
+    assert "four whole cycles" in error
+
+
+def test_nan_in_clock_fails(capsys, tmp_path):
+    error = fails(capsys, "floor", folder(tmp_path, "nan_clock"), "--stop", "200n", "--from", "20n")
+    assert "NaN" in error
+
+
+def test_nan_in_unused_vector_is_ignored(capsys, tmp_path):
+    figures = passes(capsys, "floor", folder(tmp_path, "nan_spare"), "--stop", "200n", "--from",
+                     "20n")
+    assert figures["f_mhz"] == pytest.approx(truth.SINE["rate"] / 1e6, rel=1e-3)
+
+
+# main
+def test_main_figures(capsys, tmp_path):
+    main_truth = truth.MAIN
+    figures = passes(capsys, "main", folder(tmp_path, "main_ok"), "--stop", "80n", "--from",
+                     "19.2n",
+                     "--to", "70.4n")
+    assert figures["f_mhz"] == pytest.approx(400, rel=1e-9)
+    # one triangle of height spike and half width EDGE per cycle
+    current = main_truth["base"] + main_truth["spike"] * truth.EDGE * main_truth["rate"]
+    assert figures["idd_ma"] == pytest.approx(current * 1e3, rel=1e-6)
+    assert figures["rail_gap_pct"] == pytest.approx(0.02 / 1.2 * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, gap", [
+    ("rail_low_first", 0.15 / 1.2 * 100),
+    ("rail_low_last", 0.15 / 1.2 * 100),
+    ("rail_high_first", (1.2 - 1.08) / 1.2 * 100),
+    ("rail_high_last", (1.2 - 1.08) / 1.2 * 100),
+])
+def test_rail_gap_worst_cycle(capsys, tmp_path, case, gap):
+    figures = passes(capsys, "main", folder(tmp_path, case), "--stop", "80n", "--from", "19.2n",
+                     "--to", "70.4n")
+    assert figures["rail_gap_pct"] == pytest.approx(gap, rel=1e-6)
+
+
+def test_missing_vector_fails(capsys, tmp_path):
+    directory = folder(tmp_path, "square", {"floor.raw": "main.raw"})
+    error = fails(capsys, "main", directory, "--stop", "100n", "--from", "10n")
+    assert "i(vdd)" in error
+
+
+# sweep
+@pytest.mark.parametrize("case, ratio", [
+    ("sweep_early", 0.2),
+    ("sweep_late", 0.4),
+    ("sweep_bump_low", 1.0),
+    ("sweep_bump_high", 1.0),
+    ("sweep_vdd114", 150 / 330),
+])
+def test_sweep_figures(capsys, tmp_path, case, ratio):
+    case_truth = truth.SWEEP[case]
+    vdd = case_truth.get("vdd", 1.2)
+    figures = passes(capsys, "sweep", folder(tmp_path, case), "--stop", "410n", *SWEEP_OPTIONS,
+                     vdd=str(vdd))
+    assert figures["gain_ratio"] == pytest.approx(ratio, rel=1e-6)
+    expected = inner_linearity(truth.sweep_levels(case_truth, vdd), vdd)
+    assert figures["linearity_pct"] == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, worst", [("sweep_bump_low", "0.100 V"), ("sweep_bump_high", "1.000 V")])
+def test_linearity_worst_at_either_end(capsys, tmp_path, case, worst):
+    code, captured = measure(capsys, "sweep", folder(tmp_path, case), "--stop", "410n",
+                             *SWEEP_OPTIONS)
+    assert code == 0
+    assert f"worst at {worst}" in captured.out
+
+
+def test_sweep_points_printed(capsys, tmp_path):
+    code, captured = measure(capsys, "sweep", folder(tmp_path, "sweep_early"), "--stop", "410n",
+                             *SWEEP_OPTIONS)
+    assert code == 0
+    points = [line for line in captured.out.splitlines() if line.startswith("point ")]
+    assert len(points) == 13
+    assert points[1].startswith("point 0.100 V: 302.5000 MHz")
+
+
+def test_falling_curve(capsys, tmp_path):
+    figures = passes(capsys, "sweep", folder(tmp_path, "sweep_falling"), "--stop", "410n",
+                     *SWEEP_OPTIONS)
+    assert figures["gain_ratio"] <= 0
+    assert figures["gain_ratio"] == pytest.approx(-1, rel=1e-6)
+
+
+def test_flat_step(capsys, tmp_path):
+    figures = passes(capsys, "sweep", folder(tmp_path, "sweep_flat_step"), "--stop", "410n",
+                     *SWEEP_OPTIONS)
+    assert figures["gain_ratio"] <= 0
+    assert figures["gain_ratio"] == pytest.approx(0, abs=1e-9)
+
+
+def test_flat_curve_fails(capsys, tmp_path):
+    fails(capsys, "sweep", folder(tmp_path, "sweep_flat"), "--stop", "410n", *SWEEP_OPTIONS)
+
+
+def test_sweep_stop_before_last_level_fails(capsys, tmp_path):
+    fails(capsys, "sweep", folder(tmp_path, "sweep_early"), "--stop", "400n", *SWEEP_OPTIONS)
+
+
+# deadband
+@pytest.mark.parametrize("case, width", [
+    ("deadband_three", 0.3),
+    ("deadband_none", 0.0),
+    ("deadband_gap", 0.1),
+])
+def test_deadband_width(capsys, tmp_path, case, width):
+    figures = passes(capsys, "deadband", folder(tmp_path, case), "--stop", "350n", *SWEEP_OPTIONS)
+    assert figures["width_v"] == pytest.approx(width, abs=1e-9)
+
+
+# wake
+def wake_settle(case):
+    run = truth.WAKE_RUNS[case]
+    start = truth.wake_edges(run)[run["settled"]]
+    if run.get("inverted"):
+        start += truth.WAKE["high"]
+    return (start - truth.WAKE["release"]) * 1e9
+
+
+@pytest.mark.parametrize("case", ["wake_ramp", "wake_inverted"])
+def test_wake_settling(capsys, tmp_path, case):
+    figures = passes(capsys, "wake", folder(tmp_path, case), "--stop", "600n", "--ref-from", "100n")
+    assert figures["settle_ns"] == pytest.approx(wake_settle(case), abs=1e-6)
+
+
+def test_wake_rising_edges_matter(capsys, tmp_path):
+    ramp = passes(capsys, "wake", folder(tmp_path, "wake_ramp"), "--stop", "600n", "--ref-from",
+                  "100n")
+    flipped = passes(capsys, "wake", folder(tmp_path, "wake_inverted"), "--stop", "600n",
+                     "--ref-from", "100n")
+    assert flipped["settle_ns"] - ramp["settle_ns"] == pytest.approx(truth.WAKE["high"] * 1e9, abs=1e-6)
+
+
+def test_wake_never_settles(capsys, tmp_path):
+    error = fails(capsys, "wake", folder(tmp_path, "wake_never"), "--stop", "600n", "--ref-from",
+                  "100n")
+    assert "never settles" in error
+
+
+def test_wake_too_few_settled_cycles(capsys, tmp_path):
+    error = fails(capsys, "wake", folder(tmp_path, "wake_late"), "--stop", "600n", "--ref-from",
+                  "100n")
+    assert "fewer than 4" in error
+
+
+def test_wake_files_swapped_fail(capsys, tmp_path):
+    directory = folder(tmp_path, "wake_ramp", {"wake_pd.raw": "wake_ref.raw",
+                       "wake_ref.raw": "wake_pd.raw"})
+    fails(capsys, "wake", directory, "--stop", "600n", "--ref-from", "100n")
+
+
+# pd
+def pd_expected(case):
+    window = truth.PD["end"] - truth.PD["start"]
+    currents, bumps = [], []
+    for first, last, spike, bump in truth.PD_RUNS[case].values():
+        currents.append((first + last) / 2 + spike * truth.PD["spike_half"] / window)
+        bumps.append(bump)
+    return max(currents) * 1e9, max(bumps)
+
+
+@pytest.mark.parametrize("case, current, clock", [("pd_first", 160, 0.08), ("pd_last", 170, 0.07)])
+def test_pd_largest_current(capsys, tmp_path, case, current, clock):
+    figures = passes(capsys, "pd", folder(tmp_path, case), "--stop", "300n", "--from", "200n",
+                     "--to", "300n")
+    assert figures["idd_na"] == pytest.approx(current, rel=1e-6)
+    assert figures["clk_v"] == pytest.approx(clock, abs=1e-9)
+    assert (figures["idd_na"], figures["clk_v"]) == pytest.approx(pd_expected(case), rel=1e-6)
+
+
+# push
+def test_push(capsys, tmp_path):
+    figures = passes(capsys, "push", folder(tmp_path, "push"), "--stop", "100n", "--from", "20n")
+    rates = {name: rate for name, (_, rate) in truth.PUSH["files"].items()}
+    expected = abs(rates["push_high"] - rates["push_low"]) / rates["push_nom"] * 100 / 4
+    assert figures["pct_per_pct"] == pytest.approx(expected, rel=1e-6)
+    assert figures["pct_per_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+# startup
+@pytest.mark.parametrize("case, current", [("startup_first", 1.8), ("startup_last", 1.6)])
+def test_startup_smallest_current(capsys, tmp_path, case, current):
+    case_truth = truth.STARTUP[case]
+    figures = passes(capsys, "startup", folder(tmp_path, case), "--stop", "15u", "--at", "4u",
+                     "8.5u", "14u")
+    load = np.array(case_truth["load"]).T
+    kick = np.array(case_truth["kick"]).T
+    times = truth.STARTUP["at"]
+    assert figures["iref_ua"] == pytest.approx(min(np.interp(times, *load)) * 1e6, rel=1e-9)
+    assert figures["iref_ua"] == pytest.approx(current, rel=1e-9)
+    assert figures["kick_v"] == pytest.approx(np.interp(times[-1], *kick), abs=1e-12)
+
+
+def test_startup_times_must_rise(capsys, tmp_path):
+    fails(capsys, "startup", folder(tmp_path, "startup_first"), "--stop", "15u", "--at", "8u", "4u")
+
+
+# handover
+def handover_expected():
+    known = truth.HANDOVER
+    lift, gain, clip, vgs1 = known["lift"], known["gain"], known["clip"], known["vgs1"]
+    top = 1.2 - 0.15
+    v1_top = gain * (top - vgs1)
+    r3_clip = lift + 0.95 * clip / gain
+    r1_on = vgs1 + 0.05 * v1_top / gain
+    return {
+        "r3_on_v": lift + 0.05 * clip / gain,
+        "r3_clip_v": r3_clip,
+        "r1_on_v": r1_on,
+        "overlap_v": r3_clip - r1_on,
+        "lift_v": lift + 0.5 * clip / gain - 0.5 * clip,
+        "vclip_v": clip,
+        "vgs1_v": top - v1_top,
+        # one path conducts at the ends of the range, both at the handover
+        "slope_ratio": 0.5,
+    }
+
+
+@pytest.mark.parametrize("case", ["handover_ok", "handover_bare"])
+def test_handover_edges(capsys, tmp_path, case):
+    figures = passes(capsys, "handover", folder(tmp_path, case), "--stop", "1.2")
+    expected = handover_expected()
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+def test_handover_coarse_step_fails(capsys, tmp_path):
+    error = fails(capsys, "handover", folder(tmp_path, "handover_coarse"), "--stop", "1.2")
+    assert "step" in error
+
+
+def test_handover_short_range_fails(capsys, tmp_path):
+    error = fails(capsys, "handover", folder(tmp_path, "handover_short"), "--stop", "1.0")
+    assert "cover" in error
+
+
+# broken files
+def test_truncated_binary_fails(capsys, tmp_path):
+    blob = (CASES / "sine_binary.floor.raw").read_bytes()
+    (tmp_path / "floor.raw").write_bytes(blob[:-100])
+    error = fails(capsys, "floor", tmp_path, "--stop", "150n", "--from", "20n")
+    assert "declares" in error
+
+
+def test_truncated_ascii_fails(capsys, tmp_path):
+    lines = (CASES / "sine_ascii.floor.raw").read_text().splitlines(keepends=True)
+    (tmp_path / "floor.raw").write_text("".join(lines[:-40]))
+    error = fails(capsys, "floor", tmp_path, "--stop", "150n", "--from", "20n")
+    assert "declares" in error
+
+
+@pytest.mark.parametrize("case", ["sine_binary", "sine_ascii"])
+def test_more_data_than_declared_fails(capsys, tmp_path, case):
+    blob = (CASES / f"{case}.floor.raw").read_bytes()
+    declared = re.search(rb"No\. Points: (\d+)", blob)
+    fewer = str(int(declared.group(1)) - 3).encode()
+    (tmp_path / "floor.raw").write_bytes(blob.replace(declared.group(0), b"No. Points: " + fewer, 1))
+    fails(capsys, "floor", tmp_path, "--stop", "150n", "--from", "20n")
+
+
+def test_garbled_header_fails(capsys, tmp_path):
+    blob = (CASES / "sine_binary.floor.raw").read_bytes()
+    (tmp_path / "floor.raw").write_bytes(blob.replace(b"No. Variables: 2", b"No. Variables: two", 1))
+    fails(capsys, "floor", tmp_path, "--stop", "150n", "--from", "20n")
+
+
+def test_not_a_raw_file_fails(capsys, tmp_path):
+    (tmp_path / "floor.raw").write_text("* a deck, not a raw file\n")
+    fails(capsys, "floor", tmp_path, "--stop", "150n", "--from", "20n")
+
+
+def test_ends_before_stop_fails(capsys, tmp_path):
+    error = fails(capsys, "floor", folder(tmp_path, "sine_binary"), "--stop", "250n", "--from",
+                  "20n")
+    assert "before the stop time" in error
+
+
+def test_stop_within_one_picosecond_passes(capsys, tmp_path):
+    passes(capsys, "floor", folder(tmp_path, "sine_binary"), "--stop", "200.0009n", "--from", "20n")
+
+
+def test_missing_file_fails(capsys, tmp_path):
+    error = fails(capsys, "floor", tmp_path, "--stop", "200n", "--from", "20n")
+    assert "floor.raw" in error
+
+
+def test_complex_plot_fails(capsys, tmp_path):
+    error = fails(capsys, "floor", folder(tmp_path, "complex"), "--stop", "200n", "--from", "20n")
+    assert "complex" in error
+
+
+def test_window_after_stop_fails(capsys, tmp_path):
+    fails(capsys, "floor", folder(tmp_path, "sine_binary"), "--stop", "200n", "--from", "20n",
+          "--to", "210n")
+
+
+# command line
+def test_supply_from_environment(capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder(tmp_path, "square")))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    code = main(["floor", "--stop", "100n", "--from", "10n"])
+    assert code == 0
+    assert "f_mhz = 150" in capsys.readouterr().out
+
+
+def test_no_supply_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    fails(capsys, "floor", folder(tmp_path, "square"), "--stop", "100n", "--from", "10n", vdd=None)
+
+
+def test_bad_option_fails(capsys, tmp_path):
+    fails(capsys, "floor", folder(tmp_path, "square"), "--stop", "100x", "--from", "10n")
+
+
+@pytest.mark.parametrize("text, value", [
+    ("400n", 400e-9), ("2.1u", 2.1e-6), ("50p", 50e-12), ("1.2", 1.2), ("1meg", 1e6),
+    ("10ms", 10e-3), ("3e-9", 3e-9), ("0.6us", 0.6e-6),
+])
+def test_spice_numbers(text, value):
+    assert spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+def test_command_line(tmp_path):
+    command = [sys.executable, "-m", "tintune_measure", "floor", "--dir", str(folder(tmp_path,
+                                                                                     "square")),
+               "--vdd", "1.2", "--stop", "100n", "--from", "10n"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    assert [line for line in done.stdout.splitlines() if "=" in line] == ["f_mhz = 150"]
+
+    command[command.index("--dir") + 1] = str(tmp_path)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
+    assert done.returncode == 1
+    assert "=" not in done.stdout
+    assert done.stderr.strip()
+
+
+# ngspice's own files
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_ngspice_raw_files(capsys, tmp_path):
+    shutil.copy(CASES / "ngspice_format.sp", tmp_path)
+    (tmp_path / "bin").mkdir()
+    (tmp_path / "asc").mkdir()
+    subprocess.run(["ngspice", "-b", "ngspice_format.sp"], cwd=tmp_path, capture_output=True,
+                   check=True, timeout=120)
+
+    # a branch current is written as i(...), a let vector keeps its type
+    names = [name for name, _ in read_raw(tmp_path / "bin" / "main.raw")[0].variables]
+    assert names == ["time", "v(clk)", "i(vdd)", "i(iload)"]
+    names = [name for name, _ in read_raw(tmp_path / "asc" / "startup.raw")[0].variables]
+    assert names == ["time", "i(vload)", "kick"]
+
+    results = []
+    for folder in ("bin", "asc"):
+        main_figures = passes(capsys, "main", tmp_path / folder, "--stop", "200n", "--from", "20n")
+        assert main_figures["f_mhz"] == pytest.approx(100, rel=1e-3)
+        # load current 0.1 mA (1 + v(clk)) with v(clk) averaging 0.6 V, plus 6 uA through 200 kohm
+        assert main_figures["idd_ma"] == pytest.approx(0.166, rel=1e-3)
+        startup_figures = passes(capsys, "startup", tmp_path / folder, "--stop", "200n",
+                                 "--at", "50n", "102.5n")
+        assert startup_figures["iref_ua"] == pytest.approx(6, rel=1e-6)
+        assert startup_figures["kick_v"] == pytest.approx(0.6, abs=1e-3)
+        results.append((main_figures, startup_figures))
+    assert results[0][0] == pytest.approx(results[1][0], rel=1e-6)

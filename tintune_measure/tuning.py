@@ -1,0 +1,103 @@
+"""Tuning curve figures: sweep and deadband."""
+
+import numpy as np
+
+from .raw import MeasureError
+from .run import TIME_SLACK, Result
+from .waveform import crossings, frequency, within
+
+LINEAR_LOW = 0.1
+LINEAR_MARGIN = 0.2
+LEVEL_SLACK = 1e-3
+DEAD_GAIN = 0.2
+
+# Steps under 1 ppm of the top frequency are taken as flat, so that round-off in a
+# synthetic flat stretch cannot turn into a positive gain.
+FLAT_STEP = 1e-6
+
+
+def even_points(vdd):
+    return [0.05 + index * (vdd - 0.2) / 10 for index in range(11)]
+
+
+def sweep_points(vdd):
+    return sorted(even_points(vdd) + [LINEAR_LOW, vdd - LINEAR_MARGIN])
+
+
+def level_frequencies(run, trace, levels, start, dwell, settle):
+    if dwell <= 0 or not 0 <= settle < dwell:
+        raise MeasureError("--settle must lie between 0 and --dwell")
+    finish = start + len(levels) * dwell
+    if finish > run.stop + TIME_SLACK:
+        raise MeasureError(f"the {len(levels)} levels end at {finish * 1e9:.3f} ns, after the stop time")
+
+    clock = trace.vector("v(clk)")
+    edges = crossings(trace.time, clock, run.vdd / 2)
+    rates = []
+    for index, vin in enumerate(levels):
+        begin = start + index * dwell + settle
+        end = start + (index + 1) * dwell
+        run.window(trace, begin, end)
+        label = f"{trace.source} level {index} ({vin:.3f} V)"
+        rates.append(frequency(within(edges, begin, end), label))
+    return np.array(rates)
+
+
+def gains(vins, rates):
+    steps = np.diff(rates)
+    steps[np.abs(steps) <= FLAT_STEP * np.max(np.abs(rates))] = 0.0
+    return steps / np.diff(vins)
+
+
+def sweep(run, start, dwell, settle):
+    result = Result()
+    trace = run.transient("sweep.raw")
+    vins = np.array(sweep_points(run.vdd))
+    rates = level_frequencies(run, trace, vins, start, dwell, settle)
+    for vin, rate in zip(vins, rates):
+        result.note(f"point {vin:.3f} V: {rate / 1e6:.4f} MHz")
+
+    # gain over the even points
+    even = np.array(even_points(run.vdd))
+    picked = [int(np.argmin(np.abs(vins - vin))) for vin in even]
+    gain = gains(even, rates[picked])
+    for index, value in enumerate(gain):
+        result.note(f"gain {even[index]:.3f} V to {even[index + 1]:.3f} V: {value / 1e6:.2f} MHz/V")
+    steepest = np.max(np.abs(gain))
+    if steepest == 0:
+        raise MeasureError("sweep.raw: the frequency does not change over the sweep")
+
+    # linearity over the inner points
+    inner = (vins >= LINEAR_LOW - LEVEL_SLACK) & (vins <= run.vdd - LINEAR_MARGIN + LEVEL_SLACK)
+    slope, offset = np.polyfit(vins[inner], rates[inner], 1)
+    distance = np.abs(rates[inner] - (slope * vins[inner] + offset))
+    span = np.max(rates[inner]) - np.min(rates[inner])
+    if span == 0:
+        raise MeasureError("sweep.raw: the frequency span over the linearity range is zero")
+    worst = vins[inner][np.argmax(distance)]
+    result.note(f"{np.count_nonzero(inner)} points in the linearity range, worst at {worst:.3f} V")
+
+    result.figure("gain_ratio", np.min(gain) / steepest)
+    result.figure("linearity_pct", np.max(distance) / span * 100)
+    return result
+
+
+def deadband(run, start, dwell, settle):
+    result = Result()
+    trace = run.transient("deadband.raw")
+    even = np.array(even_points(run.vdd))
+    rates = level_frequencies(run, trace, even, start, dwell, settle)
+    for vin, rate in zip(even, rates):
+        result.note(f"point {vin:.3f} V: {rate / 1e6:.4f} MHz")
+
+    gain = gains(even, rates)
+    top = np.max(gain)
+    if top <= 0:
+        raise MeasureError("deadband.raw: no step of the sweep rises")
+
+    # low steps counted from the bottom
+    low = gain < DEAD_GAIN * top
+    count = len(low) if low.all() else int(np.argmin(low))
+    result.note(f"{count} low steps from 0.050 V, largest gain {top / 1e6:.2f} MHz/V")
+    result.figure("width_v", even[count] - even[0])
+    return result
