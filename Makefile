@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff sweep bench clean
+.PHONY: all test measure-test signoff sweep bench plots clean
 
 all: test
 
@@ -27,6 +27,10 @@ sweep:
 # one bench at one corner: make bench BENCH=wake CORNER=ss_cold
 bench:
 	$(SIGNOFF) sim signoff/tintune.toml $(BENCH) --corner $(CORNER)
+
+# datasheet plots from the last signoff run
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

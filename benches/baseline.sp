@@ -9,7 +9,7 @@ xmo nout ndio vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
 xso iconv pd nout vdd sg13_lv_pmos w=4u l=0.13u
 xmoff ndio pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-xmn1 ndio vin n1 vss sg13_lv_nmos w=20u l=1u ng=2
+xmn1 ndio vin n1 vss sg13_lv_nmos w=4u l=0.5u
 xr1a n1 r1b vss rppd w=0.5u l=25u
 xr1b r1b r1c vss rppd w=0.5u l=25u
 xr1c r1c s1 vss rppd w=0.5u l=25u

@@ -9,12 +9,12 @@ xconv vdd vss vin pd iconv tintune_converter
 
 * ring input device, copied on the bench side
 vmeter iconv load 0
-xload load load vss vss sg13_lv_nmos w=4u l=1u
+xload load load vss vss sg13_lv_nmos w=3u l=0.36u ng=2
 
 .control
 op
 let top = v(vdd)
-dc vin -0.3 $&top 5m
+dc vin -0.5 $&top 5m
 let vin = v(vin)
 let v1 = v(xconv.n1)
 let v3 = v(xconv.n3)

@@ -4,7 +4,7 @@
 .include design/tintune_core.sp
 .include design/tintune.sp
 
-.param fraction=0 tenter=300n
+.param fraction=0 tenter=150n
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vsrc src 0 {fraction*vdd}
@@ -12,25 +12,25 @@ vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 {tenter} 0 {tenter+0.1n} {vdd})
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
-tran 50p 1u
+tran 1n 1u
 write pd_low.raw v(clk) i(vdd)
 
 * at VDD/2 power-down comes just after a rising clk edge
 alterparam fraction=0.5
 reset
-tran 50p 300n
+tran 1n 150n
 let half = v(vdd)[0]/2
 meas tran edge when v(clk)=$&half rise=last
 let tedge = edge + 20p
 alterparam tenter=$&tedge
 reset
-tran 50p 1u
+tran 1n 1u
 write pd_mid.raw v(clk) i(vdd)
 
 alterparam fraction=1
-alterparam tenter=300n
+alterparam tenter=150n
 reset
-tran 50p 1u
+tran 1n 1u
 write pd_high.raw v(clk) i(vdd)
 .endc
 .end

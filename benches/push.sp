@@ -12,15 +12,15 @@ vpdin pdin 0 pwl(0 {scale*vdd} 20n {scale*vdd} 20.1n 0)
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
-tran 50p 400n
+tran 50p 300n
 write push_low.raw v(clk)
 alterparam scale=1
 reset
-tran 50p 400n
+tran 50p 300n
 write push_nom.raw v(clk)
 alterparam scale=1.02
 reset
-tran 50p 400n
+tran 50p 300n
 write push_high.raw v(clk)
 .endc
 .end

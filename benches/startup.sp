@@ -13,7 +13,7 @@ xref vdd 0 pd ioff tintune_reference
 
 * ring input device
 vload ioff load 0
-xload load load 0 0 sg13_lv_nmos w=4u l=1u
+xload load load 0 0 sg13_lv_nmos w=3u l=0.36u ng=2
 
 * XMSU copy at 10 nA x W/L
 icopy 0 copy 11.54n

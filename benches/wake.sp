@@ -13,11 +13,11 @@ vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 {tenter} 0 {tenter+0.1n} {vdd} {tente
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
-tran 50p 1.2u
+tran 50p 900n
 write wake_ref.raw v(clk) v(pd)
-alterparam tenter=400n
+alterparam tenter=200n
 reset
-tran 50p 1.2u
+tran 50p 900n
 write wake_pd.raw v(clk) v(pd)
 .endc
 .end

@@ -16,7 +16,7 @@ xso iconv pd nout vdd sg13_lv_pmos w=4u l=0.13u ; narrow off switch in front of 
 xmoff ndio pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, only holds the node
 
 * R1 follower
-xmn1 ndio vin n1 vss sg13_lv_nmos w=20u l=1u ng=2 ; long and wide, weak inversion: Vgs near 0.4 V, Vds_sat under 0.1 V
+xmn1 ndio vin n1 vss sg13_lv_nmos w=4u l=0.5u ; Vgs near 0.45 V at the top of the range, so R1 takes over after R3 and Vds_sat stays under 0.1 V
 xr1a n1 r1b vss rppd w=0.5u l=25u ; R1 = 3 x 50 squares, about 40 kOhm
 xr1b r1b r1c vss rppd w=0.5u l=25u
 xr1c r1c s1 vss rppd w=0.5u l=25u

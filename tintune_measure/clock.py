@@ -4,7 +4,7 @@ import numpy as np
 
 from .raw import MeasureError
 from .run import Result
-from .waveform import crossings, frequency, largest, mean, smallest, within
+from .waveform import at, crossings, frequency, largest, mean, within
 
 PUSH_FILES = (("push_low.raw", 0.98), ("push_nom.raw", 1.00), ("push_high.raw", 1.02))
 SETTLE_BAND = 0.01
@@ -48,9 +48,19 @@ def main(run, start, end):
     # supply current over whole cycles
     current = -mean(time, supply, edges[0], edges[-1])
 
-    # one low and one high level per cycle
-    lows = np.array([smallest(time, clock, a, b) for a, b in zip(edges[:-1], edges[1:])])
-    highs = np.array([largest(time, clock, a, b) for a, b in zip(edges[:-1], edges[1:])])
+    # one low and one high level per cycle, read in the middle of each phase
+    # The extremes would include the overshoot that the divider's clock pin couples back at each
+    # edge, which lies beyond the rails and is no level of the clock.
+    falls = crossings(time, clock, run.vdd / 2, rising=False)
+    highs, lows = [], []
+    for rise, next_rise in zip(edges[:-1], edges[1:]):
+        fall = falls[(falls > rise) & (falls < next_rise)]
+        if fall.size != 1:
+            raise MeasureError(f"main.raw: the cycle from {rise * 1e9:.3f} ns has {fall.size} falling "
+                               "edges of v(clk) instead of one")
+        highs.append(at(time, clock, (rise + fall[0]) / 2))
+        lows.append(at(time, clock, (fall[0] + next_rise) / 2))
+    highs, lows = np.array(highs), np.array(lows)
     low_gap = lows.max()
     high_gap = run.vdd - highs.min()
 

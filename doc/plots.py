@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the raw files of a signoff run (make plots)."""
+
+import argparse
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from tintune_measure.run import Run  # noqa: E402
+from tintune_measure.tuning import level_frequencies, sweep_points  # noqa: E402
+
+CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ss_cold": 1.14, "ff_hot": 1.32}
+
+# timeline of benches/sweep.sp
+SWEEP = {"stop": 1.8e-6, "start": 100e-9, "dwell": 130e-9, "settle": 50e-9}
+
+
+def tuning(spec, output):
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, vdd in CORNERS.items():
+        run = Run(spec / "sweep" / corner, vdd, SWEEP["stop"])
+        trace = run.transient("sweep.raw")
+        vins = np.array(sweep_points(vdd))
+        rates = level_frequencies(run, trace, vins, SWEEP["start"], SWEEP["dwell"], SWEEP["settle"])
+        axes.plot(vins, rates / 1e6, marker="o", label=f"{corner}, {vdd:.2f} V")
+    axes.axhline(250, color="grey", linestyle=":", label="250 MHz")
+    axes.set_xlabel("VIN (V)")
+    axes.set_ylabel("clk frequency (MHz)")
+    axes.set_title("Tuning curve, schematic, sweep bench")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output / "tuning.png")
+
+
+def handover(spec, output):
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for corner, vdd in CORNERS.items():
+        run = Run(spec / "handover" / corner, vdd, vdd)
+        plot = run.sweep("handover.raw")
+        vin = plot.vector("v(vin)")
+        keep = (vin >= 0) & (vin <= vdd)
+        axes.plot(vin[keep], plot.vector("i(iconv)")[keep] * 1e6, label=f"{corner}, {vdd:.2f} V")
+    axes.set_xlabel("VIN (V)")
+    axes.set_ylabel("converter output current (uA)")
+    axes.set_title("Converter output, schematic, handover bench")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output / "converter.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", default="build/signoff/tintune/spec", type=Path,
+                        help="spec folder of the signoff run")
+    parser.add_argument("--output", default="doc", type=Path)
+    options = parser.parse_args()
+    tuning(options.spec, options.output)
+    handover(options.spec, options.output)
+
+
+if __name__ == "__main__":
+    main()
