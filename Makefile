@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff sweep bench plots clean
+.PHONY: all test measure-test signoff sweep bench plots crossings clean
 
 all: test
 
@@ -31,6 +31,10 @@ bench:
 # datasheet plots from the last signoff run
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+crossings:
+	bash benches/crossings.sh
 
 clean:
 	rm -rf build

@@ -19,6 +19,16 @@ CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ss_cold": 1.14, "ff_hot": 1.32}
 SWEEP = {"stop": 1.8e-6, "start": 100e-9, "dwell": 130e-9, "settle": 50e-9}
 
 
+def finish(figure, axes, ylabel, title, path):
+    axes.set_xlabel("VIN (V)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def tuning(spec, output):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, vdd in CORNERS.items():
@@ -28,13 +38,7 @@ def tuning(spec, output):
         rates = level_frequencies(run, trace, vins, SWEEP["start"], SWEEP["dwell"], SWEEP["settle"])
         axes.plot(vins, rates / 1e6, marker="o", label=f"{corner}, {vdd:.2f} V")
     axes.axhline(250, color="grey", linestyle=":", label="250 MHz")
-    axes.set_xlabel("VIN (V)")
-    axes.set_ylabel("clk frequency (MHz)")
-    axes.set_title("Tuning curve, schematic, sweep bench")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output / "tuning.png")
+    finish(figure, axes, "clk frequency (MHz)", "Tuning curve, schematic, sweep bench", output / "tuning.png")
 
 
 def handover(spec, output):
@@ -45,13 +49,8 @@ def handover(spec, output):
         vin = plot.vector("v(vin)")
         keep = (vin >= 0) & (vin <= vdd)
         axes.plot(vin[keep], plot.vector("i(iconv)")[keep] * 1e6, label=f"{corner}, {vdd:.2f} V")
-    axes.set_xlabel("VIN (V)")
-    axes.set_ylabel("converter output current (uA)")
-    axes.set_title("Converter output, schematic, handover bench")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output / "converter.png")
+    finish(figure, axes, "converter output current (uA)", "Converter output, schematic, handover bench",
+           output / "converter.png")
 
 
 def main():

@@ -49,13 +49,18 @@ def gains(vins, rates):
     return steps / np.diff(vins)
 
 
-def sweep(run, start, dwell, settle):
-    result = Result()
-    trace = run.transient("sweep.raw")
-    vins = np.array(sweep_points(run.vdd))
+def points(run, result, filename, vins, start, dwell, settle):
+    trace = run.transient(filename)
     rates = level_frequencies(run, trace, vins, start, dwell, settle)
     for vin, rate in zip(vins, rates):
         result.note(f"point {vin:.3f} V: {rate / 1e6:.4f} MHz")
+    return rates
+
+
+def sweep(run, start, dwell, settle):
+    result = Result()
+    vins = np.array(sweep_points(run.vdd))
+    rates = points(run, result, "sweep.raw", vins, start, dwell, settle)
 
     # gain over the even points
     even = np.array(even_points(run.vdd))
@@ -84,11 +89,8 @@ def sweep(run, start, dwell, settle):
 
 def deadband(run, start, dwell, settle):
     result = Result()
-    trace = run.transient("deadband.raw")
     even = np.array(even_points(run.vdd))
-    rates = level_frequencies(run, trace, even, start, dwell, settle)
-    for vin, rate in zip(even, rates):
-        result.note(f"point {vin:.3f} V: {rate / 1e6:.4f} MHz")
+    rates = points(run, result, "deadband.raw", even, start, dwell, settle)
 
     gain = gains(even, rates)
     top = np.max(gain)

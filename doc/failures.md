@@ -35,3 +35,40 @@ copy is doubled, which gives 57 ns to 68 ns.
 **Sense node pulled negative at wake.** With the long pull-up switched at its own gate, its channel
 charge pulled the sense node to −0.4 V when `pd` fell and delayed the start by about 10 ns. The long
 device is now always on, with a minimum switch on `pd` below it.
+
+**MN1 turned on too early for the baseline to show a dead band.** MN1 was first 20 µm by 1 µm. Its long
+channel has a low threshold (Vgs1 of 0.31 V to 0.39 V at the top of the range, under the 0.40 V to
+0.48 V of the headroom plan), and the single-follower baseline built from it had no step below 20 % of
+the largest gain, so the deadband bench read 0 V. MN1 is now 4 µm by 0.5 µm, which puts Vgs1 at
+0.41 V to 0.48 V and gives the baseline its dead band, while the three-follower sweep still meets its
+gain ratio at every corner.
+
+## Ring and buffer
+
+**Charge sharing made the ring nonlinear.** The first ring had large starving devices (8 µm by 0.5 µm
+PMOS, 4 µm by 0.5 µm NMOS) with 1 fF on each inner net, so those nets held about as much charge as the
+ring node and most of each edge was charge sharing. The ring gave 68 MHz/µA at 2 µA but 19 MHz/µA at
+60 µA. Starving devices of 3 µm and 6 µm at L = 0.36 µm with 0.5 fF inner nets bring this to 39 and
+17 MHz/µA.
+
+**Starving devices next to the output were too slow.** With the switching devices at the rails, their
+resistance sat in the starving devices' sources and the ring reached only a third of the needed
+frequency at 20 µA. The starving devices are back at the rails.
+
+**Floating inner nodes made the wake depend on history.** In power-down the nodes behind an off device
+were kicked to 1.33 V and −75 mV when the bias lines switched, and the first edge after a second release
+came 0.2 ns earlier than after the first. Minimum hold switches on those seven nodes make it
+repeatable to 1 ps. The ring's power-down current rose from 10.8 nA to 21.6 nA (ff_hot) for it.
+
+**The NOR's series device on the ring node cost frequency.** To define the NOR's middle node, its series
+PMOS was first placed below the input device, onto the ring node, and its drain cost 6 % of frequency.
+It is back above the input device, and the middle node is held low in power-down instead.
+
+**The copy switch dropped too much.** At 1 µm the switch stacked on the bias copy dropped 0.17 V at
+36 µA (ss_cold), which left the PMOS side 11 % short of the control current. At 2 µm the drop is 0.11 V.
+
+**The ring's frequency is compressive in its current.** It rises about as I^0.75 (0.68 at ss_hot, 0.87
+at ff_hot), because at high current the switching devices are not fully on and the starving devices
+near triode while the output swings. Wider switches cost top frequency at ss_hot, and wider starving
+devices made it worse. It is not fixed in the ring. The linearity row still holds at every corner, with
+6.4 % to 7.0 % of span in the per-corner sweep runs.
