@@ -3,7 +3,7 @@
 .include benches/fixture.sp
 .include benches/baseline.sp
 
-* eleven even levels, each held 130 ns from 100 ns on
+* eleven even levels, each held 110 ns from 100 ns on
 .param span={vdd-0.2}
 .param l0=0.05 l1={0.05+0.1*span} l2={0.05+0.2*span} l3={0.05+0.3*span}
 .param l4={0.05+0.4*span} l5={0.05+0.5*span} l6={0.05+0.6*span} l7={0.05+0.7*span}
@@ -11,9 +11,9 @@
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vsrc src 0 pwl(0 {l0} 230n {l0} 231n {l1} 360n {l1} 361n {l2} 490n {l2} 491n {l3} 620n {l3}
-+ 621n {l4} 750n {l4} 751n {l5} 880n {l5} 881n {l6} 1010n {l6} 1011n {l7} 1140n {l7} 1141n {l8}
-+ 1270n {l8} 1271n {l9} 1400n {l9} 1401n {l10})
+vsrc src 0 pwl(0 {l0} 210n {l0} 211n {l1} 320n {l1} 321n {l2} 430n {l2} 431n {l3} 540n {l3}
++ 541n {l4} 650n {l4} 651n {l5} 760n {l5} 761n {l6} 870n {l6} 871n {l7} 980n {l7} 981n {l8}
++ 1090n {l8} 1091n {l9} 1200n {l9} 1201n {l10})
 vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 
 xsource src vin 0 tintune_vin_source
@@ -27,7 +27,7 @@ xcictl ictl 0 cparasitic c=5f
 xcring ring 0 cparasitic c=5f
 
 .control
-tran 50p 1.6u
+tran 50p 1.35u
 write deadband.raw v(clk)
 .endc
 .end

@@ -16,7 +16,7 @@ from tintune_measure.tuning import level_frequencies, sweep_points  # noqa: E402
 CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ss_cold": 1.14, "ff_hot": 1.32}
 
 # timeline of benches/sweep.sp
-SWEEP = {"stop": 1.8e-6, "start": 100e-9, "dwell": 130e-9, "settle": 50e-9}
+SWEEP = {"stop": 1.55e-6, "start": 100e-9, "dwell": 110e-9, "settle": 40e-9}
 
 
 def finish(figure, axes, ylabel, title, path):
