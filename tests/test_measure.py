@@ -144,6 +144,25 @@ def test_rail_gap_worst_cycle(capsys, tmp_path, case, gap):
     assert figures["rail_gap_pct"] == pytest.approx(gap, rel=1e-6)
 
 
+def test_rail_gap_ignores_edge_overshoot(capsys, tmp_path):
+    # flat levels 0.02 V and 1.18 V with a spike 0.1 V past each rail just after every edge
+    period = 1 / truth.MAIN["rate"]
+    times, values = [0.0], [0.02]
+    for index in range(30):
+        rise = 1e-9 + index * period
+        fall = rise + period / 2
+        times += [rise - truth.EDGE, rise, rise + truth.EDGE, rise + 2 * truth.EDGE, rise + 4 * truth.EDGE,
+                  fall - truth.EDGE, fall, fall + truth.EDGE, fall + 2 * truth.EDGE, fall + 4 * truth.EDGE]
+        values += [0.02, 0.6, 1.18, 1.3, 1.18, 1.18, 0.6, 0.02, -0.1, 0.02]
+    times.append(80e-9)
+    values.append(0.02)
+    grid = np.array(times)
+    truth.write_raw(tmp_path / "main.raw", "overshoot", [("time", "time"), ("v(clk)", "voltage"),
+                    ("i(vdd)", "current")], [grid, np.array(values), np.full(grid.size, -1e-4)])
+    figures = passes(capsys, "main", tmp_path, "--stop", "80n", "--from", "19.2n", "--to", "70.4n")
+    assert figures["rail_gap_pct"] == pytest.approx(0.02 / 1.2 * 100, rel=1e-6)
+
+
 def test_missing_vector_fails(capsys, tmp_path):
     directory = folder(tmp_path, "square", {"floor.raw": "main.raw"})
     error = fails(capsys, "main", directory, "--stop", "100n", "--from", "10n")

@@ -29,7 +29,7 @@ with estimated wire loads. Nothing is drawn or extracted yet.
 The converter follows the technique of the converter paper (CMOS rail-to-rail voltage-to-current converter
 circuit intended for low-voltage IC applications, section 2.1). MN1 follows VIN into R1. MP1, with its
 bulk on its source, lifts VIN by its source-gate voltage into R2, and MN3 follows that lifted node into R3.
-The R3 path conducts from below 0 V and clips near 0.64 V to 0.93 V on its source, depending on the
+The R3 path conducts from below 0 V and clips near 0.67 V to 0.93 V on its source, depending on the
 corner, while R1 takes over from about 0.16 V to 0.31 V of VIN. The two drain currents are summed in one wide
 PMOS diode (no cascode, because there is no headroom) and copied 1:1 onto `ictl`, where the reference
 adds I1. The ring's NMOS diode on `ictl` and its PMOS copy bias the starving devices of all five stages.

@@ -71,4 +71,4 @@ It is back above the input device, and the middle node is held low in power-down
 at ff_hot), because at high current the switching devices are not fully on and the starving devices
 near triode while the output swings. Wider switches cost top frequency at ss_hot, and wider starving
 devices made it worse. It is not fixed in the ring. The linearity row still holds at every corner, with
-6.4 % to 7.0 % of span in the per-corner sweep runs.
+6.35 % to 6.96 % of span in the signoff run.
