@@ -49,17 +49,23 @@ run() {
 		done
 		sed 1d "$root/benches/$bench.sp"
 	} > "$folder/deck.sp"
-	(cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1)
 	local figures
-	figures=$(cd "$root" && SIGNOFF_VDD=$vdd python3 -m tintune_measure "$bench" --dir "$folder" "$@" | grep ' = ' | tr '\n' ' ')
-	echo "$bench $name: $figures"
+	if ! (cd "$folder" && ngspice -b deck.sp > ngspice.log 2>&1) ||
+		! figures=$(cd "$root" && SIGNOFF_VDD=$vdd python3 -m tintune_measure "$bench" --dir "$folder" "$@"); then
+		echo "$bench $name: FAILED, see $folder" >&2
+		return 1
+	fi
+	echo "$bench $name: $(grep ' = ' <<< "$figures" | tr '\n' ' ')"
 }
 
+# a failed run fails the script once every run has ended
+failed=0
 while read -r name mos passives temp vdd; do
 	while read -r bench options; do
 		# shellcheck disable=SC2086
 		run "$name" "$mos" "$passives" "$temp" "$vdd" "$bench" $options &
-		while [ "$(jobs -rp | wc -l)" -ge "${JOBS:-4}" ]; do wait -n; done
+		while [ "$(jobs -rp | wc -l)" -ge "${JOBS:-4}" ]; do wait -n || failed=1; done
 	done <<< "$benches"
 done <<< "$crossings"
-wait
+while [ -n "$(jobs -rp)" ]; do wait -n || failed=1; done
+exit "$failed"

@@ -2,6 +2,8 @@
 """Datasheet plots from the raw files of a signoff run (make plots)."""
 
 import argparse
+import shlex
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -10,13 +12,20 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from tintune_measure.__main__ import build_parser  # noqa: E402
 from tintune_measure.run import Run  # noqa: E402
 from tintune_measure.tuning import level_frequencies, sweep_points  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ss_cold": 1.14, "ff_hot": 1.32}
 
-# timeline of benches/sweep.sp
-SWEEP = {"stop": 1.55e-6, "start": 100e-9, "dwell": 110e-9, "settle": 40e-9}
+
+
+def sweep_timeline(config):
+    # the sweep bench's own post arguments, so that the plot reads the levels as signoff does
+    benches = tomllib.loads(Path(config).read_text())["bench"]
+    post = next(bench["post"] for bench in benches if bench["name"] == "sweep")
+    words = shlex.split(post)
+    return build_parser().parse_args(words[words.index("tintune_measure") + 1:])
 
 
 def finish(figure, axes, ylabel, title, path):
@@ -29,13 +38,13 @@ def finish(figure, axes, ylabel, title, path):
     figure.savefig(path)
 
 
-def tuning(spec, output):
+def tuning(spec, output, timeline):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, vdd in CORNERS.items():
-        run = Run(spec / "sweep" / corner, vdd, SWEEP["stop"])
+        run = Run(spec / "sweep" / corner, vdd, timeline.stop)
         trace = run.transient("sweep.raw")
         vins = np.array(sweep_points(vdd))
-        rates = level_frequencies(run, trace, vins, SWEEP["start"], SWEEP["dwell"], SWEEP["settle"])
+        rates = level_frequencies(run, trace, vins, timeline.start, timeline.dwell, timeline.settle)
         axes.plot(vins, rates / 1e6, marker="o", label=f"{corner}, {vdd:.2f} V")
     axes.axhline(250, color="grey", linestyle=":", label="250 MHz")
     finish(figure, axes, "clk frequency (MHz)", "Tuning curve, schematic, sweep bench", output / "tuning.png")
@@ -58,8 +67,9 @@ def main():
     parser.add_argument("--spec", default="build/signoff/tintune/spec", type=Path,
                         help="spec folder of the signoff run")
     parser.add_argument("--output", default="doc", type=Path)
+    parser.add_argument("--config", default="signoff/tintune.toml", help="configuration holding the sweep bench")
     options = parser.parse_args()
-    tuning(options.spec, options.output)
+    tuning(options.spec, options.output, sweep_timeline(options.config))
     handover(options.spec, options.output)
 
 
