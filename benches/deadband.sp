@@ -2,6 +2,7 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
 .include benches/baseline.sp
+.include design/tintune_ring.sp
 
 * eleven even levels, each held 110 ns from 100 ns on
 .param span={vdd-0.2}

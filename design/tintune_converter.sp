@@ -39,11 +39,4 @@ xr3b r3b r3c vss rppd w=0.5u l=25u
 xr3c r3c s3 vss rppd w=0.5u l=25u
 xs3 s3 pd_b vss vss sg13_lv_nmos w=4u l=0.13u ; as xs1
 
-* wire loads
-xcd ndio vss cparasitic c=3f
-xcn1 n1 vss cparasitic c=1f
-xcn2 n2 vss cparasitic c=1f
-xcn3 n3 vss cparasitic c=1f
-xcout nout vss cparasitic c=1f
-xcpd pd_b vss cparasitic c=1f
 .ends tintune_converter

@@ -47,21 +47,5 @@ XMNS sense_tail vn vss vss sg13_lv_nmos w=2.5u l=1u ; half of XM1, sinks about I
 XMSC sense pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum clamp, no start-up current in power-down
 XMSU vp sense vss vss sg13_lv_nmos w=0.15u l=0.13u ; start-up device, minimum, pulls vp low with tens of uA and leaks under 1 nA when off
 
-* wire loads
-XCVN vn vss cparasitic c=2f
-XCVP vp vss cparasitic c=2f
-XCVC vc vss cparasitic c=2f
-XCVB vb vss cparasitic c=1f
-XCD1 d1 vss cparasitic c=1f
-XCD2 d2 vss cparasitic c=1f
-XCS2 s2 vss cparasitic c=1f
-XCR1 r1 vss cparasitic c=1f
-XCR2 r2 vss cparasitic c=1f
-XCR3 r3 vss cparasitic c=1f
-XCR4 r4 vss cparasitic c=1f
-XCPU pullup vss cparasitic c=1f
-XCSN sense vss cparasitic c=1f
-XCST sense_tail vss cparasitic c=1f
-XCPB pd_b vss cparasitic c=1f
 
 .ends tintune_reference

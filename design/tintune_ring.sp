@@ -5,7 +5,6 @@
 * local pd_b
 xpdn pd_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ drives switch gates only
 xpdp pd_b pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    $ balanced with xpdn
-xcpd pd_b vss cparasitic c=2f
 
 * bias from the control current
 xdiode ictl ictl vss vss sg13_lv_nmos w=3u l=0.36u ng=2  $ unit NMOS, ictl 0.46 V at 60 uA ff_hot and 0.54 V at 40 uA ss_cold
@@ -15,14 +14,10 @@ xpdiode pbias pbias vdd vdd sg13_lv_pmos w=6u l=0.36u ng=2  $ unit PMOS, Vsg 0.4
 xictloff ictl pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     $ minimum, ictl to vss in power-down
 xpbiasoff pbias pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, pbias to vdd in power-down
 xcopyoff copy pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     $ minimum, keeps the stacked node from floating
-xcictl ictl vss cparasitic c=4f
-xcpbias pbias vss cparasitic c=4f
-xccopy copy vss cparasitic c=1f
 
 * Every ring node is clamped to its resting rail in power-down, and so is every inner node behind
 * an off device. Left floating, the inner nodes are kicked past the rails when the bias lines switch,
-* and the first edge after wake would then depend on how long pd was high. Inner nets are diffusion
-* shared by a starving device and its switch, so they carry 0.5 fF of wire against 2 fF on ring nodes.
+* and the first edge after wake would then depend on how long pd was high.
 
 * stage 1, starved NOR on pd
 xtop1 top1 pbias vdd vdd sg13_lv_pmos w=6u l=0.36u ng=2     $ unit PMOS, 1:1 with xpdiode
@@ -34,10 +29,6 @@ xclamp1 ring1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum, NOR pull-
 xholdtop1 top1 pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1   $ minimum, inner nodes held like the outputs
 xholdmiddle1 middle1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xholdbottom1 bottom1 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xcring1 ring1 vss cparasitic c=2f
-xctop1 top1 vss cparasitic c=0.5f
-xcmiddle1 middle1 vss cparasitic c=0.5f
-xcbottom1 bottom1 vss cparasitic c=0.5f
 
 * stage 2
 xtop2 top2 pbias vdd vdd sg13_lv_pmos w=6u l=0.36u ng=2
@@ -46,9 +37,6 @@ xdown2 ring2 ring1 bottom2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbottom2 bottom2 ictl vss vss sg13_lv_nmos w=3u l=0.36u ng=2
 xclamp2 ring2 pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, clamp high
 xholdbottom2 bottom2 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xcring2 ring2 vss cparasitic c=2f
-xctop2 top2 vss cparasitic c=0.5f
-xcbottom2 bottom2 vss cparasitic c=0.5f
 
 * stage 3, tapped as out
 xtop3 top3 pbias vdd vdd sg13_lv_pmos w=6u l=0.36u ng=2
@@ -57,9 +45,6 @@ xdown3 out ring2 bottom3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbottom3 bottom3 ictl vss vss sg13_lv_nmos w=3u l=0.36u ng=2
 xclamp3 out pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    $ minimum, clamp low
 xholdtop3 top3 pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xcout out vss cparasitic c=2f
-xctop3 top3 vss cparasitic c=0.5f
-xcbottom3 bottom3 vss cparasitic c=0.5f
 
 * stage 4
 xtop4 top4 pbias vdd vdd sg13_lv_pmos w=6u l=0.36u ng=2
@@ -68,9 +53,6 @@ xdown4 ring4 out bottom4 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbottom4 bottom4 ictl vss vss sg13_lv_nmos w=3u l=0.36u ng=2
 xclamp4 ring4 pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 xholdbottom4 bottom4 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xcring4 ring4 vss cparasitic c=2f
-xctop4 top4 vss cparasitic c=0.5f
-xcbottom4 bottom4 vss cparasitic c=0.5f
 
 * stage 5
 xtop5 top5 pbias vdd vdd sg13_lv_pmos w=6u l=0.36u ng=2
@@ -79,7 +61,4 @@ xdown5 ring5 ring4 bottom5 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbottom5 bottom5 ictl vss vss sg13_lv_nmos w=3u l=0.36u ng=2
 xclamp5 ring5 pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xholdtop5 top5 pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xcring5 ring5 vss cparasitic c=2f
-xctop5 top5 vss cparasitic c=0.5f
-xcbottom5 bottom5 vss cparasitic c=0.5f
 .ends tintune_ring
