@@ -4,7 +4,7 @@
 .include benches/baseline.sp
 .include design/tintune_ring.sp
 
-* eleven even levels, each held 110 ns from 100 ns on
+* eleven even levels, each held 150 ns from 100 ns on
 .param span={vdd-0.2}
 .param l0=0.05 l1={0.05+0.1*span} l2={0.05+0.2*span} l3={0.05+0.3*span}
 .param l4={0.05+0.4*span} l5={0.05+0.5*span} l6={0.05+0.6*span} l7={0.05+0.7*span}
@@ -12,9 +12,9 @@
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vsrc src 0 pwl(0 {l0} 210n {l0} 211n {l1} 320n {l1} 321n {l2} 430n {l2} 431n {l3} 540n {l3}
-+ 541n {l4} 650n {l4} 651n {l5} 760n {l5} 761n {l6} 870n {l6} 871n {l7} 980n {l7} 981n {l8}
-+ 1090n {l8} 1091n {l9} 1200n {l9} 1201n {l10})
+vsrc src 0 pwl(0 {l0} 250n {l0} 251n {l1} 400n {l1} 401n {l2} 550n {l2} 551n {l3} 700n {l3}
++ 701n {l4} 850n {l4} 851n {l5} 1000n {l5} 1001n {l6} 1150n {l6} 1151n {l7} 1300n {l7} 1301n {l8}
++ 1450n {l8} 1451n {l9} 1600n {l9} 1601n {l10})
 vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 
 xsource src vin 0 tintune_vin_source
@@ -28,7 +28,7 @@ xcictl ictl 0 cparasitic c=5f
 xcring ring 0 cparasitic c=5f
 
 .control
-tran 50p 1.35u
+tran 50p 1.75u
 write deadband.raw v(clk)
 .endc
 .end

@@ -4,7 +4,7 @@
 .include design/tintune_core.sp
 .include design/tintune.sp
 
-* levels in ascending order, each held 110 ns from 100 ns on
+* levels in ascending order, each held 130 ns from 100 ns on
 .param span={vdd-0.2}
 .param l0=0.05 l1=0.1 l2={0.05+0.1*span} l3={0.05+0.2*span} l4={0.05+0.3*span}
 .param l5={0.05+0.4*span} l6={0.05+0.5*span} l7={0.05+0.6*span} l8={0.05+0.7*span}
@@ -12,14 +12,14 @@
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vsrc src 0 pwl(0 {l0} 210n {l0} 211n {l1} 320n {l1} 321n {l2} 430n {l2} 431n {l3} 540n {l3}
-+ 541n {l4} 650n {l4} 651n {l5} 760n {l5} 761n {l6} 870n {l6} 871n {l7} 980n {l7} 981n {l8}
-+ 1090n {l8} 1091n {l9} 1200n {l9} 1201n {l10} 1310n {l10} 1311n {l11} 1420n {l11} 1421n {l12})
+vsrc src 0 pwl(0 {l0} 230n {l0} 231n {l1} 360n {l1} 361n {l2} 490n {l2} 491n {l3} 620n {l3}
++ 621n {l4} 750n {l4} 751n {l5} 880n {l5} 881n {l6} 1010n {l6} 1011n {l7} 1140n {l7} 1141n {l8}
++ 1270n {l8} 1271n {l9} 1400n {l9} 1401n {l10} 1530n {l10} 1531n {l11} 1660n {l11} 1661n {l12})
 vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
-tran 50p 1.55u
+tran 50p 1.79u
 write sweep.raw v(clk)
 .endc
 .end

@@ -33,7 +33,7 @@ xmp1 s2 vin n2 n2 sg13_lv_pmos w=20u l=1u ng=2 ; bulk on its source, long and at
 xs2 s2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; drain side of MP1, its drop is harmless
 
 * R3 follower on the lifted node
-xmn3 ndio n2 n3 vss sg13_lv_nmos w=20u l=1u ng=2 ; same as MN1
+xmn3 ndio n2 n3 vss sg13_lv_nmos w=2u l=1u ng=1 ; narrow, so its Vgs cancels most of the lift and R3 gives only 3 to 5 uA at VIN = 0.05 V
 xr3a n3 r3b vss rppd w=0.5u l=25u ; R3 equal to R1
 xr3b r3b r3c vss rppd w=0.5u l=25u
 xr3c r3c s3 vss rppd w=0.5u l=25u

@@ -26,11 +26,13 @@ XMC2 vp vc d2 vss sg13_lv_nmos w=40u l=0.3u ng=8 ; eight fingers of the XMC1 siz
 XM2 d2 vn s2 vss sg13_lv_nmos w=40u l=1u ng=8 ; K = 8 in fingers of the unit width, because one wide finger has another threshold
 
 * resistor
-XR1 s2 r1 vss rppd w=1u l=24.5u b=0 ; 98 squares in all, about 25.5 kOhm, sets I1 near 2.9 uA at tt
+XR1 s2 r1 vss rppd w=1u l=24.5u b=0 ; 147 squares in all, about 38 kOhm, sets I1 near 1.8 uA at tt
 XR2 r1 r2 vss rppd w=1u l=24.5u b=0 ; segment
 XR3 r2 r3 vss rppd w=1u l=24.5u b=0 ; segment
 XR4 r3 r4 vss rppd w=1u l=24.5u b=0 ; segment
-XMCUT r4 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; 2 mV at 3 uA, counted in R, stops the XMC2 and XM2 leakage in power-down
+XR5 r4 r5 vss rppd w=1u l=24.5u b=0 ; segment
+XR6 r5 r6 vss rppd w=1u l=24.5u b=0 ; segment
+XMCUT r6 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; 1 mV at 1.8 uA, counted in R, stops the XMC2 and XM2 leakage in power-down
 
 * power-down clamps
 XMPDN vn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
