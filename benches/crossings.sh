@@ -44,9 +44,12 @@ run() {
 		echo ".option seed=1 method=gear reltol=1e-4"
 		echo ".temp $temp"
 		echo ".param vdd=$vdd"
-		for cell in reference converter ring buffer; do
-			echo ".include $root/design/tintune_$cell.sp"
-		done
+		# the whole-circuit decks reach the core's leaves through design/tintune_core.sp
+		echo ".include $root/design/tintune_buffer.sp"
+		case $bench in
+		startup) echo ".include $root/design/tintune_reference.sp" ;;
+		handover) echo ".include $root/design/tintune_converter.sp" ;;
+		esac
 		sed 1d "$root/benches/$bench.sp"
 	} > "$folder/deck.sp"
 	local figures

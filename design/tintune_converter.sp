@@ -38,5 +38,4 @@ xr3a n3 r3b vss rppd w=0.5u l=25u ; R3 equal to R1
 xr3b r3b r3c vss rppd w=0.5u l=25u
 xr3c r3c s3 vss rppd w=0.5u l=25u
 xs3 s3 pd_b vss vss sg13_lv_nmos w=4u l=0.13u ; as xs1
-
 .ends tintune_converter

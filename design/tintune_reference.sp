@@ -48,6 +48,4 @@ XMNSC sense vc sense_tail vss sg13_lv_nmos w=2.5u l=1u ; half copy of the XMC1 a
 XMNS sense_tail vn vss vss sg13_lv_nmos w=2.5u l=1u ; half of XM1, sinks about I1/2 against the pull-up
 XMSC sense pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum clamp, no start-up current in power-down
 XMSU vp sense vss vss sg13_lv_nmos w=0.15u l=0.13u ; start-up device, minimum, pulls vp low with tens of uA and leaks under 1 nA when off
-
-
 .ends tintune_reference

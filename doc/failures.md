@@ -2,6 +2,23 @@
 
 Each entry is a circuit or bench that did not work on the way, what caused it and how it was fixed.
 
+## Frequency plan
+
+**No band common to the four corners.** The first cut tuned over 257 to 708 MHz at tt, 221 to 519 MHz at
+ss_hot, 177 to 468 MHz at ss_cold and 332 to 1079 MHz at ff_hot (schematic with wire loads), so only
+332 to 468 MHz was common to all four and a loop could not lock to 250 MHz at tt or ff_hot. The bottom
+was high because the converter already gave 4.8 to 7.2 µA at VIN = 0 and I1 added 2.3 to 4.0 µA. I1 is
+now about 1.8 µA at tt (six resistor segments instead of four), MN3 is narrowed from 20 µm by 1 µm to 2 µm
+by 1 µm so that its larger Vgs cancels most of MP1's lift and R3 gives 3 to 5 µA at VIN = 0.05 V, and the
+ring's switching devices are doubled. The schematic without wire loads then spans 130 to 614 MHz at tt,
+124 to 484 MHz at ss_hot, 104 to 433 MHz at ss_cold and 143 to 814 MHz at ff_hot.
+
+**The ring's frequency was mostly set by estimated wiring.** Once the wire loads left the blocks under the
+drawn core, the tt frequency at VIN = VDD − 0.15 V rose from 708 MHz to 1116 MHz. The ring's own gate and
+junction capacitance was then about the size of the 2 fF per node that we had guessed for wiring, so the
+extracted frequency would have depended on routing more than on the devices. The switching devices are
+now twice as wide (PMOS 2 µm, NMOS 1 µm), which brings the devices' own load well above the wiring.
+
 ## Converter
 
 **Output switch wired as a source follower.** The narrow PMOS switch in front of the output copy was
