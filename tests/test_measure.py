@@ -187,6 +187,26 @@ def test_sweep_figures(capsys, tmp_path, case, ratio):
     assert figures["linearity_pct"] == pytest.approx(expected, rel=1e-5)
 
 
+@pytest.mark.parametrize("case, rate", [
+    ("sweep_early", 300),
+    ("sweep_bump_low", 300),
+    ("sweep_falling", 560),
+    ("sweep_vdd114", 300),
+])
+def test_sweep_bottom_frequency(capsys, tmp_path, case, rate):
+    vdd = truth.SWEEP[case].get("vdd", 1.2)
+    figures = passes(capsys, "sweep", folder(tmp_path, case), "--stop", "410n", *SWEEP_OPTIONS,
+                     vdd=str(vdd))
+    assert figures["f_low_mhz"] == pytest.approx(rate, rel=1e-9)
+
+
+def test_sweep_bottom_needs_whole_file(capsys, tmp_path):
+    blob = (CASES / "sweep_early.sweep.raw").read_bytes()
+    (tmp_path / "sweep.raw").write_bytes(blob[:len(blob) // 2])
+    error = fails(capsys, "sweep", tmp_path, "--stop", "410n", *SWEEP_OPTIONS)
+    assert "truncated" in error
+
+
 @pytest.mark.parametrize("case, worst", [("sweep_bump_low", "0.100 V"), ("sweep_bump_high", "1.000 V")])
 def test_linearity_worst_at_either_end(capsys, tmp_path, case, worst):
     code, captured = measure(capsys, "sweep", folder(tmp_path, case), "--stop", "410n",
@@ -304,6 +324,73 @@ def test_push(capsys, tmp_path):
     expected = abs(rates["push_high"] - rates["push_low"]) / rates["push_nom"] * 100 / 4
     assert figures["pct_per_pct"] == pytest.approx(expected, rel=1e-6)
     assert figures["pct_per_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+# ramp
+RAMP_OPTIONS = ["--stop", "300n", "--from", "150n", "--to", "300n"]
+
+
+@pytest.mark.parametrize("case, error", [
+    ("ramp_slow", 1.0),
+    ("ramp_fast", 2.0),
+    ("ramp_late", 0.0),
+])
+def test_ramp_error(capsys, tmp_path, case, error):
+    figures = passes(capsys, "ramp", folder(tmp_path, case), *RAMP_OPTIONS)
+    (_, steady), (_, ramped) = truth.RAMP_RUNS[case]
+    assert figures["f_dc_mhz"] == pytest.approx(steady / 1e6, rel=1e-9)
+    assert figures["f_ramp_mhz"] == pytest.approx(ramped / 1e6, rel=1e-9)
+    assert figures["error_pct"] == pytest.approx(error, rel=1e-9, abs=1e-9)
+
+
+def test_ramp_error_is_relative_to_the_dc_run(capsys, tmp_path):
+    # swapped files give 3/153 instead of 3/150
+    directory = folder(tmp_path, "ramp_fast", {"ramp_dc.raw": "ramp_up.raw",
+                       "ramp_up.raw": "ramp_dc.raw"})
+    figures = passes(capsys, "ramp", directory, *RAMP_OPTIONS)
+    assert figures["error_pct"] == pytest.approx(3 / 153 * 100, rel=1e-6)
+
+
+def test_ramp_window_matters(capsys, tmp_path):
+    figures = passes(capsys, "ramp", folder(tmp_path, "ramp_late"), "--stop", "300n", "--from",
+                     "10n", "--to", "300n")
+    assert figures["error_pct"] > 5
+
+
+def test_ramp_stopped_ring_fails(capsys, tmp_path):
+    error = fails(capsys, "ramp", folder(tmp_path, "ramp_stopped"), *RAMP_OPTIONS)
+    assert "ramp_up.raw" in error and "four whole cycles" in error
+
+
+@pytest.mark.parametrize("missing", ["ramp_dc.raw", "ramp_up.raw"])
+def test_ramp_missing_file_fails(capsys, tmp_path, missing):
+    directory = folder(tmp_path, "ramp_slow")
+    (directory / missing).unlink()
+    error = fails(capsys, "ramp", directory, *RAMP_OPTIONS)
+    assert missing in error
+
+
+@pytest.mark.parametrize("damaged", ["ramp_dc.raw", "ramp_up.raw"])
+def test_ramp_truncated_file_fails(capsys, tmp_path, damaged):
+    directory = folder(tmp_path, "ramp_slow")
+    blob = (directory / damaged).read_bytes()
+    (directory / damaged).write_bytes(blob[:-200])
+    error = fails(capsys, "ramp", directory, *RAMP_OPTIONS)
+    assert "truncated" in error
+
+
+def test_ramp_garbled_file_fails(capsys, tmp_path):
+    directory = folder(tmp_path, "ramp_slow")
+    blob = (directory / "ramp_up.raw").read_bytes()
+    (directory / "ramp_up.raw").write_bytes(blob.replace(b"Flags: real", b"Flags: ????", 1))
+    error = fails(capsys, "ramp", directory, *RAMP_OPTIONS)
+    assert "neither real nor complex" in error
+
+
+def test_ramp_run_cut_short_fails(capsys, tmp_path):
+    error = fails(capsys, "ramp", folder(tmp_path, "ramp_slow"), "--stop", "350n", "--from",
+                  "150n", "--to", "300n")
+    assert "before the stop time" in error
 
 
 # startup

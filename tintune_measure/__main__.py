@@ -57,7 +57,7 @@ def build_parser():
     benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH",
                                     parser_class=Parser)
 
-    for name in ("floor", "mid", "main", "pd", "push"):
+    for name in ("floor", "mid", "main", "pd", "push", "ramp"):
         bench = benches.add_parser(name, parents=[common], help=f"{name} bench")
         bench.add_argument("--from", dest="start", type=spice_number, required=True)
         bench.add_argument("--to", dest="end", type=spice_number, help="window end (default --stop)")
@@ -94,10 +94,10 @@ def measure(options):
 
     run = Run(directory, vdd, vdd if options.stop == "vdd" else options.stop)
     bench = options.bench
-    if bench in ("floor", "mid", "main", "pd", "push"):
+    if bench in ("floor", "mid", "main", "pd", "push", "ramp"):
         end = options.stop if options.end is None else options.end
         action = {"floor": clock.floor, "mid": clock.mid, "main": clock.main,
-                  "pd": supply.pd, "push": clock.push}[bench]
+                  "pd": supply.pd, "push": clock.push, "ramp": clock.ramp}[bench]
         return action(run, options.start, end)
     if bench in ("sweep", "deadband"):
         action = tuning.sweep if bench == "sweep" else tuning.deadband

@@ -1,4 +1,4 @@
-"""Clock figures: floor, mid, main, push and wake."""
+"""Clock figures: floor, mid, main, push, wake and ramp."""
 
 import numpy as np
 
@@ -7,6 +7,7 @@ from .run import Result
 from .waveform import at, crossings, frequency, largest, mean, within
 
 PUSH_FILES = (("push_low.raw", 0.98), ("push_nom.raw", 1.00), ("push_high.raw", 1.02))
+RAMP_FILES = ("ramp_dc.raw", "ramp_up.raw")
 SETTLE_BAND = 0.01
 LEAST_SETTLED_CYCLES = 4
 
@@ -131,4 +132,20 @@ def wake(run, reference_start):
     result.note(f"release at {release * 1e9:.3f} ns, first edge {(edges[0] - release) * 1e9:.3f} ns later")
     result.note(f"settled from cycle {first} of {rates.size}, worst {worst:.3f} % after it")
     result.figure("settle_ns", (edges[first] - release) * 1e9)
+    return result
+
+
+def ramp(run, start, end):
+    result = Result()
+    rates = []
+    for filename in RAMP_FILES:
+        trace = run.transient(filename)
+        rate, edges, _ = clock_edges(run, trace, start, end)
+        rates.append(rate)
+        result.note(f"{filename}: {rate / 1e6:.4f} MHz over {len(edges) - 1} cycles")
+
+    steady, ramped = rates
+    result.figure("f_dc_mhz", steady / 1e6)
+    result.figure("f_ramp_mhz", ramped / 1e6)
+    result.figure("error_pct", abs(ramped - steady) / steady * 100)
     return result

@@ -84,6 +84,8 @@ def sweep(run, start, dwell, settle):
 
     result.figure("gain_ratio", np.min(gain) / steepest)
     result.figure("linearity_pct", np.max(distance) / span * 100)
+    # the levels are sorted, so the first is 0.05 V
+    result.figure("f_low_mhz", rates[0] / 1e6)
     return result
 
 

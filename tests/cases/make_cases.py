@@ -68,6 +68,14 @@ PD_RUNS = {
                 "pd_high": (150e-9, 170e-9, 1000e-9, 0.0)},
 }
 
+RAMP = {"stop": 300e-9, "start": 150e-9, "end": 300e-9, "ramp": 50e-9}
+RAMP_RUNS = {
+    # (DC run, ramped run) as (rate before the window, rate in the window)
+    "ramp_slow": ((150e6, 150e6), (80e6, 148.5e6)),
+    "ramp_fast": ((150e6, 150e6), (80e6, 153e6)),
+    "ramp_late": ((200e6, 150e6), (150e6, 150e6)),
+}
+
 PUSH = {"stop": 100e-9, "start": 20e-9,
         "files": {"push_low": (0.98, 390e6), "push_nom": (1.00, 400e6), "push_high": (1.02, 406e6)}}
 
@@ -401,6 +409,26 @@ def push_cases():
         write_raw(target("push", f"{name}.raw"), "push", variables, list(wave))
 
 
+def ramp_cases():
+    variables = [("time", "time"), ("v(clk)", "voltage")]
+    stop, start, ramp = RAMP["stop"], RAMP["start"], RAMP["ramp"]
+    for case, runs in RAMP_RUNS.items():
+        for name, (before, inside) in zip(("ramp_dc", "ramp_up"), runs):
+            # no clock during the supply ramp of the ramped run, another rate until the window
+            first = ramp if name == "ramp_up" else 0.0
+            rises, falls = phase_edges([(first, start, before), (start, stop, inside)])
+            wave = clock_points(rise_fall_edges(rises, falls), stop)
+            write_raw(target(case, f"{name}.raw"), case, variables, list(wave))
+
+    # ramped run whose ring stops at the end of the ramp
+    rises, falls = phase_edges([(0.0, stop, 150e6)])
+    write_raw(target("ramp_stopped", "ramp_dc.raw"), "ramp_stopped", variables,
+              list(clock_points(rise_fall_edges(rises, falls), stop)))
+    rises = ramp + np.arange(3) / 150e6
+    write_raw(target("ramp_stopped", "ramp_up.raw"), "ramp_stopped", variables,
+              list(clock_points(square_edges(rises, 0.5 / 150e6), stop)))
+
+
 def startup_cases():
     for case in ("startup_first", "startup_last"):
         truth = STARTUP[case]
@@ -434,5 +462,6 @@ if __name__ == "__main__":
     wake_cases()
     pd_cases()
     push_cases()
+    ramp_cases()
     startup_cases()
     handover_cases()

@@ -1,0 +1,23 @@
+* ramp: Tintune at VIN = 0 with pd low, supply ramped from 0 V against a DC supply
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/fixture.sp
+.include design/tintune_core.sp
+.include design/tintune.sp
+
+* supply start as a fraction of vdd, 1 for the DC run and 0 for the ramp
+.param start=1
+vdd vdd 0 pwl(0 {start*vdd} 100n {vdd})
+vbench vbench 0 pwl(0 {start*vdd} 100n {vdd})
+vsrc src 0 0
+vpdin pdin 0 0
+xbed src pdin clk pd vdd vbench 0 tintune_testbed
+
+.control
+tran 50p 1.1u
+write ramp_dc.raw v(clk)
+alterparam start=0
+reset
+tran 50p 1.1u
+write ramp_up.raw v(clk)
+.endc
+.end
