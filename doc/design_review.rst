@@ -2,6 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed before design work, and a second review of the plan added two cases (S1, S2).
+After the first cut, the frequency plan, the drawn core, the model and the faults were reviewed again
+(DR11 to DR16).
 Each row gives the failing case, its severity, the fix in the circuit or the benches, and the bench or
 test of this project that covers it. Where the covering part is not built yet, the row says so and the
 item stands in ``signoff/pending``.
@@ -28,7 +30,7 @@ item stands in ``signoff/pending``.
        330 MHz.
      - high
      - The schematic is sized for 350 MHz at VIN = 0.99 V with at least 20 µA of control current.
-     - ``f_top_slow`` row on the schematic; the extracted core is not drawn yet (pending)
+     - ``f_top_slow`` row on the extracted core, in both configurations (``core`` and ``main`` benches)
    * - DR3
      - In power-down, floating ring nodes freeze mid-rail, the buffer draws crowbar current and the
        wake starts from a random phase.
@@ -87,12 +89,60 @@ item stands in ``signoff/pending``.
      - high
      - A project row judges the converter's control current in 5 mV steps: its smallest slope from
        0.05 V to VDD − 0.15 V must be at least 20 % of the largest, at every corner.
-     - ``handover_slope`` row (schematic converter; the extracted converter comes with the layout)
+     - ``handover_slope`` row at every corner and ``handover_mismatch`` row (30 samples at tt), both on
+       the converter schematic. A capacitance-only extraction changes no DC figure, and LVS holds the
+       drawn devices to the schematic, so the DC sweep is not moved to the extracted converter.
    * - S2
      - Only one row was planned on the extracted core, while both the gain ratio and 250 MHz at the
        slow corner must hold there. Routing on the ring output can cost about 7 % after the ring leaf
        alone passes.
      - high
-     - The sweep and main benches are to run on the netlist extracted from the whole core, holding
-       the gain ratio at every corner and 250 MHz at ss_hot.
-     - not built yet: the core is not drawn (``signoff/pending``)
+     - The sweep and main benches run on the netlist extracted from the whole core, holding the gain
+       ratio at every corner and 250 MHz at ss_hot.
+     - ``gain_ratio`` and ``f_top_slow`` rows, which name ``tintune_core``
+   * - DR11
+     - The first cut tuned over 257 to 708 MHz at tt and 332 to 1079 MHz at ff_hot, so only 332 to
+       468 MHz was common to the four corners and a loop could not lock to 250 MHz at tt or ff_hot.
+     - high
+     - I1 is lowered to about 1.8 µA at tt, a narrow MN3 trims the converter's current at the bottom,
+       and the ring's switching devices are doubled. Two project rows hold the band.
+     - ``band_low`` (at most 200 MHz at VIN = 0.05 V) and ``band_high`` (at least 250 MHz at
+       VIN = VDD − 0.15 V) at every corner, extracted core
+   * - DR12
+     - I1 of about 1 µA at tt falls under the startup row's 1 µA at ss_cold, and a 330 MHz schematic top
+       less a 26 % extraction loss misses 250 MHz.
+     - high
+     - I1 stays at 1.8 µA at tt (1.46 µA at ss_cold). The schematic top is 484 MHz at ss_hot and
+       433 MHz at ss_cold, over the 350 MHz that the plan keeps until our own extraction loss is known.
+     - ``startup`` row, ``band_high`` and ``f_top_slow`` rows on the extracted core
+   * - DR13
+     - A 70 ns sweep window holds five rising edges at every phase only above 71 MHz, while a lowered
+       bottom can reach 48 to 63 MHz at ss_cold after extraction.
+     - medium
+     - The sweep holds each level 130 ns and skips 40 ns, so each 90 ns window holds five rising
+       edges above 56 MHz. The deadband bench, whose single-follower bottom is about 50 MHz, holds each
+       level 150 ns (110 ns windows, five edges above 46 MHz).
+     - ``sweep`` at every corner and ``deadband`` at tt, extracted core; the measurement fails a
+       window of fewer than four cycles
+   * - DR14
+     - An offset-open fault in the layout is absorbed by a ring law fitted to the same faulty core, and
+       only one circuit fault was planned.
+     - high
+     - The offset-open fault is dropped. The second circuit fault ties MP1's bulk to vdd in the converter
+       schematic, which moves the model's follower terms while the drawn core keeps the right device.
+     - not built yet: the fault comes with the model and its ``agreement`` row (``signoff/pending``)
+   * - DR15
+     - With the leaves drawn and their wire loads gone, the startup bench would ramp a bare reference
+       schematic, and no bench ramps the supply of the drawn core.
+     - medium
+     - The reference is its own cell in the core's layout, and the models configuration lists it with
+       that layout, so the startup bench ramps the extracted reference. A project row ramps the extracted
+       core's supply with VIN = 0 V and ``pd`` low.
+     - ``startup`` row on the extracted reference, ``ramp`` row (within 1 % of a DC supply run after
+       a 1 µs hold) at every corner
+   * - DR16
+     - An agreement run that holds the whole circuit for 3 µs at ff_hot takes 285 to 360 CPU-s, over
+       the 5 CPU-minute cap.
+     - medium
+     - Each agreement input is to be held about 150 ns.
+     - not built yet: the model and its agreement bench (``signoff/pending``)
