@@ -38,3 +38,10 @@ crossings:
 
 clean:
 	rm -rf build
+
+# own LU.b and wide-metal spacing measurement on the drawn core
+.PHONY: rules
+rules:
+	@test -f build/layout/tintune_core.gds || { \
+		echo "rules: build/layout/tintune_core.gds is missing (run make layout first)" >&2; exit 1; }
+	$(PYTHON) layout/rules.py build/layout/tintune_core.gds --cell tintune_core
