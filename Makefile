@@ -5,12 +5,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff sweep bench plots crossings clean
+.PHONY: all test measure-test signoff handover-worst sweep bench plots crossings clean
 
 all: test
 
 # the README's test command
-test: measure-test signoff
+test: measure-test signoff handover-worst
 
 measure-test:
 	$(PYTHON) -m pytest -q tests
@@ -19,6 +19,15 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# window edges of the handover mismatch sample with the smallest slope ratio, from the last signoff run
+SAMPLES := build/signoff/tintune/spec/handover
+handover-worst:
+	@worst=$$(grep -H '^slope_ratio = ' $(SAMPLES)/tt_sample_*/post.log 2>/dev/null | \
+		sort -t= -k2 -g | head -n 1 | cut -d: -f1); \
+	test -n "$$worst" || { echo "handover-worst: no mismatch samples under $(SAMPLES)" >&2; exit 1; }; \
+	echo "Handover mismatch sample with the smallest slope ratio ($$(basename $$(dirname $$worst))):"; \
+	grep ' = ' $$worst
 
 # typical tuning sweep, the main job
 sweep:
