@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff sweep bench plots crossings clean
+.PHONY: all test measure-test signoff sweep bench plots crossings layout clean
 
 all: test
 
@@ -35,6 +35,19 @@ plots:
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings:
 	bash benches/crossings.sh
+
+# the drawn core, from the kit's Magic device generators
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_DIR := build/layout
+
+layout:
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/tintune_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tintune_core.tcl </dev/null >$(LAYOUT_DIR)/magic.log 2>&1 \
+		|| { tail -5 $(LAYOUT_DIR)/magic.log; exit 1; }
+	test -s $(LAYOUT_DIR)/tintune_core.gds
+	$(KLAYOUT_PYTHON) layout/extblock.py $(LAYOUT_DIR)/tintune_core.gds
 
 clean:
 	rm -rf build

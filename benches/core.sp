@@ -1,0 +1,30 @@
+* core: the drawn core alone at VIN = VDD - 0.15 V, loaded by the output buffer
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/fixture.sp
+.include design/tintune_core.sp
+.include design/tintune_buffer.sp
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vsrc src 0 {vdd-0.15}
+vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+bhalf half 0 v={vdd/2}
+
+xsource src vin 0 tintune_vin_source
+xdriver pdin pd reset_b vbench 0 tintune_pd_driver
+xcore vdd 0 vin pd out tintune_core
+xbuffer vdd 0 pd out clk tintune_buffer
+xdivider clk reset_b vbench 0 tintune_divider
+
+* wire from the core to the buffer, as in the assembly
+xcout out 0 cparasitic c=2f
+
+.control
+tran 50p 400n
+* 20 cycles of the core's output after 150 ns of settling
+meas tran first when v(out)=v(half) rise=1 td=150n
+meas tran last when v(out)=v(half) rise=21 td=150n
+let f_mhz = 20 / (last - first) / 1e6
+print f_mhz
+.endc
+.end

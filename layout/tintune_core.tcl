@@ -1,0 +1,843 @@
+# Tintune core layout: reference, converter and ring from the SG13G2 Magic device generators
+
+# Device sizes
+# MOS: nets are d g s b, w is the total width and fingers the ng of the schematic.
+# rppd: nets are the chain of segment ends, w and l are those of one segment.
+set devices {
+    reference XMIP   p {pd_b pd vdd vdd}                  0.3   0.13 1
+    reference XMIN   n {pd_b pd vss vss}                  0.15  0.13 1
+    reference XMP1   p {vn vp vdd vdd}                    4     2    1
+    reference XMP2   p {vp vp vdd vdd}                    4     2    1
+    reference XMPO   p {ioff vp vdd vdd}                  4     2    1
+    reference XMPB   p {vc vp vdd vdd}                    2     2    1
+    reference XMB1   n {vc vc vb vss}                     2.5   1    1
+    reference XMB2   n {vb vb vss vss}                    2.5   1    1
+    reference XMC1   n {vn vc d1 vss}                     5     0.3  1
+    reference XM1    n {d1 vn vss vss}                    5     1    1
+    reference XMC2   n {vp vc d2 vss}                     40    0.3  8
+    reference XM2    n {d2 vn s2 vss}                     40    1    8
+    reference XR     r {s2 r1 r2 r3 r4 r5 r6}             1     24.5 6
+    reference RDUMMY r {vss vss vss}                      1     24.5 2
+    reference XMCUT  n {r6 pd_b vss vss}                  1     0.13 1
+    reference XMPDN  n {vn pd vss vss}                    0.15  0.13 1
+    reference XMPDC  n {vc pd vss vss}                    0.15  0.13 1
+    reference XMPDP  p {vp pd_b vdd vdd}                  0.15  0.13 1
+    reference XMPU   p {pullup vss vdd vdd}               0.15  20   1
+    reference XMPS   p {sense pd pullup vdd}              0.15  0.13 1
+    reference XMNSC  n {sense vc sense_tail vss}          2.5   1    1
+    reference XMNS   n {sense_tail vn vss vss}            2.5   1    1
+    reference XMSC   n {sense pd vss vss}                 0.15  0.13 1
+    reference XMSU   n {vp sense vss vss}                 0.15  0.13 1
+
+    converter xinvp  p {pd_b pd vdd vdd}                  0.3   0.13 1
+    converter xinvn  n {pd_b pd vss vss}                  0.15  0.13 1
+    converter xmd    p {ndio ndio vdd vdd}                80    0.5  8
+    converter xmo    p {nout ndio vdd vdd}                80    0.5  8
+    converter xso    p {iconv pd nout vdd}                4     0.13 1
+    converter xmoff  p {ndio pd_b vdd vdd}                0.3   0.13 1
+    converter xmn1   n {ndio vin n1 vss}                  4     0.5  1
+    converter xr1    r {n1 r1b r1c s1}                    0.5   25   3
+    converter xs1    n {s1 pd_b vss vss}                  4     0.13 1
+    converter xr2    r {vdd r2b r2c r2d r2e r2f n2}       0.5   25   6
+    converter xmp1   p {s2 vin n2 n2}                     20    1    2
+    converter xs2    n {s2 pd_b vss vss}                  1     0.13 1
+    converter xmn3   n {ndio n2 n3 vss}                   2     1    1
+    converter xr3    r {n3 r3b r3c s3}                    0.5   25   3
+    converter xs3    n {s3 pd_b vss vss}                  4     0.13 1
+    converter rdummy r {vss vss vss}                      0.5   25   2
+
+    ring xpdn        n {pd_b pd vss vss}                  0.3   0.13 1
+    ring xpdp        p {pd_b pd vdd vdd}                  0.6   0.13 1
+    ring xdiode      n {ictl ictl vss vss}                3     0.36 2
+    ring xcopy       n {copy ictl vss vss}                3     0.36 2
+    ring xcopysw     n {pbias pd_b copy vss}              2     0.13 2
+    ring xpdiode     p {pbias pbias vdd vdd}              6     0.36 2
+    ring xictloff    n {ictl pd vss vss}                  0.15  0.13 1
+    ring xpbiasoff   p {pbias pd_b vdd vdd}               0.15  0.13 1
+    ring xcopyoff    n {copy pd vss vss}                  0.15  0.13 1
+    ring xtop1       p {top1 pbias vdd vdd}               6     0.36 2
+    ring xup1        p {ring1 ring5 middle1 vdd}          2     0.13 1
+    ring xgate1      p {middle1 pd top1 vdd}              2     0.13 1
+    ring xdown1      n {ring1 ring5 bottom1 vss}          1     0.13 1
+    ring xbottom1    n {bottom1 ictl vss vss}             3     0.36 2
+    ring xclamp1     n {ring1 pd vss vss}                 0.15  0.13 1
+    ring xholdtop1   p {top1 pd_b vdd vdd}                0.15  0.13 1
+    ring xholdmiddle1 n {middle1 pd vss vss}              0.15  0.13 1
+    ring xholdbottom1 n {bottom1 pd vss vss}              0.15  0.13 1
+    ring xtop2       p {top2 pbias vdd vdd}               6     0.36 2
+    ring xup2        p {ring2 ring1 top2 vdd}             2     0.13 1
+    ring xdown2      n {ring2 ring1 bottom2 vss}          1     0.13 1
+    ring xbottom2    n {bottom2 ictl vss vss}             3     0.36 2
+    ring xclamp2     p {ring2 pd_b vdd vdd}               0.15  0.13 1
+    ring xholdbottom2 n {bottom2 pd vss vss}              0.15  0.13 1
+    ring xtop3       p {top3 pbias vdd vdd}               6     0.36 2
+    ring xup3        p {out ring2 top3 vdd}               2     0.13 1
+    ring xdown3      n {out ring2 bottom3 vss}            1     0.13 1
+    ring xbottom3    n {bottom3 ictl vss vss}             3     0.36 2
+    ring xclamp3     n {out pd vss vss}                   0.15  0.13 1
+    ring xholdtop3   p {top3 pd_b vdd vdd}                0.15  0.13 1
+    ring xtop4       p {top4 pbias vdd vdd}               6     0.36 2
+    ring xup4        p {ring4 out top4 vdd}               2     0.13 1
+    ring xdown4      n {ring4 out bottom4 vss}            1     0.13 1
+    ring xbottom4    n {bottom4 ictl vss vss}             3     0.36 2
+    ring xclamp4     p {ring4 pd_b vdd vdd}               0.15  0.13 1
+    ring xholdbottom4 n {bottom4 pd vss vss}              0.15  0.13 1
+    ring xtop5       p {top5 pbias vdd vdd}               6     0.36 2
+    ring xup5        p {ring5 ring4 top5 vdd}             2     0.13 1
+    ring xdown5      n {ring5 ring4 bottom5 vss}          1     0.13 1
+    ring xbottom5    n {bottom5 ictl vss vss}             3     0.36 2
+    ring xclamp5     n {ring5 pd vss vss}                 0.15  0.13 1
+    ring xholdtop5   p {top5 pd_b vdd vdd}                0.15  0.13 1
+}
+
+# Floorplans, bottom to top
+# A row lists its fingers left to right: each name takes the next finger or segment of that
+# device. "|" lines the rows of a block up at that point, and "well=NET" starts a new NWell.
+# A channel lists its tracks bottom to top, and nets on one track must not overlap.
+# The vdd tie strip runs left to its trunk, so a well on another net must come last.
+set floorplan(reference) {
+    channel {{r1 r3 r5} {vss}}
+    row r {RDUMMY XR XR XR XR XR XR RDUMMY}
+    channel {{s2} {r2 r4} {r6} {vss}}
+    row n {XMIN XMCUT XMSC XMSU XMPDN XMPDC XMB2 XMB1
+           XM2 XM2 XM2 XM2 XM1 XM2 XM2 XM2 XM2
+           XMC2 XMC2 XMC2 XMC2 XMC1 XMC2 XMC2 XMC2 XMC2
+           XMNS XMNSC}
+    channel {{r6} {s2} {pd_b} {pd} {vb} {d1} {d2} {sense_tail} {sense}
+             {pullup} {vss} {vc} {vn} {vp} {ioff}}
+    row p {well=vdd XMIP XMPDP XMPS XMPU XMPB XMP1 XMP2 XMPO}
+}
+set floorplan(converter) {
+    channel {{r1b} {r3b} {r2b} {r2d} {r2f} {s1} {s3} {vss}}
+    row r {rdummy xr1 xr3 xr2 xr2 xr2 xr1 xr3 xr2 xr2 xr3 xr2 xr1 rdummy}
+    channel {{vss} {r1c} {r3c} {r2c} {r2e} {vdd} {n1} {n3} {n2}}
+    row n {xinvn xs2 xs1 xmn1 xmn3 xs3}
+    channel {{s1} {s3} {n1} {n3} {pd_b} {pd} {vin} {s2} {n2} {ndio} {nout} {iconv}}
+    row p {well=vdd xinvp xmoff xso
+           xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd
+           well=n2 xmp1 xmp1}
+}
+set floorplan(ring) {
+    row n {xpdn xictloff xcopyoff xcopysw xcopysw xcopy xcopy xdiode xdiode |
+           xbottom3 xbottom3 xdown3 xclamp3 |
+           xbottom4 xbottom4 xdown4 xholdbottom4 |
+           xbottom5 xbottom5 xdown5 xclamp5 |
+           xbottom1 xbottom1 xdown1 xclamp1 xholdbottom1 xholdmiddle1 |
+           xbottom2 xbottom2 xdown2 xholdbottom2 |}
+    channel {{out} {pd} {pd_b} {ictl} {copy} {pbias} {ring4} {ring5} {ring1} {ring2}
+             {bottom3 bottom4 bottom5 bottom1 bottom2} {top3 top4 top5 top1 top2} {middle1}}
+    row p {well=vdd xpdp xpbiasoff xpdiode xpdiode |
+           xtop3 xtop3 xup3 xholdtop3 |
+           xtop4 xtop4 xup4 xclamp4 |
+           xtop5 xtop5 xup5 xholdtop5 |
+           xtop1 xtop1 xup1 xgate1 xholdtop1 |
+           xtop2 xtop2 xup2 xclamp2 |}
+}
+
+# The starved inverter of each stage is one cell, placed five times
+set stage_cell tintune_ring_stage
+set stage_pattern {^x(top|up|down|bottom)([1-5])$}
+
+# Trunks on Metal4 at the left edge: the core's own nets first, at the same place in every
+# block, then each block's nets that run between channels
+set core_trunks {vss vdd pd ictl vin out}
+set local_trunks(reference) {s2 r6}
+set local_trunks(converter) {n1 s1 n3 s3 n2}
+set local_trunks(ring) {}
+set ports(reference) {vdd vss pd ioff}
+set ports(converter) {vdd vss vin pd iconv}
+set ports(ring) {vdd vss pd ictl out}
+set core_net(ioff) ictl
+set core_net(iconv) ictl
+set core_ports {vdd vss vin pd out}
+set blocks {reference converter ring}
+
+# Rules and pitches, in um
+set grid 0.005
+set track_pitch 0.45
+set trunk_pitch 0.5
+set via_rise 0.3        ;# terminal vias beyond the active edge
+set strip_rise 0.6      ;# tie strip centre beyond the terminal vias
+set side 0.45           ;# gate line left of the drain column
+set mos_gap 0.25
+set res_gap 0.48
+set well_gap 3.0        ;# NWells on different nets
+set margin 0.6
+
+set out_dir build/layout
+drc off
+if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
+
+# ---------------------------------------------------------------- drawing primitives
+
+proc on_grid {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    paint $layer
+}
+
+proc via1 {x y {pad vertical}} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$pad eq "vertical"} {
+        rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+    } else {
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    }
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
+# M3 pads run along the tracks, except in a stack where they stand like the stubs
+proc via2 {x y {pad horizontal}} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    if {$pad eq "horizontal"} {
+        rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    } else {
+        rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    }
+}
+
+proc via3 {x y {pad horizontal}} {
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    if {$pad eq "horizontal"} {
+        rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    } else {
+        rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    }
+}
+
+set current_cell ""
+proc edit_cell {name} {
+    global current_cell
+    if {$current_cell ne $name} {
+        load $name
+        select clear
+        set current_cell $name
+    }
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
+}
+
+proc label_port {name layer x y index} {
+    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}
+
+# ---------------------------------------------------------------- device cells
+
+# One cell for each size, measured from the generator's own labels, which are then removed
+set scratch tintune_scratch
+proc label_point {name} {
+    select clear
+    box values 0 0 0 0
+    findlabel $name
+    set b [box values]
+    return [list [lindex $b 0] [lindex $b 1]]
+}
+
+proc device_cell {type w l gate_side} {
+    global cells scratch
+    set key "$type $w $l $gate_side"
+    if {[info exists cells($key)]} {return $cells($key)}
+    edit_cell $scratch
+    box values 0 0 0 0
+    set instance "d[array size cells]"
+    if {$type eq "r"} {
+        magic::gencell sg13g2::rppd $instance w $w l $l m 1 nx 1 guard 0 bar 0 vias 0
+    } else {
+        set generator [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
+        set top [expr {$gate_side eq "top"}]
+        magic::gencell $generator $instance w $w l $l m 1 nf 1 guard 0 \
+            viasrc 0 viadrn 0 viagate 0 topc $top botc [expr {1 - $top}]
+    }
+    set name [instance list celldef $instance]
+    edit_cell $name
+    if {$type eq "r"} {
+        lassign [label_point R1] x top
+        lassign [label_point R2] x bottom
+        set geometry [dict create top $top bottom $bottom]
+    } else {
+        lassign [label_point D] drain centre
+        lassign [label_point S] source centre
+        lassign [label_point G] x gate
+        set geometry [dict create drain $drain source $source centre $centre gate $gate]
+    }
+    select top cell
+    lassign [box values] llx lly urx ury
+    erase labels
+    select clear
+    dict set geometry cell $name
+    dict set geometry box [list $llx $lly $urx $ury]
+    set cells($key) $geometry
+    return $geometry
+}
+
+# ---------------------------------------------------------------- netlist
+
+proc read_devices {} {
+    global devices device
+    foreach {block name type nets w l fingers} $devices {
+        if {$type eq "r"} {
+            if {[llength $nets] != $fingers + 1} {error "$name: $fingers segments need [expr {$fingers + 1}] nets"}
+        } elseif {[llength $nets] != 4} {
+            error "$name: a MOS has four nets"
+        }
+        set device($name) [dict create block $block type $type nets $nets w $w l $l \
+            fingers $fingers finger_w [expr {$type eq "r" ? $w : double($w) / $fingers}] used 0]
+    }
+}
+
+proc finger_of {name} {
+    global device
+    if {![info exists device($name)]} {error "row names unknown device $name"}
+    set record $device($name)
+    set used [dict get $record used]
+    if {$used >= [dict get $record fingers]} {error "$name has only [dict get $record fingers] fingers"}
+    dict set device($name) used [expr {$used + 1}]
+    return $used
+}
+
+# ---------------------------------------------------------------- one block
+
+# Terminals face their channel: rows of NMOS face up and rows of PMOS face down, each with
+# its tie strip between the row and the tracks. Resistor rows face both ways.
+proc row_facing {type} {
+    return [expr {$type eq "n" ? "up" : ($type eq "p" ? "down" : "both")}]
+}
+
+proc active_half {w} {
+    return [expr {max($w / 2.0, 0.15)}]
+}
+
+proc footprint {type geometry} {
+    global side
+    lassign [dict get $geometry box] llx lly urx ury
+    if {$type eq "r"} {return [list $llx $urx]}
+    return [list [expr {[dict get $geometry drain] - $side - 0.105}] [expr {[dict get $geometry source] + 0.15}]]
+}
+
+# "channel TRACKS" or "row TYPE FINGERS", in order
+proc floorplan_items {block} {
+    global floorplan
+    set words $floorplan($block)
+    set items {}
+    for {set i 0} {$i < [llength $words]} {} {
+        set kind [lindex $words $i]
+        if {$kind eq "channel"} {
+            lappend items [list channel [lindex $words [expr {$i + 1}]]]
+            incr i 2
+        } elseif {$kind eq "row"} {
+            lappend items [list row [lrange $words [expr {$i + 1}] [expr {$i + 2}]]]
+            incr i 3
+        } else {
+            error "$block floorplan: '$kind' is neither a row nor a channel"
+        }
+    }
+    return $items
+}
+
+proc draw_block {block} {
+    global floorplan device core_trunks local_trunks ports core_net stage_cell stage_pattern
+    global track_pitch trunk_pitch via_rise strip_rise side mos_gap res_gap well_gap margin
+    set cell tintune_$block
+
+    # device cells of each row, and the row's extent about its line
+    set items [floorplan_items $block]
+    set rows {}
+    foreach item $items {
+        lassign $item kind spec
+        if {$kind ne "row"} continue
+        lassign $spec type tokens
+        set facing [row_facing $type]
+        set gate_side [expr {$facing eq "up" ? "bottom" : "top"}]
+        set fingers {}
+        set above 0.0
+        set below 0.0
+        foreach token $tokens {
+            if {$token eq "|" || [string match well=* $token]} {lappend fingers $token; continue}
+            set number [finger_of $token]
+            set record $device($token)
+            if {[dict get $record block] ne $block} {error "$token is not in $block"}
+            if {[dict get $record type] ne $type} {error "$token does not belong in a row of $type"}
+            set w [dict get $record finger_w]
+            set geometry [device_cell $type $w [dict get $record l] $gate_side]
+            lassign [dict get $geometry box] llx lly urx ury
+            if {$type eq "r"} {
+                set above [expr {max($above, $ury)}]
+                set below [expr {min($below, $lly)}]
+            } elseif {$facing eq "up"} {
+                set offset [expr {[dict get $geometry centre] + [active_half $w]}]
+                set above [expr {max($above, $via_rise + 0.15)}]
+                set below [expr {min($below, $lly - $offset)}]
+            } else {
+                set offset [expr {[dict get $geometry centre] - [active_half $w]}]
+                set above [expr {max($above, $ury - $offset)}]
+                set below [expr {min($below, -$via_rise - 0.15)}]
+            }
+            lappend fingers [list $token $number $geometry]
+        }
+        lappend rows [dict create type $type facing $facing fingers $fingers above $above below $below]
+    }
+    foreach name [array names device] {
+        set record $device($name)
+        if {[dict get $record block] eq $block && [dict get $record used] != [dict get $record fingers]} {
+            error "$name: [dict get $record used] of [dict get $record fingers] fingers placed"
+        }
+    }
+
+    # vertical positions, bottom up
+    set y $margin
+    set r 0
+    set previous ""
+    set channels {}
+    foreach item $items {
+        lassign $item kind spec
+        if {$kind eq "channel"} {
+            set base $y
+            set lower_strip ""
+            if {$previous ne ""} {
+                set facing [dict get $previous facing]
+                if {$facing eq "up"} {
+                    set lower_strip [expr {[dict get $previous line] + $via_rise + $strip_rise}]
+                    set base [expr {$lower_strip + 0.14}]
+                }
+            }
+            set track [expr {$base + 0.5}]
+            set lines {}
+            foreach nets $spec {
+                lappend lines [list $track $nets]
+                set track [expr {$track + $track_pitch}]
+            }
+            lappend channels [dict create lines $lines]
+            set y [expr {$track - $track_pitch + 0.5}]
+            set previous ""
+            continue
+        }
+        set row [lindex $rows $r]
+        set facing [dict get $row facing]
+        if {$facing eq "down"} {
+            set strip [expr {$y + 0.14}]
+            dict set row strip $strip
+            set line [expr {$strip + $strip_rise + $via_rise}]
+        } elseif {$facing eq "both"} {
+            set line [expr {$y - [dict get $row below]}]
+        } else {
+            set line [expr {$y + 0.3 - [dict get $row below]}]
+        }
+        dict set row line $line
+        dict set row channel_below [expr {[llength $channels] - 1}]
+        dict set row channel_above [llength $channels]
+        set y [expr {$line + [dict get $row above]}]
+        lset rows $r $row
+        set previous $row
+        incr r
+    }
+    set height [expr {$y + $margin}]
+    if {$previous ne "" && [dict get $previous facing] eq "up"} {
+        error "$block: the top row faces up into no channel"
+    }
+
+    # trunk positions
+    set trunk_x [dict create]
+    set x 0.6
+    foreach net [concat $core_trunks $local_trunks($block)] {
+        dict set trunk_x $net $x
+        set x [expr {$x + $trunk_pitch}]
+    }
+    set start [expr {$x + 1.0}]
+    set port_nets {}
+    foreach port $ports($block) {
+        if {[info exists core_net($port)]} {dict set trunk_x $port [dict get $trunk_x $core_net($port)]}
+        lappend port_nets $port
+    }
+
+    # horizontal placement, with the rows lined up at each "|"
+    set count [llength $rows]
+    set cursor [lrepeat $count $start]
+    set row_end [lrepeat $count $start]
+    set positions [lrepeat $count {}]
+    set wells [lrepeat $count {}]
+    set next [lrepeat $count 0]
+    while 1 {
+        set busy 0
+        for {set r 0} {$r < $count} {incr r} {
+            set row [lindex $rows $r]
+            set fingers [dict get $row fingers]
+            set type [dict get $row type]
+            set k [lindex $next $r]
+            set x [lindex $cursor $r]
+            while {$k < [llength $fingers]} {
+                set finger [lindex $fingers $k]
+                incr k
+                if {$finger eq "|"} break
+                if {[string match well=* $finger]} {
+                    set segments [lindex $wells $r]
+                    if {[llength $segments] > 0} {
+                        lset segments end 2 [expr {$x - $mos_gap}]
+                        set x [expr {$x - $mos_gap + $well_gap}]
+                    }
+                    lappend segments [list [string range $finger 5 end] $x $x]
+                    lset wells $r $segments
+                    continue
+                }
+                lassign $finger token number geometry
+                lassign [footprint $type $geometry] left right
+                set origin [expr {$x - $left}]
+                set placed [lindex $positions $r]
+                lappend placed [list $token $number $geometry $origin]
+                lset positions $r $placed
+                set x [expr {$origin + $right + ($type eq "r" ? $res_gap : $mos_gap)}]
+                lset row_end $r $x
+            }
+            lset next $r $k
+            lset cursor $r $x
+            if {$k < [llength $fingers]} {set busy 1}
+        }
+        if {!$busy} break
+        set cursor [lrepeat $count [tcl::mathfunc::max {*}$cursor]]
+    }
+    for {set r 0} {$r < $count} {incr r} {
+        set segments [lindex $wells $r]
+        if {[llength $segments] > 0} {
+            lset segments end 2 [expr {[lindex $row_end $r] - $mos_gap}]
+            lset wells $r $segments
+        }
+    }
+    set width [expr {[tcl::mathfunc::max {*}$row_end] + $margin}]
+
+    # devices and their terminal metal
+    set terminals {}
+    set stages [dict create]
+    set stage_layout [dict create]
+    for {set r 0} {$r < $count} {incr r} {
+        set row [lindex $rows $r]
+        set type [dict get $row type]
+        set facing [dict get $row facing]
+        set line [dict get $row line]
+        set extent [list 1e9 -1e9]
+        foreach placed [lindex $positions $r] {
+            lassign $placed token number geometry origin
+            set record $device($token)
+            set nets [dict get $record nets]
+            set w [dict get $record finger_w]
+            lassign [footprint $type $geometry] left right
+            lset extent 0 [expr {min([lindex $extent 0], $origin + $left)}]
+            lset extent 1 [expr {max([lindex $extent 1], $origin + $right)}]
+            if {$type eq "r"} {
+                set y $line
+            } elseif {$facing eq "up"} {
+                set y [expr {$line - [dict get $geometry centre] - [active_half $w]}]
+            } else {
+                set y [expr {$line - [dict get $geometry centre] + [active_half $w]}]
+            }
+
+            # a stage device goes into the stage cell, relative to the stage's first finger
+            set target $cell
+            set shift 0.0
+            set draw 1
+            if {[regexp $stage_pattern $token -> part stage]} {
+                if {![dict exists $stages $stage]} {dict set stages $stage $origin}
+                set shift [dict get $stages $stage]
+                set target $stage_cell
+                set relative [on_grid [expr {$origin - $shift}]]
+                set key "$part $number"
+                if {[dict exists $stage_layout $key] && [dict get $stage_layout $key] != $relative} {
+                    error "stage $stage differs from the others at $part"
+                }
+                dict set stage_layout $key $relative
+                set draw [expr {$stage == 1}]
+            }
+            set local_x [expr {$origin - $shift}]
+            if {$draw} {
+                edit_cell $target
+                place [dict get $geometry cell] $local_x $y
+            }
+
+            if {$type eq "r"} {
+                if {$number % 2 == 0} {
+                    lassign [lrange $nets $number end] top_net bottom_net
+                } else {
+                    lassign [lrange $nets $number end] bottom_net top_net
+                }
+                set top [expr {$y + [dict get $geometry top]}]
+                set bottom [expr {$y + [dict get $geometry bottom]}]
+                set half [expr {$w / 2.0 - 0.02}]
+                edit_cell $cell
+                foreach end [list $top $bottom] {
+                    rect m1 [expr {$origin - $half}] [expr {$end - 0.145}] [expr {$origin + $half}] [expr {$end + 0.145}]
+                    via1 $origin $end horizontal
+                }
+                lappend terminals [list $origin $top $top_net up [dict get $row channel_above] $cell 0.0 1 {}]
+                lappend terminals [list $origin $bottom $bottom_net down [dict get $row channel_below] $cell 0.0 1 {}]
+                continue
+            }
+
+            lassign $nets drain_net gate_net source_net bulk_net
+            set centre [expr {$y + [dict get $geometry centre]}]
+            set gate [expr {$y + [dict get $geometry gate]}]
+            set drain [dict get $geometry drain]
+            set source [dict get $geometry source]
+            set gate_line [expr {$drain - $side}]
+            if {$facing eq "up"} {
+                set via [expr {$line + $via_rise}]
+                set channel [dict get $row channel_above]
+                set reach [expr {$via + 0.15}]
+            } else {
+                set via [expr {$line - $via_rise}]
+                set channel [dict get $row channel_below]
+                set reach [expr {$via - 0.15}]
+            }
+            if {$draw} {
+                foreach column [list $drain $source] {
+                    set cx [expr {$local_x + $column}]
+                    rect m1 [expr {$cx - 0.13}] [expr {min($centre, $reach)}] \
+                        [expr {$cx + 0.13}] [expr {max($centre, $reach)}]
+                }
+
+                # The gate joins its side line beyond the pad, clear of the drain metal, because
+                # a long gate over a narrow finger brings its pad within 0.18 um of the drain.
+                set outward [expr {$gate > $centre ? 1 : -1}]
+                set edge [expr {$centre + $outward * max($w / 2.0 - 0.07, 0.08)}]
+                set inner [expr {$outward * max($outward * ($gate - $outward * 0.08), $outward * ($edge + $outward * 0.18))}]
+                set outer [expr {$outward * max($outward * ($gate + $outward * 0.08), $outward * ($inner + $outward * 0.16))}]
+                set gx [expr {$local_x + $gate_line}]
+                rect m1 [expr {$gx - 0.105}] [expr {min($inner, $outer)}] $local_x [expr {max($inner, $outer)}]
+                rect m1 [expr {$gx - 0.105}] [expr {min($inner, $outer, $reach)}] \
+                    [expr {$gx + 0.105}] [expr {max($inner, $outer, $reach)}]
+                foreach column [list $gate_line $drain $source] {
+                    via1 [expr {$local_x + $column}] $via
+                }
+            }
+            foreach column [list $gate_line $drain $source] net [list $gate_net $drain_net $source_net] part [list gate drain source] {
+                set key [expr {$target eq $cell ? "" : "$part $number $column"}]
+                lappend terminals [list [expr {$origin + $column}] $via $net $facing $channel $target $shift $draw $key]
+            }
+
+            # bulk
+            if {$type eq "n" && $bulk_net ne "vss"} {error "$token: NMOS bulk must be vss"}
+            if {$type eq "p"} {
+                set well ""
+                foreach segment [lindex $wells $r] {
+                    lassign $segment net x1 x2
+                    if {$origin >= $x1 && $origin <= $x2} {set well $net}
+                }
+                if {$well ne $bulk_net} {error "$token: bulk $bulk_net sits in the $well well"}
+            }
+        }
+        dict set row extent $extent
+        lset rows $r $row
+    }
+
+    edit_cell $cell
+    dict for {stage origin} $stages {
+        place $stage_cell $origin 0
+    }
+
+    # tie strips and wells
+    set strips {}
+    for {set r 0} {$r < $count} {incr r} {
+        set row [lindex $rows $r]
+        set type [dict get $row type]
+        if {$type eq "r"} continue
+        lassign [dict get $row extent] x1 x2
+        set line [dict get $row line]
+        if {$type eq "n"} {
+            set strip [expr {$line + $via_rise + $strip_rise}]
+            lappend strips [list [dict get $row channel_above] up vss $x1 $x2 $strip psc psd]
+        } else {
+            set strip [dict get $row strip]
+            set top [expr {$line + [dict get $row above] + 0.1}]
+            foreach segment [lindex $wells $r] {
+                lassign $segment net w1 w2
+                lappend strips [list [dict get $row channel_below] down $net $w1 $w2 $strip nsc nsd]
+                rect nwell [expr {$w1 - 0.4}] [expr {$strip - 0.55}] [expr {$w2 + 0.4}] $top
+            }
+        }
+    }
+    foreach strip $strips {
+        lassign $strip channel facing net x1 x2 y contact diffusion
+        rect $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+        rect $contact $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+        set left $x1
+        if {$net in {vss vdd}} {
+            set x [dict get $trunk_x $net]
+            set left [expr {$x - 0.36}]
+            via1 $x $y horizontal
+            via2 $x $y horizontal
+            via3 $x $y horizontal
+            rect m2 [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
+            rect m3 [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
+        }
+        rect m1 $left [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+    }
+
+    # stubs to tracks and strips
+    # A supply stub ends on its tie strip. Any other net goes on to its track and picks up a
+    # strip of its own on the way.
+    set spans [dict create]
+    set hardware [dict create]
+    foreach terminal $terminals {
+        lassign $terminal x via net facing channel target shift draw key
+        if {$channel < 0 || $channel >= [llength $channels]} {error "$block: $net faces no channel"}
+        set track ""
+        foreach line [dict get [lindex $channels $channel] lines] {
+            if {$net in [lindex $line 1]} {set track [lindex $line 0]}
+        }
+        set strip ""
+        foreach candidate $strips {
+            lassign $candidate strip_channel strip_facing strip_net x1 x2 y
+            if {$strip_channel == $channel && $strip_facing eq $facing && $strip_net eq $net
+                && $x >= $x1 - 0.6 && $x <= $x2 + 0.6} {
+                set strip $y
+            }
+        }
+        if {$strip ne "" && $net in {vss vdd}} {set track ""}
+        if {$track eq "" && $strip eq ""} {error "$block: $net has no track or strip in channel $channel"}
+        if {$facing eq "up"} {
+            set end [expr {$track eq "" ? $strip : $track}]
+            rect m2 [expr {$x - 0.1}] $via [expr {$x + 0.1}] [expr {$end + 0.145}]
+            if {$track ne ""} {via2 $x $track}
+            if {$strip ne ""} {via1 $x $strip horizontal}
+        } else {
+            # Downward terminals reach their strip on Metal2, which no upward stub gets near, and
+            # their track on Metal4. The stack's own pads reach into the row for their area.
+            if {$key ne ""} {
+                set signature [list [expr {$track ne ""}] [expr {$strip ne ""}]]
+                if {[dict exists $hardware $key] && [dict get $hardware $key] ne $signature} {
+                    error "$block: the stages differ in the wiring of $key"
+                }
+                dict set hardware $key $signature
+            }
+            if {$draw} {
+                edit_cell $target
+                set lx [expr {$x - $shift}]
+                if {$strip ne ""} {
+                    rect m2 [expr {$lx - 0.1}] [expr {$strip - 0.145}] [expr {$lx + 0.1}] $via
+                    via1 $lx $strip horizontal
+                }
+                if {$track ne ""} {
+                    via2 $lx $via vertical
+                    via3 $lx $via vertical
+                    rect m2 [expr {$lx - 0.1}] [expr {$via - 0.145}] [expr {$lx + 0.1}] [expr {$via + 0.575}]
+                    rect m3 [expr {$lx - 0.1}] [expr {$via - 0.145}] [expr {$lx + 0.1}] [expr {$via + 0.575}]
+                }
+                edit_cell $cell
+            }
+            if {$track ne ""} {
+                rect m4 [expr {$x - 0.1}] [expr {$track - 0.145}] [expr {$x + 0.1}] [expr {$via + 0.145}]
+                via3 $x $track
+            }
+        }
+        if {$track ne ""} {
+            set key [list $channel $net]
+            if {[dict exists $spans $key]} {
+                lassign [dict get $spans $key] x1 x2
+                dict set spans $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}] $track]
+            } else {
+                dict set spans $key [list $x $x $track]
+            }
+        }
+    }
+
+    # tracks, and trunks where a net leaves its channel or is a port
+    set channels_of [dict create]
+    dict for {key span} $spans {
+        dict lappend channels_of [lindex $key 1] [lindex $key 0]
+    }
+    set trunk_tracks [dict create]
+    dict for {key span} $spans {
+        lassign $key channel net
+        lassign $span x1 x2 y
+        if {[llength [dict get $channels_of $net]] > 1 || $net in $port_nets} {
+            if {![dict exists $trunk_x $net]} {error "$block: $net runs between channels but has no trunk"}
+            set x1 [dict get $trunk_x $net]
+            via3 $x1 $y
+            dict lappend trunk_tracks $net $y
+        }
+        dict set spans $key [list $x1 $x2 $y]
+        rect m3 [expr {$x1 - 0.145}] [expr {$y - 0.1}] [expr {$x2 + 0.145}] [expr {$y + 0.1}]
+    }
+    set all_spans [dict values $spans]
+    for {set i 0} {$i < [llength $all_spans]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $all_spans]} {incr j} {
+            lassign [lindex $all_spans $i] a1 a2 ay
+            lassign [lindex $all_spans $j] b1 b2 by
+            if {abs($ay - $by) < 0.01 && $a1 < $b2 + 0.6 && $b1 < $a2 + 0.6} {
+                error "$block: two nets overlap on the track at $ay"
+            }
+        }
+    }
+    foreach net $port_nets {
+        set x [dict get $trunk_x $net]
+        rect m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
+    }
+    dict for {net ys} $trunk_tracks {
+        if {$net in $port_nets} continue
+        set x [dict get $trunk_x $net]
+        rect m4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] \
+            [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
+    }
+
+    return [dict create height $height width $width trunk_x $trunk_x]
+}
+
+# ---------------------------------------------------------------- core
+
+proc build_core {} {
+    global blocks ports core_ports scratch out_dir
+    read_devices
+
+    file mkdir $out_dir
+    set offset 0.0
+    set top_width 0.0
+    foreach block $blocks {
+        set result [draw_block $block]
+        set origin($block) $offset
+        set trunk_x [dict get $result trunk_x]
+        set offset [expr {$offset + [dict get $result height]}]
+        set top_width [expr {max($top_width, [dict get $result width])}]
+        if {$block eq "reference"} {
+            edit_cell tintune_reference
+            set index 1
+            foreach port $ports(reference) {
+                label_port $port m4 [dict get $trunk_x $port] [expr {[dict get $result height] / 2.0}] $index
+                incr index
+            }
+        }
+    }
+
+    edit_cell tintune_core
+    foreach block $blocks {
+        place tintune_$block 0 $origin($block)
+    }
+    set index 1
+    foreach port $core_ports {
+        set x [dict get $trunk_x $port]
+        rect m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $offset
+        label_port $port m4 $x [expr {$offset / 2.0}] $index
+        incr index
+    }
+
+    puts "tintune_core: [format %.2f $top_width] um x [format %.2f $offset] um"
+    cellname delete $scratch
+    edit_cell tintune_core
+    gds write $out_dir/tintune_core.gds
+}
+
+# Magic itself exits with 0 after an error, so the script sets the status
+if {[catch build_core message]} {
+    puts stderr "tintune_core.tcl: $message"
+    exit 1
+}
+quit -noprompt
