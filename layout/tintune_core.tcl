@@ -118,32 +118,37 @@ set floorplan(converter) {
            well=n2 xmp1 xmp1}
 }
 set floorplan(ring) {
-    row n {xpdn xictloff xcopyoff xcopysw xcopysw xcopy xcopy xdiode xdiode |
-           xbottom3 xbottom3 xdown3 xclamp3 |
-           xbottom4 xbottom4 xdown4 xholdbottom4 |
-           xbottom5 xbottom5 xdown5 xclamp5 |
-           xbottom1 xbottom1 xdown1 xclamp1 xholdbottom1 xholdmiddle1 |
-           xbottom2 xbottom2 xdown2 xholdbottom2 |}
-    channel {{out} {pd} {pd_b} {ictl} {copy} {pbias} {ring4} {ring5} {ring1} {ring2}
-             {bottom3 bottom4 bottom5 bottom1 bottom2} {top3 top4 top5 top1 top2} {middle1}}
-    row p {well=vdd xpdp xpbiasoff xpdiode xpdiode |
-           xtop3 xtop3 xup3 xholdtop3 |
-           xtop4 xtop4 xup4 xclamp4 |
-           xtop5 xtop5 xup5 xholdtop5 |
-           xtop1 xtop1 xup1 xgate1 xholdtop1 |
-           xtop2 xtop2 xup2 xclamp2 |}
+    channel {{pd} {pd_b} {ictl} {copy} {pbias}}
+    row n {strip=down
+           xpdn:flip xictloff:flip xcopyoff:flip xcopysw:flip xcopysw:flip xcopy:flip xcopy:flip
+           xdiode:flip xdiode:flip |
+           xbottom1:gate xbottom1:gate xdown1:swap xclamp1:gate xholdbottom1:gate xholdmiddle1:gate |
+           xbottom2:gate xbottom2:gate xdown2:swap xholdbottom2:gate |
+           xbottom3:gate xbottom3:gate xdown3:swap xclamp3:gate |
+           xbottom4:gate xbottom4:gate xdown4:swap xholdbottom4:gate |
+           xbottom5:gate xbottom5:gate xdown5:swap xclamp5:gate |}
+    channel {{vss} {bottom1 bottom2 bottom3 bottom4 bottom5} {ring1 out} {middle1 ring2 ring4}
+             {top1 top2 top3 top4 top5} {ring5} {vdd}}
+    row p {well=vdd strip=up
+           xpdp:flip xpbiasoff:flip xpdiode:flip xpdiode:flip |
+           xtop1:gate xtop1:gate xup1:swap xgate1:gate xholdtop1:gate |
+           xtop2:gate xtop2:gate xup2:swap xclamp2:gate |
+           xtop3:gate xtop3:gate xup3:swap xholdtop3:gate |
+           xtop4:gate xtop4:gate xup4:swap xclamp4:gate |
+           xtop5:gate xtop5:gate xup5:swap xholdtop5:gate |}
+    channel {{pbias} {pd} {pd_b}}
 }
 
 # The starved inverter of each stage is one cell, placed five times
 set stage_cell tintune_ring_stage
 set stage_pattern {^x(top|up|down|bottom)([1-5])$}
 
-# Trunks on Metal4 at the left edge: the core's own nets first, at the same place in every
-# block, then each block's nets that run between channels
-set core_trunks {vss vdd pd ictl vin out}
+# Trunks on Metal4 at the left edge: the nets that the blocks share first, at the same place
+# in every block, then each block's nets that run between channels
+set shared_trunks {vss vdd pd ictl}
 set local_trunks(reference) {s2 r6}
 set local_trunks(converter) {n1 s1 n3 s3 n2}
-set local_trunks(ring) {}
+set local_trunks(ring) {pd_b pbias}
 set ports(reference) {vdd vss pd ioff}
 set ports(converter) {vdd vss vin pd iconv}
 set ports(ring) {vdd vss pd ictl out}
@@ -310,10 +315,16 @@ proc finger_of {name} {
 
 # ---------------------------------------------------------------- one block
 
-# Terminals face their channel: rows of NMOS face up and rows of PMOS face down, each with
-# its tie strip between the row and the tracks. Resistor rows face both ways.
+# A row of NMOS faces up and a row of PMOS down, towards the channel between them, and
+# so does its tie strip unless "strip=" says otherwise. A finger written NAME:flip faces the
+# other channel, and NAME:gate turns only its gate there. NAME:swap puts the source beside the
+# gate line and the drain on the far side. Resistor rows face both ways.
 proc row_facing {type} {
     return [expr {$type eq "n" ? "up" : ($type eq "p" ? "down" : "both")}]
+}
+
+proc opposite {facing} {
+    return [expr {$facing eq "up" ? "down" : "up"}]
 }
 
 proc active_half {w} {
@@ -347,47 +358,69 @@ proc floorplan_items {block} {
     return $items
 }
 
+# Device cells and vertical extents of one row. Fingers facing up have their active top on
+# the row's line and fingers facing down their active bottom at the line less the row's
+# height, so both sets of vias clear every finger.
+proc build_row {block type tokens} {
+    global device via_rise
+    set facing [row_facing $type]
+    set strip_side $facing
+    set fingers {}
+    set rise 0.0
+    set fall 0.0
+    set sides {}
+    foreach token $tokens {
+        if {$token eq "|" || [string match well=* $token]} {lappend fingers $token; continue}
+        if {[string match strip=* $token]} {set strip_side [string range $token 6 end]; continue}
+        set options [lassign [split $token :] name]
+        set number [finger_of $name]
+        set record $device($name)
+        if {[dict get $record block] ne $block} {error "$name is not in $block"}
+        if {[dict get $record type] ne $type} {error "$name does not belong in a row of $type"}
+        set w [dict get $record finger_w]
+        if {$type eq "r"} {
+            set geometry [device_cell r $w [dict get $record l] top]
+            lassign [dict get $geometry box] llx lly urx ury
+            set rise [expr {max($rise, $ury)}]
+            set fall [expr {min($fall, $lly)}]
+            lappend fingers [dict create name $name number $number geometry $geometry]
+            continue
+        }
+        foreach option $options {
+            if {$option ni {flip gate swap}} {error "$token: unknown option $option"}
+        }
+        set device_facing [expr {"flip" in $options ? [opposite $facing] : $facing}]
+        set gate_facing [expr {"gate" in $options ? [opposite $device_facing] : $device_facing}]
+        set geometry [device_cell $type $w [dict get $record l] \
+            [expr {$device_facing eq "up" ? "bottom" : "top"}]]
+        lassign [dict get $geometry box] llx lly urx ury
+        set centre [dict get $geometry centre]
+        if {$device_facing eq "up"} {
+            set rise [expr {max($rise, $centre + [active_half $w] - $lly)}]
+        } else {
+            set fall [expr {max($fall, $ury - $centre + [active_half $w])}]
+        }
+        lappend sides $device_facing $gate_facing
+        lappend fingers [dict create name $name number $number geometry $geometry \
+            facing $device_facing gate_facing $gate_facing swap [expr {"swap" in $options}]]
+    }
+    if {$type eq "r"} {
+        return [dict create type r fingers $fingers above $rise below $fall up 1 down 1 strip ""]
+    }
+    return [dict create type $type fingers $fingers height [expr {max($rise, $fall)}] \
+        up [expr {"up" in $sides}] down [expr {"down" in $sides}] strip $strip_side]
+}
+
 proc draw_block {block} {
-    global floorplan device core_trunks local_trunks ports core_net stage_cell stage_pattern
+    global device shared_trunks local_trunks ports core_net stage_cell stage_pattern
     global track_pitch trunk_pitch via_rise strip_rise side mos_gap res_gap well_gap margin
     set cell tintune_$block
 
-    # device cells of each row, and the row's extent about its line
     set items [floorplan_items $block]
     set rows {}
     foreach item $items {
         lassign $item kind spec
-        if {$kind ne "row"} continue
-        lassign $spec type tokens
-        set facing [row_facing $type]
-        set gate_side [expr {$facing eq "up" ? "bottom" : "top"}]
-        set fingers {}
-        set above 0.0
-        set below 0.0
-        foreach token $tokens {
-            if {$token eq "|" || [string match well=* $token]} {lappend fingers $token; continue}
-            set number [finger_of $token]
-            set record $device($token)
-            if {[dict get $record block] ne $block} {error "$token is not in $block"}
-            if {[dict get $record type] ne $type} {error "$token does not belong in a row of $type"}
-            set w [dict get $record finger_w]
-            set geometry [device_cell $type $w [dict get $record l] $gate_side]
-            lassign [dict get $geometry box] llx lly urx ury
-            if {$type eq "r"} {
-                set above [expr {max($above, $ury)}]
-                set below [expr {min($below, $lly)}]
-            } elseif {$facing eq "up"} {
-                set offset [expr {[dict get $geometry centre] + [active_half $w]}]
-                set above [expr {max($above, $via_rise + 0.15)}]
-                set below [expr {min($below, $lly - $offset)}]
-            } else {
-                set offset [expr {[dict get $geometry centre] - [active_half $w]}]
-                set above [expr {max($above, $ury - $offset)}]
-                set below [expr {min($below, -$via_rise - 0.15)}]
-            }
-            lappend fingers [list $token $number $geometry]
-        }
-        lappend rows [dict create type $type facing $facing fingers $fingers above $above below $below]
+        if {$kind eq "row"} {lappend rows [build_row $block {*}$spec]}
     }
     foreach name [array names device] {
         set record $device($name)
@@ -399,21 +432,11 @@ proc draw_block {block} {
     # vertical positions, bottom up
     set y $margin
     set r 0
-    set previous ""
     set channels {}
     foreach item $items {
         lassign $item kind spec
         if {$kind eq "channel"} {
-            set base $y
-            set lower_strip ""
-            if {$previous ne ""} {
-                set facing [dict get $previous facing]
-                if {$facing eq "up"} {
-                    set lower_strip [expr {[dict get $previous line] + $via_rise + $strip_rise}]
-                    set base [expr {$lower_strip + 0.14}]
-                }
-            }
-            set track [expr {$base + 0.5}]
+            set track [expr {$y + 0.5}]
             set lines {}
             foreach nets $spec {
                 lappend lines [list $track $nets]
@@ -421,45 +444,57 @@ proc draw_block {block} {
             }
             lappend channels [dict create lines $lines]
             set y [expr {$track - $track_pitch + 0.5}]
-            set previous ""
             continue
         }
         set row [lindex $rows $r]
-        set facing [dict get $row facing]
-        if {$facing eq "down"} {
-            set strip [expr {$y + 0.14}]
-            dict set row strip $strip
-            set line [expr {$strip + $strip_rise + $via_rise}]
-        } elseif {$facing eq "both"} {
-            set line [expr {$y - [dict get $row below]}]
-        } else {
-            set line [expr {$y + 0.3 - [dict get $row below]}]
-        }
-        dict set row line $line
         dict set row channel_below [expr {[llength $channels] - 1}]
         dict set row channel_above [llength $channels]
-        set y [expr {$line + [dict get $row above]}]
+        if {[dict get $row type] eq "r"} {
+            set line [expr {$y - [dict get $row below]}]
+            dict set row line $line
+            set y [expr {$line + [dict get $row above]}]
+        } else {
+            if {[dict get $row strip] eq "down"} {
+                dict set row strip_y [expr {$y + 0.14}]
+                set low [expr {$y + 0.14 + $strip_rise}]
+            } elseif {[dict get $row down]} {
+                set low [expr {$y + 0.15}]
+            } else {
+                set low [expr {$y - 0.1}]
+            }
+            dict set row via_down $low
+            set top [expr {$low + $via_rise + [dict get $row height]}]
+            dict set row line $top
+            dict set row via_up [expr {$top + $via_rise}]
+            if {[dict get $row strip] eq "up"} {
+                dict set row strip_y [expr {$top + $via_rise + $strip_rise}]
+                set y [expr {$top + $via_rise + $strip_rise + 0.14}]
+            } elseif {[dict get $row up]} {
+                set y [expr {$top + $via_rise + 0.15}]
+            } else {
+                set y [expr {$top + 0.3}]
+            }
+        }
         lset rows $r $row
-        set previous $row
         incr r
     }
     set height [expr {$y + $margin}]
-    if {$previous ne "" && [dict get $previous facing] eq "up"} {
-        error "$block: the top row faces up into no channel"
-    }
 
     # trunk positions
     set trunk_x [dict create]
     set x 0.6
-    foreach net [concat $core_trunks $local_trunks($block)] {
+    foreach net [concat $shared_trunks $local_trunks($block)] {
         dict set trunk_x $net $x
         set x [expr {$x + $trunk_pitch}]
     }
     set start [expr {$x + 1.0}]
-    set port_nets {}
+    set trunk_ports {}
     foreach port $ports($block) {
-        if {[info exists core_net($port)]} {dict set trunk_x $port [dict get $trunk_x $core_net($port)]}
-        lappend port_nets $port
+        set net [expr {[info exists core_net($port)] ? $core_net($port) : $port}]
+        if {$net in $shared_trunks} {
+            dict set trunk_x $port [dict get $trunk_x $net]
+            lappend trunk_ports $port
+        }
     }
 
     # horizontal placement, with the rows lined up at each "|"
@@ -491,11 +526,11 @@ proc draw_block {block} {
                     lset wells $r $segments
                     continue
                 }
-                lassign $finger token number geometry
-                lassign [footprint $type $geometry] left right
+                lassign [footprint $type [dict get $finger geometry]] left right
                 set origin [expr {$x - $left}]
+                dict set finger origin $origin
                 set placed [lindex $positions $r]
-                lappend placed [list $token $number $geometry $origin]
+                lappend placed $finger
                 lset positions $r $placed
                 set x [expr {$origin + $right + ($type eq "r" ? $res_gap : $mos_gap)}]
                 lset row_end $r $x
@@ -523,24 +558,19 @@ proc draw_block {block} {
     for {set r 0} {$r < $count} {incr r} {
         set row [lindex $rows $r]
         set type [dict get $row type]
-        set facing [dict get $row facing]
         set line [dict get $row line]
         set extent [list 1e9 -1e9]
-        foreach placed [lindex $positions $r] {
-            lassign $placed token number geometry origin
+        foreach finger [lindex $positions $r] {
+            set token [dict get $finger name]
+            set number [dict get $finger number]
+            set geometry [dict get $finger geometry]
+            set origin [dict get $finger origin]
             set record $device($token)
             set nets [dict get $record nets]
             set w [dict get $record finger_w]
             lassign [footprint $type $geometry] left right
             lset extent 0 [expr {min([lindex $extent 0], $origin + $left)}]
             lset extent 1 [expr {max([lindex $extent 1], $origin + $right)}]
-            if {$type eq "r"} {
-                set y $line
-            } elseif {$facing eq "up"} {
-                set y [expr {$line - [dict get $geometry centre] - [active_half $w]}]
-            } else {
-                set y [expr {$line - [dict get $geometry centre] + [active_half $w]}]
-            }
 
             # a stage device goes into the stage cell, relative to the stage's first finger
             set target $cell
@@ -559,12 +589,11 @@ proc draw_block {block} {
                 set draw [expr {$stage == 1}]
             }
             set local_x [expr {$origin - $shift}]
-            if {$draw} {
-                edit_cell $target
-                place [dict get $geometry cell] $local_x $y
-            }
 
             if {$type eq "r"} {
+                set y $line
+                edit_cell $cell
+                place [dict get $geometry cell] $origin $y
                 if {$number % 2 == 0} {
                     lassign [lrange $nets $number end] top_net bottom_net
                 } else {
@@ -573,7 +602,6 @@ proc draw_block {block} {
                 set top [expr {$y + [dict get $geometry top]}]
                 set bottom [expr {$y + [dict get $geometry bottom]}]
                 set half [expr {$w / 2.0 - 0.02}]
-                edit_cell $cell
                 foreach end [list $top $bottom] {
                     rect m1 [expr {$origin - $half}] [expr {$end - 0.145}] [expr {$origin + $half}] [expr {$end + 0.145}]
                     via1 $origin $end horizontal
@@ -583,26 +611,36 @@ proc draw_block {block} {
                 continue
             }
 
+            set facing [dict get $finger facing]
+            set gate_facing [dict get $finger gate_facing]
+            if {$facing eq "up"} {
+                set y [expr {$line - [dict get $geometry centre] - [active_half $w]}]
+            } else {
+                set y [expr {$line - [dict get $row height] - [dict get $geometry centre] + [active_half $w]}]
+            }
+            if {$draw} {
+                edit_cell $target
+                place [dict get $geometry cell] $local_x $y
+            }
             lassign $nets drain_net gate_net source_net bulk_net
+            if {[dict get $finger swap]} {
+                lassign [list $source_net $drain_net] drain_net source_net
+            }
             set centre [expr {$y + [dict get $geometry centre]}]
             set gate [expr {$y + [dict get $geometry gate]}]
             set drain [dict get $geometry drain]
             set source [dict get $geometry source]
             set gate_line [expr {$drain - $side}]
-            if {$facing eq "up"} {
-                set via [expr {$line + $via_rise}]
-                set channel [dict get $row channel_above]
-                set reach [expr {$via + 0.15}]
-            } else {
-                set via [expr {$line - $via_rise}]
-                set channel [dict get $row channel_below]
-                set reach [expr {$via - 0.15}]
+            foreach which {sd gate} way [list $facing $gate_facing] {
+                set via_of($which) [dict get $row via_$way]
+                set reach_of($which) [expr {$via_of($which) + ($way eq "up" ? 0.15 : -0.15)}]
+                set faces($which) [dict get $row [expr {$way eq "up" ? "channel_above" : "channel_below"}]]
             }
             if {$draw} {
                 foreach column [list $drain $source] {
                     set cx [expr {$local_x + $column}]
-                    rect m1 [expr {$cx - 0.13}] [expr {min($centre, $reach)}] \
-                        [expr {$cx + 0.13}] [expr {max($centre, $reach)}]
+                    rect m1 [expr {$cx - 0.13}] [expr {min($centre, $reach_of(sd))}] \
+                        [expr {$cx + 0.13}] [expr {max($centre, $reach_of(sd))}]
                 }
 
                 # The gate joins its side line beyond the pad, clear of the drain metal, because
@@ -613,15 +651,20 @@ proc draw_block {block} {
                 set outer [expr {$outward * max($outward * ($gate + $outward * 0.08), $outward * ($inner + $outward * 0.16))}]
                 set gx [expr {$local_x + $gate_line}]
                 rect m1 [expr {$gx - 0.105}] [expr {min($inner, $outer)}] $local_x [expr {max($inner, $outer)}]
-                rect m1 [expr {$gx - 0.105}] [expr {min($inner, $outer, $reach)}] \
-                    [expr {$gx + 0.105}] [expr {max($inner, $outer, $reach)}]
-                foreach column [list $gate_line $drain $source] {
-                    via1 [expr {$local_x + $column}] $via
+                rect m1 [expr {$gx - 0.105}] [expr {min($inner, $outer, $reach_of(gate))}] \
+                    [expr {$gx + 0.105}] [expr {max($inner, $outer, $reach_of(gate))}]
+                via1 $gx $via_of(gate)
+                foreach column [list $drain $source] {
+                    via1 [expr {$local_x + $column}] $via_of(sd)
                 }
             }
-            foreach column [list $gate_line $drain $source] net [list $gate_net $drain_net $source_net] part [list gate drain source] {
+            foreach column [list $gate_line $drain $source] net [list $gate_net $drain_net $source_net] \
+                    part [list gate drain source] {
+                set which [expr {$part eq "gate" ? "gate" : "sd"}]
+                set way [expr {$which eq "gate" ? $gate_facing : $facing}]
                 set key [expr {$target eq $cell ? "" : "$part $number $column"}]
-                lappend terminals [list [expr {$origin + $column}] $via $net $facing $channel $target $shift $draw $key]
+                lappend terminals [list [expr {$origin + $column}] $via_of($which) $net $way $faces($which) \
+                    $target $shift $draw $key]
             }
 
             # bulk
@@ -651,17 +694,18 @@ proc draw_block {block} {
         set type [dict get $row type]
         if {$type eq "r"} continue
         lassign [dict get $row extent] x1 x2
-        set line [dict get $row line]
+        set side_of_strip [dict get $row strip]
+        set strip [dict get $row strip_y]
+        set channel [dict get $row [expr {$side_of_strip eq "up" ? "channel_above" : "channel_below"}]]
         if {$type eq "n"} {
-            set strip [expr {$line + $via_rise + $strip_rise}]
-            lappend strips [list [dict get $row channel_above] up vss $x1 $x2 $strip psc psd]
+            lappend strips [list $channel $side_of_strip vss $x1 $x2 $strip psc psd]
         } else {
-            set strip [dict get $row strip]
-            set top [expr {$line + [dict get $row above] + 0.1}]
+            set low [expr {min($strip, [dict get $row via_down]) - 0.55}]
+            set high [expr {max($strip, [dict get $row via_up]) + 0.55}]
             foreach segment [lindex $wells $r] {
                 lassign $segment net w1 w2
-                lappend strips [list [dict get $row channel_below] down $net $w1 $w2 $strip nsc nsd]
-                rect nwell [expr {$w1 - 0.4}] [expr {$strip - 0.55}] [expr {$w2 + 0.4}] $top
+                lappend strips [list $channel $side_of_strip $net $w1 $w2 $strip nsc nsd]
+                rect nwell [expr {$w1 - 0.4}] $low [expr {$w2 + 0.4}] $high
             }
         }
     }
@@ -684,7 +728,8 @@ proc draw_block {block} {
 
     # stubs to tracks and strips
     # A supply stub ends on its tie strip. Any other net goes on to its track and picks up a
-    # strip of its own on the way.
+    # strip of its own on the way. Upward stubs are Metal2 and downward ones Metal4, so the
+    # two rows of a channel never meet outside their tracks.
     set spans [dict create]
     set hardware [dict create]
     foreach terminal $terminals {
@@ -710,8 +755,8 @@ proc draw_block {block} {
             if {$track ne ""} {via2 $x $track}
             if {$strip ne ""} {via1 $x $strip horizontal}
         } else {
-            # Downward terminals reach their strip on Metal2, which no upward stub gets near, and
-            # their track on Metal4. The stack's own pads reach into the row for their area.
+            # Downward terminals reach their strip on Metal2 and their track on Metal4. The
+            # stack's own pads reach into the row for their area.
             if {$key ne ""} {
                 set signature [list [expr {$track ne ""}] [expr {$strip ne ""}]]
                 if {[dict exists $hardware $key] && [dict get $hardware $key] ne $signature} {
@@ -750,20 +795,23 @@ proc draw_block {block} {
         }
     }
 
-    # tracks, and trunks where a net leaves its channel or is a port
+    # tracks, and trunks where a net leaves its channel or is shared with the other blocks
     set channels_of [dict create]
     dict for {key span} $spans {
         dict lappend channels_of [lindex $key 1] [lindex $key 0]
     }
     set trunk_tracks [dict create]
+    set pins [dict create]
     dict for {key span} $spans {
         lassign $key channel net
         lassign $span x1 x2 y
-        if {[llength [dict get $channels_of $net]] > 1 || $net in $port_nets} {
+        if {[llength [dict get $channels_of $net]] > 1 || $net in $trunk_ports} {
             if {![dict exists $trunk_x $net]} {error "$block: $net runs between channels but has no trunk"}
             set x1 [dict get $trunk_x $net]
             via3 $x1 $y
             dict lappend trunk_tracks $net $y
+        } elseif {$net in $ports($block)} {
+            dict set pins $net [list $x1 $y]
         }
         dict set spans $key [list $x1 $x2 $y]
         rect m3 [expr {$x1 - 0.145}] [expr {$y - 0.1}] [expr {$x2 + 0.145}] [expr {$y + 0.1}]
@@ -778,24 +826,28 @@ proc draw_block {block} {
             }
         }
     }
-    foreach net $port_nets {
+    foreach net $trunk_ports {
         set x [dict get $trunk_x $net]
         rect m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $height
+        dict set pins $net [list $x [expr {$height / 2.0}]]
     }
     dict for {net ys} $trunk_tracks {
-        if {$net in $port_nets} continue
+        if {$net in $trunk_ports} continue
         set x [dict get $trunk_x $net]
         rect m4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] \
             [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
     }
+    foreach port $ports($block) {
+        if {![dict exists $pins $port]} {error "$block: port $port has no track"}
+    }
 
-    return [dict create height $height width $width trunk_x $trunk_x]
+    return [dict create height $height width $width pins $pins]
 }
 
 # ---------------------------------------------------------------- core
 
 proc build_core {} {
-    global blocks ports core_ports scratch out_dir
+    global blocks ports core_net core_ports scratch out_dir
     read_devices
 
     file mkdir $out_dir
@@ -804,28 +856,39 @@ proc build_core {} {
     foreach block $blocks {
         set result [draw_block $block]
         set origin($block) $offset
-        set trunk_x [dict get $result trunk_x]
-        set offset [expr {$offset + [dict get $result height]}]
-        set top_width [expr {max($top_width, [dict get $result width])}]
+        set height [dict get $result height]
+        dict for {port pin} [dict get $result pins] {
+            set net [expr {[info exists core_net($port)] ? $core_net($port) : $port}]
+            set pin_of($net) [list [lindex $pin 0] [expr {[lindex $pin 1] + $offset}]]
+        }
         if {$block eq "reference"} {
             edit_cell tintune_reference
             set index 1
             foreach port $ports(reference) {
-                label_port $port m4 [dict get $trunk_x $port] [expr {[dict get $result height] / 2.0}] $index
+                label_port $port m4 {*}[dict get [dict get $result pins] $port] $index
                 incr index
             }
         }
+        set offset [expr {$offset + $height}]
+        set top_width [expr {max($top_width, [dict get $result width])}]
     }
 
+    # The shared trunks abut from block to block. Ports used by one block only are
+    # labelled on their own track.
     edit_cell tintune_core
     foreach block $blocks {
         place tintune_$block 0 $origin($block)
     }
     set index 1
     foreach port $core_ports {
-        set x [dict get $trunk_x $port]
-        rect m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $offset
-        label_port $port m4 $x [expr {$offset / 2.0}] $index
+        lassign $pin_of($port) x y
+        if {$port in {vdd vss pd}} {
+            rect m4 [expr {$x - 0.1}] [expr {$y - 0.5}] [expr {$x + 0.1}] [expr {$y + 0.5}]
+            label_port $port m4 $x $y $index
+        } else {
+            rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+            label_port $port m3 $x $y $index
+        }
         incr index
     }
 
