@@ -128,7 +128,7 @@ set floorplan(ring) {
            xbottom4:gate xbottom4:gate xdown4:swap xholdbottom4:gate |
            xbottom5:gate xbottom5:gate xdown5:swap xclamp5:gate |}
     channel {{vss} {bottom1 bottom2 bottom3 bottom4 bottom5} {ring1 out} {middle1 ring2 ring4}
-             {top1 top2 top3 top4 top5} {ring5} {vdd}}
+             {top1 top2 top3 top4 top5} {ring5} {} {vdd}}
     row p {well=vdd strip=up
            xpdp:flip xpbiasoff:flip xpdiode:flip xpdiode:flip |
            xtop1:gate xtop1:gate xup1:swap xgate1:gate xholdtop1:gate |
@@ -137,6 +137,13 @@ set floorplan(ring) {
            xtop4:gate xtop4:gate xup4:swap xclamp4:gate |
            xtop5:gate xtop5:gate xup5:swap xholdtop5:gate |}
     channel {{pbias} {pd} {pd_b}}
+}
+
+# Substrate ties under the vss rail of each NMOS row, one line each (LU.b)
+set substrate_ties {
+    reference
+    converter
+    ring
 }
 
 # The starved inverter of each stage is one cell, placed five times
@@ -161,9 +168,10 @@ set blocks {reference converter ring}
 set grid 0.005
 set track_pitch 0.45
 set trunk_pitch 0.5
-set via_rise 0.3        ;# terminal vias beyond the active edge
-set strip_rise 0.6      ;# tie strip centre beyond the terminal vias
-set side 0.45           ;# gate line left of the drain column
+set via_rise 0.2        ;# terminal vias beyond the active edge
+set strip_rise 0.5      ;# rail centre beyond the terminal vias
+set clearance 0.36      ;# first and last track from the vias or rails
+set side 0.65           ;# gate line left of the first column
 set mos_gap 0.25
 set res_gap 0.48
 set well_gap 3.0        ;# NWells on different nets
@@ -413,7 +421,8 @@ proc build_row {block type tokens} {
 
 proc draw_block {block} {
     global device shared_trunks local_trunks ports core_net stage_cell stage_pattern
-    global track_pitch trunk_pitch via_rise strip_rise side mos_gap res_gap well_gap margin
+    global track_pitch trunk_pitch via_rise strip_rise clearance side mos_gap res_gap well_gap margin
+    global substrate_ties
     set cell tintune_$block
 
     set items [floorplan_items $block]
@@ -436,14 +445,14 @@ proc draw_block {block} {
     foreach item $items {
         lassign $item kind spec
         if {$kind eq "channel"} {
-            set track [expr {$y + 0.5}]
+            set track [expr {$y + $clearance}]
             set lines {}
             foreach nets $spec {
                 lappend lines [list $track $nets]
                 set track [expr {$track + $track_pitch}]
             }
             lappend channels [dict create lines $lines]
-            set y [expr {$track - $track_pitch + 0.5}]
+            set y [expr {$track - $track_pitch + $clearance}]
             continue
         }
         set row [lindex $rows $r]
@@ -698,7 +707,9 @@ proc draw_block {block} {
         set strip [dict get $row strip_y]
         set channel [dict get $row [expr {$side_of_strip eq "up" ? "channel_above" : "channel_below"}]]
         if {$type eq "n"} {
-            lappend strips [list $channel $side_of_strip vss $x1 $x2 $strip psc psd]
+            set tie [expr {$block in $substrate_ties}]
+            lappend strips [list $channel $side_of_strip vss $x1 $x2 $strip \
+                [expr {$tie ? "psc" : ""}] [expr {$tie ? "psd" : ""}]]
         } else {
             set low [expr {min($strip, [dict get $row via_down]) - 0.55}]
             set high [expr {max($strip, [dict get $row via_up]) + 0.55}]
@@ -711,8 +722,10 @@ proc draw_block {block} {
     }
     foreach strip $strips {
         lassign $strip channel facing net x1 x2 y contact diffusion
-        rect $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
-        rect $contact $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+        if {$contact ne ""} {
+            rect $diffusion [expr {$x1 - 0.07}] [expr {$y - 0.15}] [expr {$x2 + 0.07}] [expr {$y + 0.15}]
+            rect $contact $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
+        }
         set left $x1
         if {$net in {vss vdd}} {
             set x [dict get $trunk_x $net]
