@@ -3,6 +3,7 @@
 # Device sizes
 # MOS: nets are d g s b, w is the total width and fingers the ng of the schematic.
 # rppd: nets are the chain of segment ends, w and l are those of one segment.
+# RDUMMY and rdummy are end segments of the layout only, shorted to vss, which LVS drops.
 set devices {
     reference XMIP   p {pd_b pd vdd vdd}                  0.3   0.13 1
     reference XMIN   n {pd_b pd vss vss}                  0.15  0.13 1
@@ -91,10 +92,14 @@ set devices {
 }
 
 # Floorplans, bottom to top
-# A row lists its fingers left to right: each name takes the next finger or segment of that
-# device. "|" lines the rows of a block up at that point, and "well=NET" starts a new NWell.
+# A row lists its fingers left to right, and each name takes the next finger or segment of
+# that device. An NMOS row faces the channel above it and a PMOS row the channel below, with
+# its rail (vss or the well's net) on that side unless "strip=up" or "strip=down" moves it.
+# NAME:flip turns a finger to the other channel, NAME:gate only its gate, and NAME:swap puts
+# the source beside the gate line, which keeps an inverter's input away from its output.
+# "|" lines the rows of a block up at that point, and "well=NET" starts a new NWell.
 # A channel lists its tracks bottom to top, and nets on one track must not overlap.
-# The vdd tie strip runs left to its trunk, so a well on another net must come last.
+# The vdd rail runs left to its trunk, so a well on another net must come last.
 set floorplan(reference) {
     channel {{r1 r3 r5} {vss}}
     row r {RDUMMY XR XR XR XR XR XR RDUMMY}
@@ -139,14 +144,14 @@ set floorplan(ring) {
     channel {{pbias} {pd} {pd_b}}
 }
 
-# Substrate ties under the vss rail of each NMOS row, one line each (LU.b)
+# Substrate ties under the vss rail of each NMOS row, one line each (SG13G2 Layout Rules, LU.b)
 set substrate_ties {
     reference
     converter
     ring
 }
 
-# The starved inverter of each stage is one cell, placed five times
+# The four devices of each starved inverter are one cell, placed five times
 set stage_cell tintune_ring_stage
 set stage_pattern {^x(top|up|down|bottom)([1-5])$}
 
@@ -323,10 +328,7 @@ proc finger_of {name} {
 
 # ---------------------------------------------------------------- one block
 
-# A row of NMOS faces up and a row of PMOS down, towards the channel between them, and
-# so does its tie strip unless "strip=" says otherwise. A finger written NAME:flip faces the
-# other channel, and NAME:gate turns only its gate there. NAME:swap puts the source beside the
-# gate line and the drain on the far side. Resistor rows face both ways.
+# Resistor rows face both ways
 proc row_facing {type} {
     return [expr {$type eq "n" ? "up" : ($type eq "p" ? "down" : "both")}]
 }
