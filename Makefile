@@ -5,17 +5,17 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff handover-worst sweep bench plots crossings clean
+.PHONY: all test measure-test signoff handover-worst sweep bench plots crossings layout clean
 
 all: test
 
 # the README's test command
-test: measure-test signoff handover-worst
+test: measure-test layout rules signoff handover-worst
 
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -30,11 +30,11 @@ handover-worst:
 	grep ' = ' $$worst
 
 # typical tuning sweep, the main job
-sweep:
+sweep: layout
 	$(SIGNOFF) sim signoff/tintune.toml sweep --corner $(CORNER)
 
 # one bench at one corner: make bench BENCH=wake CORNER=ss_cold
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/tintune.toml $(BENCH) --corner $(CORNER)
 
 # datasheet plots from the last signoff run
@@ -45,12 +45,24 @@ plots:
 crossings:
 	bash benches/crossings.sh
 
+# the drawn core, from the kit's Magic device generators
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+
+layout:
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/tintune_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tintune_core.tcl </dev/null >$(LAYOUT_DIR)/magic.log 2>&1 \
+		|| { tail -5 $(LAYOUT_DIR)/magic.log; exit 1; }
+	test -s $(LAYOUT_DIR)/tintune_core.gds
+	$(PYTHON) layout/extblock.py $(LAYOUT_DIR)/tintune_core.gds
+
 clean:
 	rm -rf build
 
 # own LU.b and wide-metal spacing measurement on the drawn core
 .PHONY: rules
-rules:
+rules: layout
 	@test -f build/layout/tintune_core.gds || { \
 		echo "rules: build/layout/tintune_core.gds is missing (run make layout first)" >&2; exit 1; }
 	$(PYTHON) layout/rules.py build/layout/tintune_core.gds --cell tintune_core

@@ -103,6 +103,18 @@ def test_mid_reads_its_own_file(capsys, tmp_path):
     fails(capsys, "floor", directory, "--stop", "100n", "--from", "10n")
 
 
+def test_core_reads_its_output(capsys, tmp_path):
+    directory = folder(tmp_path, "core_ok")
+    figures = passes(capsys, "core", directory, "--stop", "400n", "--from", "150n")
+    assert figures["f_mhz"] == pytest.approx(truth.CORE["out_rate"] / 1e6, rel=1e-3)
+
+
+def test_core_without_output_fails(capsys, tmp_path):
+    directory = folder(tmp_path, "sine_binary", {"floor.raw": "core.raw"})
+    error = fails(capsys, "core", directory, "--stop", "200n", "--from", "20n")
+    assert "v(out)" in error
+
+
 def test_stopped_ring_fails(capsys, tmp_path):
     error = fails(capsys, "floor", folder(tmp_path, "stopped"), "--stop", "100n", "--from", "1n")
     assert "four whole cycles" in error

@@ -57,7 +57,7 @@ def build_parser():
     benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH",
                                     parser_class=Parser)
 
-    for name in ("floor", "mid", "main", "pd", "push", "ramp"):
+    for name in ("floor", "mid", "core", "main", "pd", "push", "ramp"):
         bench = benches.add_parser(name, parents=[common], help=f"{name} bench")
         bench.add_argument("--from", dest="start", type=spice_number, required=True)
         bench.add_argument("--to", dest="end", type=spice_number, help="window end (default --stop)")
@@ -94,9 +94,9 @@ def measure(options):
 
     run = Run(directory, vdd, vdd if options.stop == "vdd" else options.stop)
     bench = options.bench
-    if bench in ("floor", "mid", "main", "pd", "push", "ramp"):
+    if bench in ("floor", "mid", "core", "main", "pd", "push", "ramp"):
         end = options.stop if options.end is None else options.end
-        action = {"floor": clock.floor, "mid": clock.mid, "main": clock.main,
+        action = {"floor": clock.floor, "mid": clock.mid, "core": clock.core, "main": clock.main,
                   "pd": supply.pd, "push": clock.push, "ramp": clock.ramp}[bench]
         return action(run, options.start, end)
     if bench in ("sweep", "deadband"):

@@ -1,4 +1,4 @@
-"""Clock figures: floor, mid, main, push, wake and ramp."""
+"""Clock figures: floor, mid, core, main, push, wake and ramp."""
 
 import numpy as np
 
@@ -16,19 +16,19 @@ def window_label(trace, start, end):
     return f"{trace.source} from {start * 1e9:.3f} ns to {end * 1e9:.3f} ns"
 
 
-def clock_edges(run, trace, start, end, supply=None):
+def clock_edges(run, trace, start, end, supply=None, vector="v(clk)"):
     run.window(trace, start, end)
-    clock = trace.vector("v(clk)")
+    clock = trace.vector(vector)
     level = (run.vdd if supply is None else supply) / 2
     edges = within(crossings(trace.time, clock, level), start, end)
     return frequency(edges, window_label(trace, start, end)), edges, clock
 
 
-def single(filename):
+def single(filename, vector="v(clk)"):
     def bench(run, start, end):
         result = Result()
         trace = run.transient(filename)
-        rate, edges, _ = clock_edges(run, trace, start, end)
+        rate, edges, _ = clock_edges(run, trace, start, end, vector=vector)
         result.note(f"{len(edges) - 1} cycles from {edges[0] * 1e9:.3f} ns to {edges[-1] * 1e9:.3f} ns")
         result.figure("f_mhz", rate / 1e6)
         return result
@@ -37,6 +37,9 @@ def single(filename):
 
 floor = single("floor.raw")
 mid = single("mid.raw")
+
+# the drawn core alone, read on its own output before the buffer
+core = single("core.raw", "v(out)")
 
 
 def main(run, start, end):

@@ -19,6 +19,7 @@ EDGE = 20e-12
 SINE = {"rate": 97.3e6, "stop": 200e-9, "start": 20e-9}
 SQUARE = {"rate": 150e6, "duty": 0.3, "stop": 100e-9, "start": 10e-9}
 STOPPED = {"rate": 200e6, "stop": 100e-9, "start": 5e-9}
+CORE = {"out_rate": 302.4e6, "clk_rate": 151.2e6, "stop": 400e-9, "start": 150e-9}
 
 MAIN = {"rate": 400e6, "first_rise": 1e-9, "stop": 80e-9, "start": 19.2e-9, "end": 70.4e-9,
         "base": 0.25e-3, "spike": 2e-3, "low": 0.02, "high": 1.18}
@@ -282,6 +283,15 @@ def clock_cases():
               plotname="AC Analysis", complex_data=True)
 
 
+def core_cases():
+    # the core's own output beside a clock at half its rate, so that reading v(clk) is caught
+    time = np.linspace(0.0, CORE["stop"], 40001)
+    out = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * CORE["out_rate"] * time + 0.3)
+    clock = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * CORE["clk_rate"] * time + 1.1)
+    write_raw(target("core_ok", "core.raw"), "core_ok",
+              [("time", "time"), ("v(clk)", "voltage"), ("v(out)", "voltage")], [time, clock, out])
+
+
 def main_cases():
     period = 1 / MAIN["rate"]
     count = int((MAIN["stop"] - MAIN["first_rise"]) / period)
@@ -457,6 +467,7 @@ def handover_cases():
 
 if __name__ == "__main__":
     clock_cases()
+    core_cases()
     main_cases()
     tuning_cases()
     wake_cases()
