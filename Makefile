@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff handover-worst sweep bench plots crossings layout clean
+.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings layout clean
 
 all: test
 
@@ -28,6 +28,11 @@ handover-worst:
 	test -n "$$worst" || { echo "handover-worst: no mismatch samples under $(SAMPLES)" >&2; exit 1; }; \
 	echo "Handover mismatch sample with the smallest slope ratio ($$(basename $$(dirname $$worst))):"; \
 	grep ' = ' $$worst
+
+# ngspice analysis time of every run of the last signoff run, in seconds
+cpu:
+	@grep -H 'Total analysis time' build/signoff/*/spec/*/*/run.log | \
+		sed -E 's|build/signoff/([^/]*)/spec/([^/]*)/([^/]*)/run.log:.*= *|\1 \2 \3 |'
 
 # typical tuning sweep, the main job
 sweep: layout

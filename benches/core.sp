@@ -21,5 +21,6 @@ xcout out 0 cparasitic c=2f
 .control
 tran 50p 400n
 write core.raw v(out)
+rusage time
 .endc
 .end

@@ -4,7 +4,7 @@
 .include benches/baseline.sp
 .include design/tintune_ring.sp
 
-* eleven even levels, each held 150 ns from 100 ns on
+* eleven even levels, each held 220 ns from 100 ns on
 .param span={vdd-0.2}
 .param l0=0.05 l1={0.05+0.1*span} l2={0.05+0.2*span} l3={0.05+0.3*span}
 .param l4={0.05+0.4*span} l5={0.05+0.5*span} l6={0.05+0.6*span} l7={0.05+0.7*span}
@@ -12,9 +12,9 @@
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vsrc src 0 pwl(0 {l0} 250n {l0} 251n {l1} 400n {l1} 401n {l2} 550n {l2} 551n {l3} 700n {l3}
-+ 701n {l4} 850n {l4} 851n {l5} 1000n {l5} 1001n {l6} 1150n {l6} 1151n {l7} 1300n {l7} 1301n {l8}
-+ 1450n {l8} 1451n {l9} 1600n {l9} 1601n {l10})
+vsrc src 0 pwl(0 {l0} 320n {l0} 321n {l1} 540n {l1} 541n {l2} 760n {l2} 761n {l3} 980n {l3}
++ 981n {l4} 1200n {l4} 1201n {l5} 1420n {l5} 1421n {l6} 1640n {l6} 1641n {l7} 1860n {l7} 1861n {l8}
++ 2080n {l8} 2081n {l9} 2300n {l9} 2301n {l10})
 vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 
 xsource src vin 0 tintune_vin_source
@@ -28,7 +28,8 @@ xcictl ictl 0 cparasitic c=5f
 xcring ring 0 cparasitic c=5f
 
 .control
-tran 50p 1.75u
+tran 50p 2.52u
 write deadband.raw v(clk)
+rusage time
 .endc
 .end

@@ -21,5 +21,6 @@ let v3 = v(xconv.n3)
 let iconv = i(vmeter)
 settype current iconv
 write handover.raw vin v1 v3 iconv
+rusage time
 .endc
 .end

@@ -13,5 +13,6 @@ xbed src pdin clk pd vdd vbench 0 tintune_testbed
 .control
 tran 50p 400n
 write main.raw v(clk) i(vdd)
+rusage time
 .endc
 .end

@@ -13,5 +13,6 @@ xbed src pdin clk pd vdd vbench 0 tintune_testbed
 .control
 tran 50p 250n
 write mid.raw v(clk)
+rusage time
 .endc
 .end

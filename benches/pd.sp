@@ -32,5 +32,6 @@ alterparam tenter=150n
 reset
 tran 1n 1u
 write pd_high.raw v(clk) i(vdd)
+rusage time
 .endc
 .end

@@ -22,5 +22,6 @@ alterparam scale=1.02
 reset
 tran 50p 300n
 write push_high.raw v(clk)
+rusage time
 .endc
 .end

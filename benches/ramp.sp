@@ -19,5 +19,6 @@ alterparam start=0
 reset
 tran 50p 1.1u
 write ramp_up.raw v(clk)
+rusage time
 .endc
 .end

@@ -32,6 +32,7 @@ meas tran iref_slow_ramp find i(vload) at=14.65u
 meas tran iref_wake find i(vload) at=16.15u
 
 write startup.raw i(vload) kick
+rusage time
 .endc
 
 .end

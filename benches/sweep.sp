@@ -21,5 +21,6 @@ xbed src pdin clk pd vdd vbench 0 tintune_testbed
 .control
 tran 50p 1.79u
 write sweep.raw v(clk)
+rusage time
 .endc
 .end

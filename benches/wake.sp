@@ -19,5 +19,6 @@ alterparam tenter=200n
 reset
 tran 50p 900n
 write wake_pd.raw v(clk) v(pd)
+rusage time
 .endc
 .end

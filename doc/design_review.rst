@@ -120,8 +120,8 @@ item stands in ``signoff/pending``.
        bottom can reach 48 to 63 MHz at ss_cold after extraction.
      - medium
      - The sweep holds each level 130 ns and skips 40 ns, so each 90 ns window holds five rising
-       edges above 56 MHz. The deadband bench, whose single-follower bottom is about 50 MHz, holds each
-       level 150 ns (110 ns windows, five edges above 46 MHz).
+       edges above 56 MHz. The deadband bench, whose single-follower bottom is about 40 MHz, holds each
+       level 220 ns (180 ns windows, five edges above 28 MHz).
      - ``sweep`` at every corner and ``deadband`` at tt, extracted core; the measurement fails a
        window of fewer than four cycles
    * - DR14

@@ -89,3 +89,34 @@ at ff_hot), because at high current the switching devices are not fully on and t
 near triode while the output swings. Wider switches cost top frequency at ss_hot, and wider starving
 devices made it worse. It is not fixed in the ring. The linearity row still holds at every corner, with
 6.35 % to 6.96 % of span in the signoff run.
+
+## Layout
+
+**The first extraction lost two thirds of the top frequency.** It gave 154 MHz at ss_hot against
+484 MHz on the schematic. The `out` port ran as a trunk the full height of the core beside the `vin`
+trunk (20 fF of coupling on a ring node), and each ring node carried about 12 fF more from stubs across
+an 8 µm channel, neighbouring ring tracks and each inverter's gate line beside its own drain. Ports used
+by one block are now labelled on their own track with no trunk, the ring's bias and `pd` nets run in the
+outer channels so that the middle channel holds only stage nets, each inverter's source column sits
+between its gate line and its drain, and an empty track separates the return path from vdd. The ss_hot
+frequency rose through 232, 275 and 290 to 302 MHz, still 37 % under the schematic.
+
+**Minimum area on the via stacks.** The first DRC run found 236 M2.d and 236 M3.d violations on the
+stacked vias that bring each terminal up to its track. The stack pads now reach 0.72 µm into the row.
+
+**Metal1 on the resistor contacts.** With the generator's own vias turned off, the resistor heads broke
+M1.d. The script now draws its own 0.29 µm tall Metal1 pad there.
+
+**Metal1 space at the long pull-up.** The 20 µm gate of XMPU over its 0.15 µm finger put the generator's
+gate pad 0.145 µm from the drain metal (M1.b). The gate's connecting Metal1 now runs beyond the pad.
+
+## Layout rule script
+
+**No space found between two wide lines.** A separation check of the lines against their own wide parts
+found nothing, because each wide edge was shielded by its own copy in the lines. The script now runs a
+shielded space check on the lines and keeps the pairs in which one edge runs along a wide part.
+
+**Slow tie distance on ring-shaped ties.** Growing a 48 µm tie ring with a Minkowski sum of a disc took
+about a second per bisection step. The grown region is now built from edge bands and corner sectors,
+which gives the same result and brought the rule tests from 64 s to 10 s.
+
