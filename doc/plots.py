@@ -47,7 +47,7 @@ def tuning(spec, output, timeline):
         rates = level_frequencies(run, trace, vins, timeline.start, timeline.dwell, timeline.settle)
         axes.plot(vins, rates / 1e6, marker="o", label=f"{corner}, {vdd:.2f} V")
     axes.axhline(250, color="grey", linestyle=":", label="250 MHz")
-    finish(figure, axes, "clk frequency (MHz)", "Tuning curve, schematic, sweep bench", output / "tuning.png")
+    finish(figure, axes, "clk frequency (MHz)", "Tuning curve, extracted core, sweep bench", output / "tuning.png")
 
 
 def handover(spec, output):

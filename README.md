@@ -16,84 +16,114 @@ everything and holds the clock low, and the wake-up from it is defined.
 ```
 
 All devices are sg13_lv MOS with rppd resistors. Each block is one hand-written SPICE subcircuit in
-`design/`, and the pins, modes and interface rules are in the [datasheet](doc/datasheet.md).
+`design/`, and the pins, modes and interface rules are in the [datasheet](doc/datasheet.md). The
+reference, converter and ring are drawn as one cell, `tintune_core`, by the Magic script
+`layout/tintune_core.tcl` from the kit's device generators (`make layout` writes the GDS into `build/`).
+The reference is its own cell inside the core, so that its start-up is simulated as drawn.
+
+![Layout of tintune_core](doc/layout.png)
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (nothing is drawn yet), made by the
-`signoff run signoff/tintune.toml` of `.ci/run` on this tree (its `spec/table.md` and the benches' own
-logs). Figures in parentheses are printed by the same benches at corners where the specification does
-not set the row, and the three power-down currents in brackets come from `make bench BENCH=pd` at those
-corners.
+Every figure below comes from `signoff run signoff/tintune.toml` and `signoff run signoff/tintune_core.toml`
+on this tree (their `spec/table.md` and `spec/values.csv`), run on the commit before this README was last
+updated. The whole-circuit benches simulate the extracted core (capacitance only) with the buffer and the
+kit cells of the bench as schematics. That mix is why signoff's own table says "on the schematic" for
+every row. The handover rows run the converter schematic alone, because a capacitance-only extraction
+changes no DC figure and LVS holds the drawn devices to the schematic.
 
-| row | limit | tt | ss_hot | ss_cold | ff_hot | status |
-| --- | --- | --- | --- | --- | --- | --- |
-| gain_ratio | at least 0.2 (extracted core) | 0.374 | 0.384 | 0.421 | 0.376 | met on the schematic; extracted core pending |
-| floor | at least 20 MHz | 236.3 | 206.1 | 162.5 | 303.8 | met |
-| f_top_slow | at least 250 MHz at ss_hot (extracted core) | (708.4) | 519.2 | (468.3) | (1078.7) | met on the schematic; extracted core pending |
-| linearity | at most 10 % of span | 6.95 | 6.96 | 6.35 | 6.43 | met |
-| main_typical | at most 10 % of VDD at tt | 0.018 | | | | met |
-| main | at most 10 % of VDD | 0.018 | 0.017 | 0.012 | 0.029 | met |
-| wake | at most 250 ns | 47.1 | 53.6 | 52.5 | 45.5 | met |
-| pd_current | at most 200 nA at ff_hot | [7.0] | [6.9] | [1.9] | 75.8 | met |
-| idd | at most 0.6 mA at tt | 0.178 | (0.140) | (0.128) | (0.272) | met |
-| startup | at least 1 µA | 2.87 | 3.03 | 2.29 | 3.96 | met |
-| agreement | at most 5 % | | | | | not built (the model comes later) |
-| deadband | at least 0.1 V at tt | 0.1 | | | | met |
-| gain_ratio_stretch | at least 0.5 (stretch) | 0.374 | 0.384 | 0.421 | 0.376 | missed, printed only |
-| pushing | at most 1 %/% (stretch) | 0.82 | 1.10 | 1.31 | 0.07 | missed at ss_hot and ss_cold, printed only |
-| spread | sigma/mean at 0.6 V, 30 samples at tt (stretch) | 0.033 | | | | reported |
-| handover_slope | at least 0.2 (project row) | 0.512 | 0.525 | 0.525 | 0.551 | met on the schematic converter |
+| row | limit | tt | ss_hot | ss_cold | ff_hot | netlist | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| gain_ratio | at least 0.2 | 0.454 | 0.477 | 0.479 | 0.593 | extracted core | met |
+| floor | at least 20 MHz | 76.6 | 72.2 | 58.5 | 88.1 | extracted core | met |
+| f_top_slow (main bench) | at least 250 MHz at ss_hot | | 302.2 | | | extracted core | met |
+| f_top_slow (core bench) | at least 250 MHz at ss_hot | | 302.2 | | | extracted core alone, buffer as load | met |
+| linearity | at most 10 % of span | 4.60 | 4.39 | 4.42 | 2.91 | extracted core | met |
+| main_typical | at most 10 % of VDD at tt | −0.0003 | | | | extracted core | met |
+| main | at most 10 % of VDD | −0.0003 | −0.0003 | −0.0002 | 0.0004 | extracted core | met |
+| wake | at most 250 ns | 85.4 | 115.6 | 109.6 | 72.8 | extracted core | met |
+| pd_current | at most 200 nA at ff_hot | | | | 89.6 | extracted core | met |
+| idd | at most 0.6 mA at tt | 0.158 | | | | extracted core | met |
+| startup | at least 1 µA | 1.82 | 1.92 | 1.46 | 2.49 | extracted reference cell | met |
+| agreement | at most 5 % | | | | | | not built (the model comes later) |
+| deadband | at least 0.1 V at tt | 0.1 | | | | single-follower baseline schematic, extracted reference | met |
+| gain_ratio_stretch | at least 0.5 (stretch) | 0.454 | 0.477 | 0.479 | 0.593 | extracted core | missed except at ff_hot, printed only |
+| pushing | at most 1 %/% (stretch) | 0.36 | 0.71 | 1.04 | 0.50 | extracted core | missed at ss_cold, printed only |
+| spread | sigma/mean at 0.6 V, 30 samples at tt (stretch) | 0.043 | | | | extracted core | reported |
+| band_low (project) | at most 200 MHz at 0.05 V | 86.9 | 81.0 | 67.1 | 99.5 | extracted core | met |
+| band_high (project) | at least 250 MHz at VDD − 0.15 V | 391.9 | 302.2 | 271.1 | 540.9 | extracted core | met |
+| ramp (project) | at most 1 % | 0.000 | 0.000 | 0.000 | 0.000 | extracted core | met |
+| handover_slope (project) | at least 0.2 | 0.432 | 0.434 | 0.446 | 0.510 | converter schematic | met |
+| handover_mismatch (project) | at least 0.2 in each of 30 samples at tt | 0.427 | | | | converter schematic | met |
 
-The last line of that run is `SIGNOFF OPEN`: everything that failed (the agreement row) stands in
-`signoff/pending`, together with the layout, the extracted-core rows, the model and the faults that are
-not planted yet. It is not signed off.
+The main row's gap is below zero because the clock's levels sit a few microvolts outside the rails.
+The wake is slower than on the schematic (52 to 64 ns there), because the extraction puts 24 fF and
+27 fF of wiring on the ring's PMOS bias line and its local `pd_b`.
 
-The converter's handover, from the handover bench of the same run:
+`signoff run signoff/tintune_core.toml` ends in `SIGNOFF PASS`: DRC is clean in both cells, LVS matches
+(94 devices and 5 ports in `tintune_core`, 28 devices and 4 ports in `tintune_reference`), and both
+planted layout faults are caught. `signoff run signoff/tintune.toml` ends in `SIGNOFF OPEN`: the only
+failing row is agreement, which stands in `signoff/pending` with the model and the second circuit fault.
+Neither is signed off as a whole until the pending list is empty.
+
+### Band and extraction loss
+
+The tuning range holds 250 MHz at every corner with the bottom at most 100 MHz, so a loop can lock to
+250 MHz with more than 20 % of margin below it. The narrowest margin is at the top at ss_cold (271 MHz).
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| lift L (V) | −0.145 | −0.158 | −0.143 | −0.141 |
-| Vclip, largest MN3 source voltage (V) | 0.767 | 0.705 | 0.667 | 0.934 |
-| Vgs1 at VIN = VDD − 0.15 V (V) | 0.448 | 0.450 | 0.483 | 0.415 |
-| R1 on (5 %), VIN (V) | 0.243 | 0.227 | 0.307 | 0.158 |
-| R3 clip (95 %), VIN (V) | 0.753 | 0.697 | 0.637 | 0.958 |
+| f at VIN = 0.05 V, extracted (MHz) | 86.9 | 81.0 | 67.1 | 99.5 |
+| f at VIN = VDD − 0.15 V, schematic (MHz) | 614.0 | 484.4 | 433.4 | 813.6 |
+| f at VIN = VDD − 0.15 V, extracted (MHz) | 391.9 | 302.2 | 271.1 | 540.9 |
+| extraction loss at the top | 36.2 % | 37.6 % | 37.4 % | 33.5 % |
 
-The overlap of the two paths (0.33 V to 0.80 V) is wider than the 0.08 V to 0.2 V of the headroom plan,
-and the linearity row holds at every corner with it.
+The schematic figures are the main bench of a `signoff run signoff/tintune.toml` of the same sizes before
+the layout keys were added (no wire loads in the core's blocks). The loss is larger than the 21 to 26 %
+of the public ring that the plan borrowed, because the ring nodes carry stubs, neighbouring tracks and
+gate lines of a channel-routed layout. The failures notes give the steps that brought it from 68 % down.
+
+| core figure | value |
+| --- | --- |
+| area of `tintune_core` | 7882 µm² (64.0 µm by 123.2 µm) |
+| area of `tintune_reference` | 3112 µm² |
+| wiring capacitance of `tintune_core` | 608.6 fF |
+| wiring capacitance of `tintune_reference` | 227.8 fF |
+
+### Converter handover
+
+From the handover bench of the same run (converter schematic). The sample with the smallest slope ratio
+of the 30 mismatch samples at tt is printed by `make handover-worst` after each sign-off run.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | worst sample at tt |
+| --- | --- | --- | --- | --- | --- |
+| R3 on (5 %), VIN (V) | −0.181 | −0.201 | −0.166 | −0.202 | −0.177 |
+| R3 clip (95 %), VIN (V) | 0.835 | 0.788 | 0.720 | 1.035 | 0.836 |
+| R1 on (5 %), VIN (V) | 0.243 | 0.227 | 0.307 | 0.157 | 0.243 |
+| Vclip, largest MN3 source voltage (V) | 0.632 | 0.561 | 0.553 | 0.754 | 0.631 |
+| Vgs1 at VIN = VDD − 0.15 V (V) | 0.447 | 0.450 | 0.483 | 0.414 | 0.448 |
+| slope ratio | 0.432 | 0.434 | 0.446 | 0.510 | 0.427 |
+
+R3 conducts from well below 0 V at every corner, and the narrow MN3 keeps its current small there. The
+overlap of the two paths (0.41 V to 0.88 V) is wider than the 0.08 V to 0.2 V of the headroom plan, and
+the linearity row holds at every corner with it.
 
 ### CPU time
 
-CPU seconds of each bench at each corner, from `make bench` runs of this tree (`signoff sim`, one ngspice
-thread, timed with `/usr/bin/time`, signoff's own overhead of about a second included). The whole
-`signoff run` took about 9 minutes on 8 cores.
-
-| bench | tt | ss_hot | ss_cold | ff_hot |
-| --- | --- | --- | --- | --- |
-| floor | 44 | 38 | 34 | 51 |
-| sweep | 175 | 135 | 129 | 245 |
-| main | 59 | 42 | 41 | 86 |
-| wake | 196 | 148 | 141 | 260 |
-| pd | 68 | 53 | 50 | 92 |
-| push | 110 | 83 | 81 | 150 |
-| startup | 2 | 2 | 2 | 2 |
-| handover | 1 | 1 | 1 | 1 |
-| mid, 30 samples | 952 | | | |
-| deadband | 92 | | | |
-
-No single run takes more than 5 CPU-minutes. signoff runs pd only at ff_hot and mid and deadband only at
-tt, where their rows are set.
+CPU_TABLE
 
 ## Sign-off
 
 The project needs the `signoff` command, the sign-off tool installed on the project's machines. It runs
-every bench of `signoff/tintune.toml` at the four corners, holds each figure to the specification's
-limits, plants the faults of `tests/faults/` and prints a verdict on its last line. Only a last line of
+every bench of `signoff/tintune.toml` at the four corners, checks DRC and LVS of the drawn core in
+`signoff/tintune_core.toml`, holds each figure to the specification's limits, plants the faults of
+`tests/faults/` and prints a verdict on its last line. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which lists every row, part and fault that is not met or not built yet.
 
-Other tools used: ngspice 45 with the SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, pytest (the
-measurement tests) and matplotlib (the datasheet plots).
+Other tools used: ngspice 45 with the SG13G2 kit under `$PDK_ROOT`, Magic (the layout script), Python 3
+with numpy, KLayout's Python module from the `klayout` package (the EXTBlock step and our own LU.b and
+wide-metal spacing script), pytest (the measurement and rule tests) and matplotlib (the datasheet plots).
 
 ## Use
 
@@ -101,20 +131,26 @@ Run the main job, the tuning sweep at the typical corner:
 
     make sweep
 
-Run the tests (the measurement tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the measurement and rule tests, the layout, our own rule script on it, then `signoff run`
+on every configuration in `signoff/`):
 
     make test
 
-`make bench BENCH=wake CORNER=ss_cold` runs one bench at one corner, and `make plots` redraws the
-datasheet plots from the last sign-off run. `.ci/run` installs the Python packages and runs `make test`.
+`make layout` draws the core into `build/layout/`, and `make rules` measures LU.b and the wide-metal
+spacing on it (SG13G2 Layout Rules, sections 7.2, 5.16, 5.17 and 5.25). `make bench BENCH=wake CORNER=ss_cold` runs one
+bench at one corner, `make plots` redraws the datasheet plots from the last sign-off run, `make cpu` lists
+the ngspice analysis time of every run of the last sign-off run, and `make crossings` runs the shortest
+bench of each block at the crossings of the ranges (doc/crossings.md). `.ci/run` installs the Python
+packages and runs `make test`.
 
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
 | design | the four leaf blocks and the two assemblies (`tintune_core`, `tintune`) |
+| layout | the Magic script that draws the core, the EXTBlock step and our own layout rule script |
 | benches | the ngspice benches, their fixture and the single-follower baseline |
 | tintune_measure | the frequency and settling measurement that each bench runs as its post step |
-| tests | measurement tests, their generated inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| tests | measurement and rule tests, their generated inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| signoff | the two sign-off configurations, the locked limits and the pending list |
 | doc | datasheet, design review findings, design failures, plots |

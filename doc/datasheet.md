@@ -2,9 +2,9 @@
 
 Tintune is a current-controlled ring VCO for the PLL clock generator of a 1.2 V SG13G2 chip. The loop-filter
 voltage on `vin` is turned into a control current by a three-follower converter, a beta-multiplier reference
-adds a fixed offset current of about 3 µA, a five-stage current-starved ring runs at a frequency set by the
-sum, and an inverter chain restores full swing into the divider. Every figure below comes from the schematic
-with estimated wire loads. Nothing is drawn or extracted yet.
+adds a fixed offset current of about 1.8 µA, a five-stage current-starved ring runs at a frequency set by
+the sum, and an inverter chain restores full swing into the divider. The reference, converter and ring are
+drawn as one core. Every figure below names the netlist it comes from.
 
 ## Pins
 
@@ -20,8 +20,8 @@ with estimated wire loads. Nothing is drawn or extracted yet.
 - The divider must be held in reset while `pd` is high. Entering power-down is asynchronous to the ring,
   so the last `clk` pulse can be cut to about one gate delay.
 - `clk` is sized for the clock pin of one `sg13g2_dfrbp_1` and 10 fF of wire.
-- After `pd` falls, the frequency is within 1 % of its final value in under 60 ns at every corner
-  (wake bench), well inside the 250 ns that the specification allows. The first edge after release is a
+- After `pd` falls, the frequency is within 1 % of its final value in under 116 ns at every corner
+  (wake bench, extracted core), inside the 250 ns that the specification allows. The first edge after release is a
   full ring edge, because `clk` rests low.
 
 ## Operation
@@ -29,10 +29,14 @@ with estimated wire loads. Nothing is drawn or extracted yet.
 The converter follows the technique of the converter paper (CMOS rail-to-rail voltage-to-current converter
 circuit intended for low-voltage IC applications, section 2.1). MN1 follows VIN into R1. MP1, with its
 bulk on its source, lifts VIN by its source-gate voltage into R2, and MN3 follows that lifted node into R3.
-The R3 path conducts from below 0 V and clips near 0.67 V to 0.93 V on its source, depending on the
-corner, while R1 takes over from about 0.16 V to 0.31 V of VIN. The two drain currents are summed in one wide
+The R3 path conducts from below 0 V and clips near 0.55 V to 0.75 V on its source, depending on the
+corner, while R1 takes over from about 0.16 V to 0.31 V of VIN (converter schematic, handover bench). The two drain currents are summed in one wide
 PMOS diode (no cascode, because there is no headroom) and copied 1:1 onto `ictl`, where the reference
 adds I1. The ring's NMOS diode on `ictl` and its PMOS copy bias the starving devices of all five stages.
+
+The tuning range on the extracted core is 87 to 392 MHz at tt, 81 to 302 MHz at ss_hot, 67 to 271 MHz
+at ss_cold and 100 to 541 MHz at ff_hot over 0.05 V to VDD − 0.15 V, so 250 MHz lies inside it at every
+corner.
 
 ![Tuning curve](tuning.png)
 
