@@ -26,8 +26,8 @@ The reference is its own cell inside the core, so that its start-up is simulated
 ## Results
 
 Every figure below comes from `signoff run signoff/tintune.toml` and `signoff run signoff/tintune_core.toml`
-on this tree (their `spec/table.md` and `spec/values.csv`), run on the commit before this README was last
-updated. The whole-circuit benches simulate the extracted core (capacitance only) with the buffer and the
+in the `.ci/run` of commit 5348752 on a clean clone with an empty HOME (their `spec/table.md` and
+`spec/values.csv`). Only this README changed after that commit. The whole-circuit benches simulate the extracted core (capacitance only) with the buffer and the
 kit cells of the bench as schematics. That mix is why signoff's own table says "on the schematic" for
 every row. The handover rows run the converter schematic alone, because a capacitance-only extraction
 changes no DC figure and LVS holds the drawn devices to the schematic.
@@ -78,8 +78,8 @@ The tuning range holds 250 MHz at every corner with the bottom at most 100 MHz, 
 | f at VIN = VDD − 0.15 V, extracted (MHz) | 391.9 | 302.2 | 271.1 | 540.9 |
 | extraction loss at the top | 36.2 % | 37.6 % | 37.4 % | 33.5 % |
 
-The schematic figures are the main bench of a `signoff run signoff/tintune.toml` of the same sizes before
-the layout keys were added (no wire loads in the core's blocks). The loss is larger than the 21 to 26 %
+The schematic figures are the main bench of a `signoff run signoff/tintune.toml` on commit dc75263, with
+the same sizes before the layout keys were added (no wire loads in the core's blocks). The loss is larger than the 21 to 26 %
 of the public ring that the plan borrowed, because the ring nodes carry stubs, neighbouring tracks and
 gate lines of a channel-routed layout. The failures notes give the steps that brought it from 68 % down.
 
@@ -110,7 +110,29 @@ the linearity row holds at every corner with it.
 
 ### CPU time
 
-CPU_TABLE
+ngspice's own analysis time of each run, in seconds, from `make cpu` after the `.ci/run` named below (one
+ngspice thread a run, printed by `rusage time` at the end of each deck). The whole `.ci/run` on a clean
+clone with an empty HOME took 12 min 46 s on 8 cores and 81 CPU-minutes, faults and layout checks
+included. `signoff run signoff/tintune_core.toml` took 1.4 minutes of that.
+
+| bench | tt | ss_hot | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- |
+| floor | 56 | 43 | 42 | 48 |
+| sweep | 223 | 200 | 182 | 262 |
+| main | 67 | 50 | 63 | 93 |
+| wake | 102 | 81 | 86 | 108 |
+| pd | | | | 37 |
+| push | 44 | 37 | 33 | 40 |
+| ramp | 88 | 94 | 88 | 97 |
+| startup | 1 | 1 | 1 | 1 |
+| handover | 0.1 | 0.1 | 0.1 | 0.1 |
+| handover, 30 samples | 3 in all | | | |
+| mid, 30 samples | 1026 in all, at most 42 a sample | | | |
+| deadband | 219 | | | |
+| core (tintune_core.toml) | | 46 | | |
+
+No single run takes more than 5 CPU-minutes. signoff runs pd only at ff_hot, core only at ss_hot, and
+mid and deadband only at tt, where their rows are set.
 
 ## Sign-off
 
