@@ -27,9 +27,11 @@ The reference is its own cell inside the core, so that its start-up is simulated
 
 Every figure below comes from `signoff run signoff/tintune.toml` and `signoff run signoff/tintune_core.toml`
 in the `.ci/run` of commit 5348752 on a clean clone with an empty HOME (their `spec/table.md` and
-`spec/values.csv`). Only this README changed after that commit. The whole-circuit benches simulate the extracted core (capacitance only) with the buffer and the
-kit cells of the bench as schematics. That mix is why signoff's own table says "on the schematic" for
-every row. The handover rows run the converter schematic alone, because a capacitance-only extraction
+`spec/values.csv`). Only this README changed after that commit. The whole-circuit benches simulate the
+extracted core (capacitance only) with the buffer and the kit cells of the bench as schematics. signoff's
+own table marks every row "on the schematic", while its notes name only the buffer, the converter and the
+kit cells as simulated from SPICE netlists, and the frequencies match the extracted core bench (302.2 MHz
+at ss_hot in both configurations, against 484.4 MHz on the schematic). The handover rows run the converter schematic alone, because a capacitance-only extraction
 changes no DC figure and LVS holds the drawn devices to the schematic.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | netlist | status |
