@@ -19,6 +19,10 @@ junction capacitance was then about the size of the 2 fF per node that we had gu
 extracted frequency would have depended on routing more than on the devices. The switching devices are
 now twice as wide (PMOS 2 µm, NMOS 1 µm), which brings the devices' own load well above the wiring.
 
+**Deadband windows too short after the resize.** The first sign-off run with the drawn reference gave no
+deadband figure: the single-follower baseline runs at about 40 MHz near its bottom, and a 110 ns window
+held only four rising edges at 0.15 V. The deadband levels are now held 220 ns (180 ns windows).
+
 ## Converter
 
 **Output switch wired as a source follower.** The narrow PMOS switch in front of the output copy was
