@@ -14,6 +14,10 @@ from .run import Run
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+# benches measured over one time window
+WINDOWED = ("floor", "mid", "core", "main", "pd", "push", "ramp")
+
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
 
 
@@ -57,7 +61,7 @@ def build_parser():
     benches = parser.add_subparsers(dest="bench", required=True, metavar="BENCH",
                                     parser_class=Parser)
 
-    for name in ("floor", "mid", "core", "main", "pd", "push", "ramp"):
+    for name in WINDOWED:
         bench = benches.add_parser(name, parents=[common], help=f"{name} bench")
         bench.add_argument("--from", dest="start", type=spice_number, required=True)
         bench.add_argument("--to", dest="end", type=spice_number, help="window end (default --stop)")
@@ -94,7 +98,7 @@ def measure(options):
 
     run = Run(directory, vdd, vdd if options.stop == "vdd" else options.stop)
     bench = options.bench
-    if bench in ("floor", "mid", "core", "main", "pd", "push", "ramp"):
+    if bench in WINDOWED:
         end = options.stop if options.end is None else options.end
         action = {"floor": clock.floor, "mid": clock.mid, "core": clock.core, "main": clock.main,
                   "pd": supply.pd, "push": clock.push, "ramp": clock.ramp}[bench]
