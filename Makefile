@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings layout clean
+.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings layout rules clean
 
 all: test
 
@@ -62,12 +62,9 @@ layout:
 	test -s $(LAYOUT_DIR)/tintune_core.gds
 	$(PYTHON) layout/extblock.py $(LAYOUT_DIR)/tintune_core.gds
 
+# own LU.b and wide-metal spacing measurement on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py $(LAYOUT_DIR)/tintune_core.gds --cell tintune_core
+
 clean:
 	rm -rf build
-
-# own LU.b and wide-metal spacing measurement on the drawn core
-.PHONY: rules
-rules: layout
-	@test -f build/layout/tintune_core.gds || { \
-		echo "rules: build/layout/tintune_core.gds is missing (run make layout first)" >&2; exit 1; }
-	$(PYTHON) layout/rules.py build/layout/tintune_core.gds --cell tintune_core

@@ -285,7 +285,7 @@ def clock_cases():
 
 def core_cases():
     # the core's own output beside a clock at half its rate, so that reading v(clk) is caught
-    time = np.linspace(0.0, CORE["stop"], 40001)
+    time = np.linspace(0.0, CORE["stop"], 4001)
     out = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * CORE["out_rate"] * time + 0.3)
     clock = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * CORE["clk_rate"] * time + 1.1)
     write_raw(target("core_ok", "core.raw"), "core_ok",
