@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings layout rules clean
+.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings noise layout rules clean
 
 all: test
 
@@ -49,6 +49,10 @@ plots:
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings:
 	bash benches/crossings.sh
+
+# jitter estimate at VIN = 0.6 V from .noise of the ring's bias, outside CI (doc/noise.md)
+noise:
+	$(PYTHON) doc/noise.py
 
 # the drawn core, from the kit's Magic device generators
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
