@@ -5,17 +5,17 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings layout rules clean
+.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings layout rules model clean
 
 all: test
 
 # the README's test command
-test: measure-test layout rules signoff handover-worst
+test: model measure-test layout rules signoff handover-worst
 
-measure-test:
+measure-test: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -65,6 +65,15 @@ layout:
 # own LU.b and wide-metal spacing measurement on the drawn core
 rules: layout
 	$(PYTHON) layout/rules.py $(LAYOUT_DIR)/tintune_core.gds --cell tintune_core
+
+# the behavioural model, compiled by OpenVAF
+MODEL_DIR := build/model
+
+model: $(MODEL_DIR)/tintune.osdi
+
+$(MODEL_DIR)/tintune.osdi: model/tintune.va
+	mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@
 
 clean:
 	rm -rf build

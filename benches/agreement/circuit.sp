@@ -1,0 +1,17 @@
+* agreement: Tintune at the eleven even inputs, each held 150 ns
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/fixture.sp
+.include design/tintune.sp
+.include benches/agreement/levels.sp
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+xbed src pdin clk pd vdd vbench 0 tintune_testbed
+
+.control
+tran 50p 1.8u
+write circuit.raw v(clk)
+rusage time
+.endc
+.end

@@ -1,0 +1,24 @@
+* agreement: the drawn core at the ring-law inputs, the first one entered from power-down
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/fixture.sp
+
+* law0 to law4 come from the fit script, each held 150 ns after the first 320 ns
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vsrc src 0 pwl(0 {law0} 320n {law0} 321n {law1} 470n {law1} 471n {law2} 620n {law2} 621n {law3}
++ 770n {law3} 771n {law4})
+vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+
+xsource src vin 0 tintune_vin_source
+xdriver pdin pd reset_b vbench 0 tintune_pd_driver
+xcore vdd 0 vin pd out tintune_core
+xbuffer vdd 0 pd out clk tintune_buffer
+xdivider clk reset_b vbench 0 tintune_divider
+xcout out 0 cparasitic c=2f
+
+.control
+tran 50p 920n
+write core.raw v(out) v(pd) i(vdd)
+rusage time
+.endc
+.end

@@ -1,0 +1,138 @@
+"""The compiled model against its own equations, and its parameter files."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from tintune_measure.run import Run  # noqa: E402
+from tintune_measure.waveform import crossings, frequency, within  # noqa: E402
+from tintune_model import equations, parameters, spice  # noqa: E402
+
+VDD = 1.2
+GOOD = CASES / "model_tt.params"
+
+
+def simulate(folder, vin, pd_level=0.0, pd_again=1.0):
+    """The compiled model alone at a constant input, with pd released at 20 ns."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    card = folder / "card.sp"
+    card.write_text(parameters.model_card(parameters.read(GOOD)))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    raw = spice.run(folder, CASES / "model_clock.sp", "model_clock.raw", [card],
+                    {"vin_level": vin, "pd_level": pd_level, "pd_again": pd_again}, model=True,
+                    environment=environment)
+    run = Run(folder, VDD, 600e-9)
+    return run.transient(raw.name)
+
+
+# parameter files
+def test_good_file_reads_every_parameter():
+    values = parameters.read(GOOD)
+    assert set(values) == set(parameters.NAMES)
+    assert values["alpha"] == pytest.approx(0.93206542)
+
+
+def mutated(tmp_path, old, new):
+    text = GOOD.read_text()
+    assert old in text
+    path = tmp_path / "mutated.params"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_missing_entry_fails(tmp_path):
+    path = mutated(tmp_path, "tau_wake = 1.93726391e-08  # s\n", "")
+    with pytest.raises(parameters.ParameterError, match="missing tau_wake"):
+        parameters.read(path)
+
+
+def test_non_numeric_entry_fails(tmp_path):
+    path = mutated(tmp_path, "alpha = 0.93206542", "alpha = fast")
+    with pytest.raises(parameters.ParameterError, match="'alpha' is not a number"):
+        parameters.read(path)
+
+
+def test_empty_value_fails(tmp_path):
+    path = mutated(tmp_path, "alpha = 0.93206542", "alpha =")
+    with pytest.raises(parameters.ParameterError, match="expected 'name = value'"):
+        parameters.read(path)
+
+
+def test_infinite_entry_fails(tmp_path):
+    path = mutated(tmp_path, "i_q = 1.96090883e-05", "i_q = inf")
+    with pytest.raises(parameters.ParameterError, match="i_q"):
+        parameters.read(path)
+
+
+def test_unknown_entry_fails(tmp_path):
+    path = mutated(tmp_path, "alpha = 0.93206542", "alpha = 0.93206542\nbeta = 1")
+    with pytest.raises(parameters.ParameterError, match="unknown parameter 'beta'"):
+        parameters.read(path)
+
+
+def test_repeated_entry_fails(tmp_path):
+    path = mutated(tmp_path, "alpha = 0.93206542", "alpha = 0.93206542\nalpha = 0.9")
+    with pytest.raises(parameters.ParameterError, match="given twice"):
+        parameters.read(path)
+
+
+def test_absent_file_fails(tmp_path):
+    with pytest.raises(parameters.ParameterError, match="cannot be read"):
+        parameters.read(tmp_path / "none.params")
+
+
+# the compiled model
+@pytest.mark.parametrize("vin", [0.05, 0.6, 1.05])
+def test_constant_input_gives_the_fitted_frequency(tmp_path, vin):
+    trace = simulate(tmp_path / f"vin_{vin}", vin)
+    edges = within(crossings(trace.time, trace.vector("v(clk)"), VDD / 2), 300e-9, 600e-9)
+    measured = frequency(edges, f"model at {vin} V")
+    expected = equations.frequency(vin, parameters.read(GOOD))
+    assert measured == pytest.approx(expected, rel=0.01)
+
+
+def test_supply_current_follows_the_equations(tmp_path):
+    trace = simulate(tmp_path / "supply", 0.6)
+    late = trace.time >= 300e-9
+    drawn = -np.mean(trace.vector("i(vdd)")[late])
+    expected = equations.supply_current(0.6, VDD, parameters.read(GOOD))
+    assert drawn == pytest.approx(expected, rel=0.02)
+
+
+def test_pd_high_holds_clk_low(tmp_path):
+    trace = simulate(tmp_path / "asleep", 0.6, pd_level=VDD)
+    assert np.max(np.abs(trace.vector("v(clk)"))) < 0.01 * VDD
+
+
+def test_pd_asserted_while_running_holds_clk_low(tmp_path):
+    trace = simulate(tmp_path / "stopped", 0.6, pd_again=300e-9)
+    clock = trace.vector("v(clk)")
+    assert np.max(clock[trace.time < 300e-9]) > 0.9 * VDD
+    assert np.max(np.abs(clock[trace.time > 310e-9])) < 0.01 * VDD
+
+
+def test_wake_settles_as_its_time_constant(tmp_path):
+    # 1 % of the final frequency within 4.6 time constants, and not within 3
+    values = parameters.read(GOOD)
+    trace = simulate(tmp_path / "wake", 0.6)
+    edges = crossings(trace.time, trace.vector("v(clk)"), VDD / 2)
+    rates = 1 / np.diff(edges)
+    final = equations.frequency(0.6, values)
+    early = edges[1:] < 20e-9 + 3 * values["tau_wake"]
+    late = edges[:-1] > 20e-9 + 4.6 * values["tau_wake"]
+    assert np.all(np.abs(rates[late] / final - 1) < 0.01)
+    assert np.any(np.abs(rates[early] / final - 1) > 0.01)
+
+
+def test_missing_model_library_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "OSDI", tmp_path / "absent.osdi")
+    with pytest.raises(spice.SpiceError, match="make model"):
+        simulate(tmp_path / "absent", 0.6)

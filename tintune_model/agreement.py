@@ -1,0 +1,137 @@
+"""The agreement bench: block runs, the fit, then the model against the whole circuit."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from tintune_measure.raw import MeasureError
+from tintune_measure.run import Result, Run
+from tintune_measure.tuning import even_points, level_frequencies
+from tintune_measure.waveform import crossings, frequency, mean, within
+
+from . import fit, parameters, spice
+
+BENCHES = spice.ROOT / "benches" / "agreement"
+
+# core run: the first input entered from power-down and held 320 ns, then 150 ns each
+CORE_STOP = 920e-9
+CORE_FIRST = 320e-9
+CORE_DWELL = 150e-9
+CORE_SETTLE = 50e-9
+
+# agreement runs: eleven inputs held 150 ns from 150 ns on
+START = 150e-9
+DWELL = 150e-9
+SETTLE = 50e-9
+STOP = 1.8e-6
+
+
+def ring_law_inputs(vdd):
+    """Five inputs off the eleven: at 0 V, between the even points, and above the range."""
+    step = (vdd - 0.2) / 10
+    return [0.05 + 5.5 * step, 0.0, 0.05 + 2.5 * step, 0.05 + 8.5 * step, vdd - 0.05]
+
+
+def core_windows():
+    yield CORE_FIRST - 100e-9, CORE_FIRST
+    for index in range(1, 5):
+        end = CORE_FIRST + index * CORE_DWELL
+        yield end - CORE_DWELL + CORE_SETTLE, end
+
+
+def environment_file(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: the agreement bench runs under signoff")
+    if not Path(value).is_file():
+        raise MeasureError(f"{name}: {value} is missing")
+    return value
+
+
+def converter_run(folder, header, netlist, vdd, result):
+    raw = spice.run(folder / "converter", BENCHES / "converter.sp", "converter.raw", [header, netlist])
+    plot = Run(raw.parent, vdd, 0).sweep(raw.name)
+    vin = plot.vector("vin")
+    offset = plot.vector("ioff")
+    current = plot.vector("iconv")
+    if vin[-1] < vdd - 1e-3:
+        raise MeasureError(f"{raw}: the DC sweep ends at {vin[-1]:.3f} V, under VDD")
+
+    # I1 hardly moves with VIN, so its mean stands for it
+    i_off = float(np.mean(offset))
+    if i_off <= 0 or np.ptp(offset) > 0.05 * i_off:
+        raise MeasureError(f"{raw}: I1 runs from {np.min(offset) * 1e6:.3f} to {np.max(offset) * 1e6:.3f} uA")
+    follower, worst = fit.converter(vin, current, i_off)
+    result.note(f"converter fit: largest error {worst * 100:.2f} % of the control current")
+    return vin, offset + current, dict(follower, i_off=i_off)
+
+
+def core_run(folder, header, netlist, vdd, vin, control, result):
+    inputs = ring_law_inputs(vdd)
+    labels = {f"law{index}": value for index, value in enumerate(inputs)}
+    raw = spice.run(folder / "core", BENCHES / "core.sp", "core.raw", [header, netlist], labels)
+    run = Run(raw.parent, vdd, CORE_STOP)
+    trace = run.transient(raw.name)
+    edges = crossings(trace.time, trace.vector("v(out)"), vdd / 2)
+    supply = -trace.vector("i(vdd)")
+
+    rates, drawn = [], []
+    for value, (begin, end) in zip(inputs, core_windows()):
+        run.window(trace, begin, end)
+        inside = within(edges, begin, end)
+        rates.append(frequency(inside, f"{raw} at {value:.3f} V"))
+        drawn.append(mean(trace.time, supply, inside[0], inside[-1]))
+    currents = np.interp(inputs, vin, control)
+    for value, current, rate, idd in zip(inputs, currents, rates, drawn):
+        result.note(f"core at {value:.3f} V: {current * 1e6:.3f} uA, {rate / 1e6:.3f} MHz, "
+                    f"{idd * 1e6:.2f} uA from vdd")
+
+    law, worst = fit.ring_law(currents, rates)
+    result.note(f"ring law fit: largest error {worst * 100:.2f} %")
+    supply_fit, worst = fit.supply(currents, np.array(rates), vdd, drawn)
+    result.note(f"supply fit: largest error {worst * 100:.2f} %")
+
+    # wake from the 50 % point of the falling pd
+    falls = crossings(trace.time, trace.vector("v(pd)"), vdd / 2, rising=False)
+    if len(falls) == 0:
+        raise MeasureError(f"{raw}: pd never falls")
+    release = falls[0]
+    tau, settle = fit.wake(within(edges, release, CORE_FIRST), release, rates[0], currents[0], law)
+    result.note(f"wake: pd falls at {release * 1e9:.2f} ns, the core settles to 1 % in {settle * 1e9:.2f} ns")
+    return dict(law, tau_wake=tau, **supply_fit)
+
+
+def agreement(directory, vdd):
+    folder = Path(directory)
+    header = environment_file("SIGNOFF_HEADER")
+    netlist = environment_file("SIGNOFF_NETLIST")
+    result = Result()
+
+    # fit from block runs
+    vin, control, values = converter_run(folder, header, netlist, vdd, result)
+    values.update(core_run(folder, header, netlist, vdd, vin, control, result))
+    parameters.write(folder / "tintune.params", values,
+                     [f"fitted at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {vdd:g} V"])
+
+    # model and whole circuit at the eleven inputs
+    card = folder / "model" / "card.sp"
+    card.parent.mkdir(parents=True, exist_ok=True)
+    card.write_text(parameters.model_card(values))
+    model_raw = spice.run(folder / "model", BENCHES / "model.sp", "model.raw", [header, card], model=True)
+    circuit_raw = spice.run(folder / "circuit", BENCHES / "circuit.sp", "circuit.raw", [header, netlist])
+
+    levels = even_points(vdd)
+    rates = {}
+    for name, raw in (("model", model_raw), ("circuit", circuit_raw)):
+        run = Run(raw.parent, vdd, STOP)
+        rates[name] = level_frequencies(run, run.transient(raw.name), levels, START, DWELL, SETTLE)
+    errors = (rates["model"] / rates["circuit"] - 1) * 100
+    for value, model_rate, circuit_rate, error in zip(levels, rates["model"], rates["circuit"], errors):
+        result.note(f"{value:.3f} V: model {model_rate / 1e6:.3f} MHz, circuit {circuit_rate / 1e6:.3f} MHz, "
+                    f"{error:+.2f} %")
+
+    result.figure("error_pct", np.max(np.abs(errors)))
+    for name, value in parameters.figures(values):
+        result.figure(name, value)
+    return result

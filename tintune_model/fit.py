@@ -1,0 +1,105 @@
+"""Fits of the model's parameters to block runs (scipy)."""
+
+import numpy as np
+from scipy.optimize import brentq, curve_fit, lsq_linear
+
+from . import equations
+
+MICRO = 1e-6
+
+
+class FitError(Exception):
+    pass
+
+
+def _converter_curve(vin, g3, v3, s3, m3, c3, g1, v1, s1, m1, c1):
+    # currents in uA and gains in uA/V keep the fit well scaled
+    return equations.follower(vin, g3, v3, s3, m3, c3) + equations.follower(vin, g1, v1, s1, m1, c1)
+
+
+def converter(vin, current, offset):
+    """R3 and R1 follower terms from the converter's DC sweep, weighted by the whole control current."""
+    vin = np.asarray(vin, dtype=float)
+    current = np.asarray(current, dtype=float) / MICRO
+    top = float(np.max(current))
+    if top <= 0:
+        raise FitError("the converter gives no current over the sweep")
+
+    # R3 conducts from the bottom of the range, R1 takes over above it
+    start = [top / 2, -0.2, 0.03, 0.45 * top, 0.03 * top, top / 0.8, 0.3, 0.05, 0.6 * top, 0.08 * top]
+    lower = [0.05 * top, -0.8, 0.003, 0.05 * top, 0.002 * top, 0.05 * top, 0.1, 0.003, 0.05 * top, 0.002 * top]
+    upper = [10 * top, 0.1, 0.15, 1.5 * top, 0.5 * top, 10 * top, 0.8, 0.15, 1.5 * top, 0.5 * top]
+    weight = current + offset / MICRO
+    try:
+        values, _ = curve_fit(_converter_curve, vin, current, p0=start, bounds=(lower, upper),
+                              sigma=weight, maxfev=20000)
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"converter fit: {error}") from None
+
+    names = ("g_r3", "v_r3", "s_r3", "i_r3_max", "c_r3", "g_r1", "v_r1", "s_r1", "i_r1_max", "c_r1")
+    scales = (MICRO, 1, 1, MICRO, MICRO, MICRO, 1, 1, MICRO, MICRO)
+    fitted = {name: value * scale for name, value, scale in zip(names, values, scales)}
+    residual = (_converter_curve(vin, *values) - current) / weight
+    return fitted, float(np.max(np.abs(residual)))
+
+
+def _ring_curve(current, f_unit, alpha, i_sat):
+    return equations.ring_frequency(current * MICRO, {"f_unit": f_unit * 1e6, "alpha": alpha,
+                                                     "i_sat": i_sat * MICRO}) / 1e6
+
+
+def ring_law(current, rate):
+    """f = f_unit (I/1 uA)^alpha / (1 + I/i_sat) through the core's frequencies at known control currents."""
+    current = np.asarray(current, dtype=float) / MICRO
+    rate = np.asarray(rate, dtype=float) / 1e6
+    if len(current) < 4:
+        raise FitError(f"the ring law needs at least four points, got {len(current)}")
+    if np.any(current <= 0) or np.any(rate <= 0):
+        raise FitError("the ring law needs positive currents and frequencies")
+
+    slope = np.polyfit(np.log(current), np.log(rate), 1)[0]
+    start = [rate[0] / current[0] ** slope, slope, 50 * np.max(current)]
+    try:
+        values, _ = curve_fit(_ring_curve, current, rate, p0=start, sigma=rate,
+                              bounds=([1e-3, 0.2, 0.5 * np.max(current)], [1e4, 2.0, 1e5]), maxfev=20000)
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"ring law fit: {error}") from None
+    residual = _ring_curve(current, *values) / rate - 1
+    fitted = {"f_unit": values[0] * 1e6, "alpha": values[1], "i_sat": values[2] * MICRO}
+    return fitted, float(np.max(np.abs(residual)))
+
+
+def wake(edges, release, final, current, law, band=0.01):
+    """First-order time constant that settles to within band of the final frequency when the core does.
+
+    The core overshoots after pd falls, which a first-order wake cannot follow, so the time constant is
+    set by the settling time alone: the start of the first cycle after which every cycle stays in the band.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > release]
+    if len(edges) < 6:
+        raise FitError(f"the wake run holds {len(edges) - 1} cycles after pd falls, fewer than five")
+    outside = np.abs(1 / np.diff(edges) / final - 1) > band
+    if outside[-1]:
+        raise FitError("the core has not settled by the end of the wake run")
+    settled = edges[np.flatnonzero(outside)[-1] + 1] if outside.any() else edges[0]
+    settle = settled - release
+
+    # share of the control current at which the ring law is within the band
+    target = equations.ring_frequency(current, law) * (1 - band)
+    share = brentq(lambda part: equations.ring_frequency(part * current, law) - target, 1e-6, 1.0)
+    return settle / np.log(1 / (1 - share)), settle
+
+
+def supply(current, rate, vdd, drawn):
+    """i_q + k_ctl I_ctl + c_sw VDD f through the mean supply currents, every term positive."""
+    current = np.asarray(current, dtype=float)
+    rate = np.asarray(rate, dtype=float)
+    drawn = np.asarray(drawn, dtype=float)
+    columns = np.column_stack([np.full_like(current, MICRO), current, vdd * rate * 1e-15])
+    solution = lsq_linear(columns / drawn[:, None], np.ones_like(drawn), bounds=(0, np.inf))
+    if not solution.success:
+        raise FitError(f"supply fit: {solution.message}")
+    i_q, k_ctl, c_sw = solution.x
+    fitted = {"i_q": i_q * MICRO, "k_ctl": k_ctl, "c_sw": c_sw * 1e-15}
+    return fitted, float(np.max(np.abs(columns @ solution.x / drawn - 1)))

@@ -1,0 +1,83 @@
+"""Parameter files of the model: one 'name = value' line for each parameter, in SI units."""
+
+import math
+from pathlib import Path
+
+# name, unit, scale and unit as printed
+PARAMETERS = (
+    ("i_off", "A", 1e6, "ua"),
+    ("g_r3", "A/V", 1e6, "us"),
+    ("v_r3", "V", 1.0, "v"),
+    ("s_r3", "V", 1e3, "mv"),
+    ("i_r3_max", "A", 1e6, "ua"),
+    ("c_r3", "A", 1e6, "ua"),
+    ("g_r1", "A/V", 1e6, "us"),
+    ("v_r1", "V", 1.0, "v"),
+    ("s_r1", "V", 1e3, "mv"),
+    ("i_r1_max", "A", 1e6, "ua"),
+    ("c_r1", "A", 1e6, "ua"),
+    ("f_unit", "Hz", 1e-6, "mhz"),
+    ("alpha", "", 1.0, ""),
+    ("i_sat", "A", 1e6, "ua"),
+    ("tau_wake", "s", 1e9, "ns"),
+    ("i_q", "A", 1e6, "ua"),
+    ("k_ctl", "", 1.0, ""),
+    ("c_sw", "F", 1e15, "ff"),
+)
+NAMES = tuple(name for name, *_ in PARAMETERS)
+MODEL = "tintune"
+
+
+class ParameterError(Exception):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParameterError(f"{path}: cannot be read ({error.strerror})") from None
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not name or not value:
+            raise ParameterError(f"{path}:{number}: expected 'name = value', got '{line}'")
+        if name not in NAMES:
+            raise ParameterError(f"{path}:{number}: unknown parameter '{name}'")
+        if name in values:
+            raise ParameterError(f"{path}:{number}: '{name}' is given twice")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: '{name}' is not a number: '{value}'") from None
+        if not math.isfinite(number_value):
+            raise ParameterError(f"{path}:{number}: '{name}' is {value}")
+        values[name] = number_value
+
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise ParameterError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def write(path, values, comment=()):
+    lines = [f"# {line}" for line in comment]
+    for name, unit, *_ in PARAMETERS:
+        lines.append(f"{name} = {values[name]:.9g}" + (f"  # {unit}" if unit else ""))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def model_card(values, name="tintune_fit"):
+    fields = " ".join(f"{key}={values[key]:.9g}" for key in NAMES)
+    return f".model {name} {MODEL} {fields}\n"
+
+
+def figures(values):
+    """The parameters as printed figures, each in a unit with its prefix."""
+    for name, _, scale, unit in PARAMETERS:
+        yield (f"{name}_{unit}" if unit else name), values[name] * scale
