@@ -50,9 +50,12 @@ plots:
 crossings:
 	bash benches/crossings.sh
 
-# jitter estimate at VIN = 0.6 V from .noise of the ring's bias, outside CI (doc/noise.md)
+# jitter estimate at VIN = 0.6 V from .noise of the ring's bias and the fitted ring law, outside CI
+# (doc/noise.md), with PARAMS the folder of CORNER/tintune.params that the agreement bench writes
+PARAMS ?= build/signoff/tintune/spec/agreement
+
 noise:
-	$(PYTHON) doc/noise.py
+	$(PYTHON) doc/noise.py --params $(PARAMS)
 
 # the drawn core, from the kit's Magic device generators
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

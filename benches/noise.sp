@@ -67,8 +67,8 @@ xconverter vdd 0 vin pd ictl tintune_converter
 xbias vdd 0 pd ictl hold tintune_ring_bias
 
 .control
-* control current and starving currents around VIN = 0.6 V
-dc vsrc 0.58 0.62 0.02
+* control current and mean starving current at VIN = 0.6 V
+dc vsrc 0.6 0.6 0.01
 let ictl = v(xbias.ctl)
 let mean = v(xbias.mean)
 settype current ictl mean

@@ -1,5 +1,6 @@
-"""Runs the noise benches at the four corners and writes doc/noise.md (make noise)."""
+"""Runs the noise bench at the four corners and writes doc/noise.md (make noise)."""
 
+import argparse
 import os
 import re
 import shutil
@@ -15,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from tintune_measure import MeasureError  # noqa: E402
 from tintune_measure import noise  # noqa: E402
+from tintune_model import parameters  # noqa: E402
 
 BUILD = ROOT / "build" / "noise"
 RECORD = ROOT / "doc" / "noise.md"
@@ -23,6 +25,7 @@ MODELS = PDK / "libs.tech" / "ngspice" / "models"
 OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
 RING = ROOT / "design" / "tintune_ring.sp"
 BENCH = ROOT / "benches" / "noise.sp"
+PARAMETER_FILE = "tintune.params"
 JOBS = 2
 
 # name: MOS corner, passives, temperature, supply
@@ -41,6 +44,7 @@ CONTRIBUTORS = 3
 BLOCKS = {"xbias": "ring bias", "xconverter": "converter", "xreference": "reference",
           "xsource": "VIN source"}
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
+FITTED_LINE = re.compile(r"#\s*fitted at (\S+), (\d+(?:\.\d*)?) V")
 
 
 # bench copy of the ring bias
@@ -77,6 +81,27 @@ def check_copy():
             errors.append(f"{name} is {model} {' '.join(sizes)} in the bench but "
                           f"{ring[name][0]} {' '.join(ring[name][1])} in the ring")
     return errors
+
+
+# model parameters
+def model_parameters(folder, corner):
+    """Fitted parameters of one corner and the corner line at the top of their file.
+
+    The agreement bench writes '# fitted at CORNER, SUPPLY V' as the first line. A file fitted
+    at another corner or supply is refused, so that a wrong PARAMS folder cannot pass.
+    """
+    path = Path(folder) / corner / PARAMETER_FILE
+    values = parameters.read(path)
+    first = path.read_text().splitlines()[0].strip()
+    match = FITTED_LINE.fullmatch(first)
+    if not match:
+        raise parameters.ParameterError(f"{path}: the first line is '{first}', "
+                                        "not '# fitted at CORNER, SUPPLY V'")
+    supply = CORNERS[corner][3]
+    if match.group(1) != corner or abs(float(match.group(2)) - supply) > 1e-6:
+        raise parameters.ParameterError(f"{path}: the file was {first[1:].strip()}, "
+                                        f"not at {corner}, {supply:g} V")
+    return values, first
 
 
 # run folders
@@ -126,43 +151,33 @@ def simulate(folder):
     return None
 
 
-def runs():
+def runs(corners):
     jobs = []
-    for corner in CORNERS:
+    for corner in corners:
         folder = BUILD / corner / "bias"
         prepare(folder, "noise", corner)
-        jobs.append((corner, "bias", folder))
-        for vin in (noise.VIN_STEPS[0], noise.VIN_STEPS[-1]):
-            folder = BUILD / corner / f"tran_{vin}"
-            prepare(folder, "noise_tran", corner, [f".param vin={vin}"])
-            jobs.append((corner, f"tran_{vin}", folder))
+        jobs.append((corner, folder))
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        errors = list(pool.map(lambda job: simulate(job[2]), jobs))
-    failed = {}
-    for (corner, name, _), error in zip(jobs, errors):
-        if error:
-            failed.setdefault(corner, []).append(f"{name}: {error}")
-    return failed
+        errors = list(pool.map(lambda job: simulate(job[1]), jobs))
+    return {corner: [f"bias: {error}"] for (corner, _), error in zip(jobs, errors) if error}
 
 
 # figures of one corner
-def figures(folder, supply):
+def figures(folder, model):
     bias = noise.read_bias(folder / "bias" / "noise_dc.raw")
     spectra = noise.read_spectra(folder / "bias" / "noise_spectra.raw")
-    low_rate = noise.clock_rate(folder / f"tran_{noise.VIN_STEPS[0]}", supply)
-    high_rate = noise.clock_rate(folder / f"tran_{noise.VIN_STEPS[-1]}", supply)
 
-    slope = noise.tuning_slope(low_rate, high_rate, bias)
-    rate = (low_rate + high_rate) / 2
+    rate, slope = noise.ring_slope(bias.control, model)
     current, _, own = noise.current_psd(spectra)
     frequency = spectra.frequency
-    frequency_power = slope ** 2 * current
+    frequency_power = slope ** 2 * current / bias.mirror ** 2
     white = noise.white_level(frequency, frequency_power, WHITE_AT)
 
     result = {
         "rate": rate,
-        "control": bias.control[1],
-        "mean": bias.mean[1],
+        "control": bias.control,
+        "mean": bias.mean,
+        "mirror": bias.mirror,
         "slope": slope,
         "phase_noise": [noise.phase_noise_dbc(frequency, frequency_power, offset) for offset in OFFSETS],
         "white": white,
@@ -188,15 +203,26 @@ This file is written by `make noise` (doc/noise.py) and is not edited by hand.
 Every figure here is an estimate. ngspice has no periodic noise analysis and its devices are silent
 in transient, so we cannot simulate the noise of the running ring. Instead we take the noise of the
 currents that charge the ring nodes from a `.noise` analysis of the converter, the reference and the
-ring's bias at VIN = 0.6 V, and turn it into frequency noise with the ring's tuning slope from two
-transient runs of the whole circuit. All of it is simulated on the schematic, because extraction is
-only available inside signoff.
+ring's bias at VIN = 0.6 V, simulated on the schematic, and refer it to the control current through
+the mirror ratio of the same DC point. The ring law of the behavioural model then turns it into
+frequency noise. That law is fitted to the extracted core at each corner, so the centre frequency
+f0 and the tuning slope are those of the drawn ring, which runs well below the schematic ring (see
+the band table in the README).
 
 ## Results
 
 {results}
 
 {contributors}
+
+## Model parameters
+
+f0 and df/dI_ctl come from the parameter files below, read from `{params}`. The agreement bench
+of `signoff run signoff/tintune.toml` writes them when it fits the model to the extracted core. The
+first line of each file names the corner and supply of its fit, and a file fitted at another corner
+or supply is refused.
+
+{parameter_files}
 
 ## What was run
 
@@ -206,13 +232,13 @@ sum `ictl` drives a copy of the ring's bias as drawn in `design/tintune_ring.sp`
 its switch, xpdiode and the power-down devices, together with the five starving NMOS and the five
 starving PMOS of the stages. The switching devices are left out, because a running ring has no
 operating point to linearise, and every starving drain is held through a meter at VDD/2, where a
-ring node crosses the threshold of the next stage. The deck sweeps VIN over {low} V, 0.6 V and {high} V for the currents and runs `.noise` from 1 kHz to
-1 GHz at 20 points a decade, once for each of five outputs: one starving NMOS (n1), one starving
-PMOS (p1), the mean of the five NMOS (n5), the mean of the five PMOS (p5) and the mean of all ten.
+ring node crosses the threshold of the next stage. The deck takes the control current and the mean
+starving current at the DC point VIN = {vin} V and runs `.noise` there from 1 kHz to 1 GHz at 20
+points a decade, once for each of five outputs: one starving NMOS (n1), one starving PMOS (p1), the
+mean of the five NMOS (n5), the mean of the five PMOS (p5) and the mean of all ten.
 
-`benches/noise_tran.sp` is the whole circuit (the tintune_core and tintune_buffer schematics in the
-bench fixture, with the power-down driver and the divider load) at VIN = {low} V and {high} V for
-250 ns with a 50 ps step. The clock frequency is read from {start:.0f} ns to {stop:.0f} ns.
+No transient is run. The ring law is evaluated at the control current of the bench's DC point,
+which the converter and the reference set and which a capacitance-only extraction does not change.
 
 {corners}
 
@@ -223,14 +249,19 @@ Every run is one ngspice thread with seed 1, in its own folder under `build/nois
 Densities S are one-sided power densities. The own noise of one starving device follows from one
 device against the mean of five, S_own,n = 5/4 (S_n1 - S_n5), and the same for the PMOS. Each ring
 transition is driven by one starving device, so its own noise counts in full while it conducts.
-The common bias noise is the mean of all ten less their own share.
+The common bias noise is the mean of all ten less their own share. The model's ring law takes the
+control current, so the starving-current noise is divided by the square of the mirror ratio before
+the slope is applied.
 
 | quantity | formula |
 | --- | --- |
 | charging-current noise | S_I = S_mean - (S_own,n + S_own,p) / 20 + (S_own,n + S_own,p) / 2 |
-| tuning slope | df/dI = (f({high}) - f({low})) / (I({high}) - I({low})), on the mean starving current I |
-| centre frequency | f0 = (f({low}) + f({high})) / 2 |
-| frequency noise | S_f = (df/dI)² S_I |
+| mirror ratio | m = I_mean / I_ctl, mean starving current over control current at VIN = {vin} V |
+| noise referred to the control current | S_ctl = S_I / m² |
+| ring law of the model | f(I) = f_unit (I / 1 µA)^α / (1 + I / i_sat) |
+| centre frequency | f0 = f(I_ctl) |
+| tuning slope (analytic) | df/dI_ctl = f0 (α / I_ctl - 1 / (I_ctl + i_sat)) |
+| frequency noise | S_f = (df/dI_ctl)² S_ctl |
 | phase noise | L(Δf) = S_f(Δf) / (2 Δf²) |
 | white level | S_f,white = S_f({white}) - S_f(1 kHz) · 1 kHz / {white} |
 | rms period jitter | σ_T = sqrt(S_f,white / (2 f0³)) |
@@ -249,16 +280,23 @@ own noise in full is right for its white part, which folds down from the harmoni
 conducts for one transition a period. It overstates their flicker noise by up to ten times.
 
 Not included are the noise of the switching devices of the ring (xup, xdown, xgate) and of the
-buffer, noise on the supply, on pd and from the loop filter (their sources are ideal), and any
-wiring, since the ring and the converter are simulated as schematics. The extracted core runs slower
-than the schematic (see the band table in the README), while the bias noise does not depend on the
-ring's wiring. If the slope falls in proportion to the frequency, S_f falls with the square of the
-frequency ratio and the period jitter rises with the inverse square root of it.
+buffer, and noise on the supply, on pd and from the loop filter (their sources are ideal). The
+noise bench has no wiring, because extraction is only available inside signoff. The extraction is
+capacitance only, so it changes neither the DC point nor the noise sources, and the wiring it adds
+to the bias lines can only filter their noise. The mirror ratio is taken with every starving drain
+at VDD/2, while the drains swing in the running ring.
+
+f0 and the slope are as good as the model's fit. The agreement row of the sign-off compares the
+model's frequency with the extracted core, while the slope, its derivative, is not compared on its
+own.
 
 ## Failures
 
 {failures}
 """
+
+SOURCES = {"bench": "schematic", "model": "model (extracted core)", "both": "both"}
+
 
 def hertz(value):
     if value >= 1e6:
@@ -272,23 +310,30 @@ def device(path):
 
 
 def table(results):
-    def row(label, cell):
-        return f"| {label} | " + " | ".join(
-            cell(results[corner]) if corner in results else "failed" for corner in CORNERS) + " |"
+    def row(label, source, cell):
+        return (f"| {label} | " + " | ".join(
+            cell(results[corner]) if corner in results else "failed" for corner in CORNERS) +
+            f" | {SOURCES[source]} |")
 
-    lines = ["| figure | " + " | ".join(CORNERS) + " |", "| --- |" + " --- |" * len(CORNERS)]
-    lines.append(row("f0 at VIN = 0.6 V (MHz)", lambda r: f"{r['rate'] / 1e6:.1f}"))
-    lines.append(row("control current ictl (µA)", lambda r: f"{r['control'] * 1e6:.2f}"))
-    lines.append(row("mean starving current (µA)", lambda r: f"{r['mean'] * 1e6:.2f}"))
-    lines.append(row("df/dI on the starving current (MHz/µA)", lambda r: f"{r['slope'] / 1e12:.2f}"))
+    lines = ["| figure | " + " | ".join(CORNERS) + " | source |",
+             "| --- |" + " --- |" * (len(CORNERS) + 1)]
+    lines.append(row("f0 at VIN = 0.6 V (MHz)", "model", lambda r: f"{r['rate'] / 1e6:.1f}"))
+    lines.append(row("control current I_ctl (µA)", "bench", lambda r: f"{r['control'] * 1e6:.2f}"))
+    lines.append(row("mean starving current I_mean (µA)", "bench", lambda r: f"{r['mean'] * 1e6:.2f}"))
+    lines.append(row("mirror ratio m", "bench", lambda r: f"{r['mirror']:.3f}"))
+    lines.append(row("df/dI_ctl (MHz/µA)", "model", lambda r: f"{r['slope'] / 1e12:.2f}"))
     for index, offset in enumerate(OFFSETS):
-        lines.append(row(f"L({hertz(offset)}) (dBc/Hz)", lambda r, i=index: f"{r['phase_noise'][i]:.1f}"))
-    lines.append(row(f"white S_f at {hertz(WHITE_AT)} (Hz²/Hz)", lambda r: f"{r['white']:.0f}"))
-    lines.append(row("rms period jitter, white part (ps)", lambda r: f"{r['period_jitter'] * 1e12:.2f}"))
-    lines.append(row(f"rms jitter from {hertz(BAND[0])} to {hertz(BAND[1])} (ps)",
+        lines.append(row(f"L({hertz(offset)}) (dBc/Hz)", "both",
+                         lambda r, i=index: f"{r['phase_noise'][i]:.1f}"))
+    lines.append(row(f"white S_f at {hertz(WHITE_AT)} (Hz²/Hz)", "both", lambda r: f"{r['white']:.0f}"))
+    lines.append(row("rms period jitter, white part (ps)", "both",
+                     lambda r: f"{r['period_jitter'] * 1e12:.2f}"))
+    lines.append(row(f"rms jitter from {hertz(BAND[0])} to {hertz(BAND[1])} (ps)", "both",
                      lambda r: f"{r['integrated_jitter'] * 1e12:.1f}"))
-    lines.append(row(f"own noise of the starving devices at {hertz(CONTRIBUTION_AT)} (%)",
+    lines.append(row(f"own noise of the starving devices at {hertz(CONTRIBUTION_AT)} (%)", "bench",
                      lambda r: f"{r['own_share'] * 100:.0f}"))
+    lines += ["", "The source column says where each figure comes from: the `.noise` bench on the "
+              "schematic, the model fitted to the extracted core, or both."]
     return "\n".join(lines)
 
 
@@ -305,6 +350,14 @@ def contributor_table(results):
     return "\n".join(lines)
 
 
+def parameter_table(params, lines):
+    rows = ["| corner | file | first line |", "| --- | --- | --- |"]
+    for corner in CORNERS:
+        first = f"`{lines[corner]}`" if corner in lines else "not read, see Failures"
+        rows.append(f"| {corner} | `{corner}/{PARAMETER_FILE}` | {first} |")
+    return "\n".join(rows)
+
+
 def corner_table():
     lines = ["| corner | MOS | supply (V) | temperature (°C) | resistors and capacitors |",
              "| --- | --- | --- | --- | --- |"]
@@ -315,7 +368,8 @@ def corner_table():
 
 def failure_text(failed):
     if not failed:
-        return "Every run finished and every figure was read, at all four corners."
+        return ("Every parameter file was read, every run finished and every figure was read, "
+                "at all four corners.")
     lines = ["The corners below have no figures, and `make noise` exited with an error.", ""]
     for corner, errors in failed.items():
         for error in errors:
@@ -323,19 +377,23 @@ def failure_text(failed):
     return "\n".join(lines)
 
 
-def record(results, failed, path=RECORD):
+def record(results, failed, params, first_lines, path=RECORD):
     text = TEMPLATE.format(
         results=table(results) if results else "No corner gave figures.",
         contributors=contributor_table(results) if results else "",
-        corners=corner_table(),
-        low=noise.VIN_STEPS[0], high=noise.VIN_STEPS[-1],
-        start=noise.TRAN_WINDOW[0] * 1e9, stop=noise.TRAN_WINDOW[1] * 1e9,
+        params=params, parameter_files=parameter_table(params, first_lines),
+        corners=corner_table(), vin=noise.VIN,
         white=hertz(WHITE_AT), band_low=hertz(BAND[0]), band_high=hertz(BAND[1]),
-        contribution_at=hertz(CONTRIBUTION_AT), failures=failure_text(failed))
+        failures=failure_text(failed))
     path.write_text(text)
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", required=True,
+                        help="folder with CORNER/tintune.params, as the agreement bench writes it")
+    options = parser.parse_args(arguments)
+
     if not os.environ.get("PDK_ROOT"):
         print("noise: PDK_ROOT is not set", file=sys.stderr)
         return 1
@@ -346,16 +404,25 @@ def main():
         return 1
     # an old record must not outlive a run that crashes
     RECORD.unlink(missing_ok=True)
-    failed = runs()
+
+    models, first_lines, failed = {}, {}, {}
+    for corner in CORNERS:
+        try:
+            models[corner], first_lines[corner] = model_parameters(options.params, corner)
+        except parameters.ParameterError as error:
+            failed[corner] = [f"model parameters: {error}"]
+
+    failed.update(runs(models))
     results = {}
     for corner in CORNERS:
         if corner in failed:
             continue
         try:
-            results[corner] = figures(BUILD / corner, CORNERS[corner][3])
+            results[corner] = figures(BUILD / corner, models[corner])
         except MeasureError as error:
             failed[corner] = [str(error)]
-    record(results, failed)
+
+    record(results, failed, options.params, first_lines, RECORD)
     print(f"wrote {RECORD.relative_to(ROOT)}")
     for corner, errors in failed.items():
         for error in errors:

@@ -15,6 +15,7 @@ sys.path.insert(0, str(CASES))
 
 import make_noise_cases as truth  # noqa: E402
 from tintune_measure import MeasureError, noise  # noqa: E402
+from tintune_model import equations, parameters  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("noise_record", ROOT / "doc" / "noise.py")
 record = importlib.util.module_from_spec(_spec)
@@ -22,19 +23,24 @@ _spec.loader.exec_module(record)
 
 
 # helpers
-def corner(tmp_path, low="noise_low", high="noise_high", spectra="noise_ok", bias="noise_ok",
-           contributions="noise_ok"):
-    """Run folders of one corner as doc/noise.py lays them out."""
+def corner(tmp_path, spectra="noise_ok", bias="noise_ok", contributions="noise_ok"):
+    """Run folder of one corner as doc/noise.py lays it out."""
     target = tmp_path / "corner"
-    for name in ("bias", "tran_0.58", "tran_0.62"):
-        (target / name).mkdir(parents=True, exist_ok=True)
+    (target / "bias").mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / f"{spectra}.noise_spectra.raw", target / "bias" / "noise_spectra.raw")
     shutil.copy(CASES / f"{bias}.noise_dc.raw", target / "bias" / "noise_dc.raw")
     shutil.copy(CASES / f"{contributions}.noise_contributions.raw",
                 target / "bias" / "noise_contributions.raw")
-    shutil.copy(CASES / f"{low}.noise_tran.raw", target / "tran_0.58" / "noise_tran.raw")
-    shutil.copy(CASES / f"{high}.noise_tran.raw", target / "tran_0.62" / "noise_tran.raw")
     return target
+
+
+def parameter_folder(tmp_path, cases):
+    """A PARAMS folder with CORNER/tintune.params copied from the named cases."""
+    folder = tmp_path / "params"
+    for name, case in cases.items():
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / f"{case}.params", folder / name / record.PARAMETER_FILE)
+    return folder
 
 
 def truncate(path, keep=0.6):
@@ -42,8 +48,12 @@ def truncate(path, keep=0.6):
     path.write_bytes(blob[:int(len(blob) * keep)])
 
 
-SLOPE = (truth.CLOCK["high"] - truth.CLOCK["low"]) / (truth.BIAS["mean"][2] - truth.BIAS["mean"][0])
-RATE = (truth.CLOCK["high"] + truth.CLOCK["low"]) / 2
+MODEL = parameters.read(CASES / "noise_tt.params")
+CONTROL, MEAN = truth.BIAS["ictl"], truth.BIAS["mean"]
+MIRROR = MEAN / CONTROL
+# alpha = 1: f = f_unit I / (1 uA (1 + I/i_sat)), so df/dI = f_unit / (1 uA (1 + I/i_sat)^2)
+RATE = truth.MODEL["f_unit"] * (CONTROL / 1e-6) / (1 + CONTROL / truth.MODEL["i_sat"])
+SLOPE = truth.MODEL["f_unit"] / 1e-6 / (1 + CONTROL / truth.MODEL["i_sat"]) ** 2
 
 
 # noise arithmetic
@@ -95,33 +105,52 @@ def test_offset_outside_spectrum_fails():
         noise.phase_noise_dbc(truth.FREQUENCY, np.ones(truth.FREQUENCY.size), 2e9)
 
 
+# ring law
+def test_ring_slope_known_answer():
+    rate, slope = noise.ring_slope(CONTROL, MODEL)
+    assert rate == pytest.approx(RATE, rel=1e-12)
+    assert slope == pytest.approx(SLOPE, rel=1e-12)
+
+
+@pytest.mark.parametrize("alpha", [0.8, 0.93, 1.2])
+def test_ring_slope_matches_a_central_difference(alpha):
+    model = dict(MODEL, alpha=alpha)
+    step = 1e-9
+    expected = (equations.ring_frequency(CONTROL + step, model) -
+                equations.ring_frequency(CONTROL - step, model)) / (2 * step)
+    assert noise.ring_slope(CONTROL, model)[1] == pytest.approx(expected, rel=1e-6)
+
+
+def test_ring_law_past_its_peak_fails():
+    model = dict(MODEL, alpha=0.2, i_sat=1e-6)
+    with pytest.raises(MeasureError, match="does not speed up"):
+        noise.ring_slope(CONTROL, model)
+
+
 # one corner end to end
 def test_corner_figures(tmp_path):
-    figures = record.figures(corner(tmp_path), 1.2)
+    figures = record.figures(corner(tmp_path), MODEL)
     current = truth.expected_current_power()
-    frequency_power = SLOPE ** 2 * current
+    frequency_power = SLOPE ** 2 * current / MIRROR ** 2
 
-    assert figures["rate"] == pytest.approx(RATE, rel=1e-6)
-    assert figures["slope"] == pytest.approx(SLOPE, rel=1e-6)
-    assert figures["control"] == pytest.approx(truth.BIAS["ictl"][1], rel=1e-12)
-    assert figures["mean"] == pytest.approx(truth.BIAS["mean"][1], rel=1e-12)
+    assert figures["rate"] == pytest.approx(RATE, rel=1e-12)
+    assert figures["slope"] == pytest.approx(SLOPE, rel=1e-12)
+    assert figures["control"] == pytest.approx(CONTROL, rel=1e-12)
+    assert figures["mean"] == pytest.approx(MEAN, rel=1e-12)
+    assert figures["mirror"] == pytest.approx(23 / 21, rel=1e-12)
     at_megahertz = frequency_power[np.argmin(np.abs(truth.FREQUENCY - 1e6))]
     assert figures["phase_noise"][1] == pytest.approx(10 * np.log10(at_megahertz / 2e12), abs=1e-6)
 
-    white = SLOPE ** 2 * (truth.SPECTRUM["white"] + (truth.SPECTRUM["own_nmos"] +
-                                                     truth.SPECTRUM["own_pmos"]) / 2)
+    gain = (SLOPE / MIRROR) ** 2
+    white = gain * (truth.SPECTRUM["white"] + (truth.SPECTRUM["own_nmos"] +
+                                               truth.SPECTRUM["own_pmos"]) / 2)
     assert figures["white"] == pytest.approx(white, rel=1e-3)
     assert figures["period_jitter"] == pytest.approx(np.sqrt(white / (2 * RATE ** 3)), rel=1e-3)
 
     low, high = record.BAND
-    phase = SLOPE ** 2 * (white / SLOPE ** 2 * (1 / low - 1 / high) +
-                          truth.SPECTRUM["flicker"] / 2 * (1 / low ** 2 - 1 / high ** 2))
+    phase = white * (1 / low - 1 / high) + gain * truth.SPECTRUM["flicker"] / 2 * (
+        1 / low ** 2 - 1 / high ** 2)
     assert figures["integrated_jitter"] == pytest.approx(np.sqrt(phase) / (2 * np.pi * RATE), rel=1e-3)
-
-
-def test_swapped_clock_runs_fail(tmp_path):
-    with pytest.raises(MeasureError, match="does not speed up"):
-        record.figures(corner(tmp_path, low="noise_high", high="noise_low"), 1.2)
 
 
 @pytest.mark.parametrize("case", ["noise_ok", "noise_reversed"])
@@ -158,38 +187,97 @@ def test_narrow_spectrum_fails():
         noise.read_spectra(CASES / "noise_narrow.noise_spectra.raw")
 
 
-def test_sweep_at_other_inputs_fails():
-    with pytest.raises(MeasureError, match="sweep runs over"):
-        noise.read_bias(CASES / "noise_off_grid.noise_dc.raw")
+@pytest.mark.parametrize("case", ["noise_off_grid", "noise_three"])
+def test_dc_point_at_other_inputs_fails(case):
+    with pytest.raises(MeasureError, match="not at 0.6 V alone"):
+        noise.read_bias(CASES / f"{case}.noise_dc.raw")
 
 
 @pytest.mark.parametrize("name", ["bias/noise_spectra.raw", "bias/noise_dc.raw",
-                                  "bias/noise_contributions.raw", "tran_0.62/noise_tran.raw"])
+                                  "bias/noise_contributions.raw"])
 def test_truncated_input_fails(tmp_path, name):
     folder = corner(tmp_path)
     truncate(folder / name)
     with pytest.raises(MeasureError):
-        record.figures(folder, 1.2)
+        record.figures(folder, MODEL)
 
 
-@pytest.mark.parametrize("name", ["bias/noise_spectra.raw", "tran_0.58/noise_tran.raw"])
+@pytest.mark.parametrize("name", ["bias/noise_spectra.raw", "bias/noise_dc.raw"])
 def test_missing_input_fails(tmp_path, name):
     folder = corner(tmp_path)
     (folder / name).unlink()
     with pytest.raises(MeasureError, match="no such file"):
-        record.figures(folder, 1.2)
+        record.figures(folder, MODEL)
+
+
+# parameter files
+def test_parameter_file_and_its_corner_line(tmp_path):
+    values, first = record.model_parameters(parameter_folder(tmp_path, {"tt": "noise_tt"}), "tt")
+    assert values == MODEL
+    assert first == "# fitted at tt, 1.2 V"
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    folder = parameter_folder(tmp_path, {"tt": "noise_tt"})
+    with pytest.raises(parameters.ParameterError, match=r"ss_hot/tintune\.params: cannot be read"):
+        record.model_parameters(folder, "ss_hot")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("noise_no_alpha", "missing alpha"),
+    ("noise_no_corner", "not '# fitted at CORNER, SUPPLY V'"),
+    ("noise_other_corner", "was fitted at ss_hot, 1.14 V, not at tt, 1.2 V"),
+])
+def test_bad_parameter_file_fails(tmp_path, case, message):
+    folder = parameter_folder(tmp_path, {"tt": case})
+    with pytest.raises(parameters.ParameterError, match=message):
+        record.model_parameters(folder, "tt")
+
+
+def test_truncated_parameter_file_fails(tmp_path):
+    folder = parameter_folder(tmp_path, {"tt": "noise_tt"})
+    truncate(folder / "tt" / record.PARAMETER_FILE)
+    with pytest.raises(parameters.ParameterError, match="tintune.params"):
+        record.model_parameters(folder, "tt")
 
 
 # record
 def test_record_marks_failed_corner(tmp_path):
-    results = {"tt": record.figures(corner(tmp_path), 1.2)}
+    results = {"tt": record.figures(corner(tmp_path), MODEL)}
     path = tmp_path / "noise.md"
-    record.record(results, {"ss_hot": ["bias: ngspice exits with 1"]}, path)
+    record.record(results, {"ss_hot": ["bias: ngspice exits with 1"]}, "params",
+                  {"tt": "# fitted at tt, 1.2 V"}, path)
     text = path.read_text()
     assert "make noise" in text
-    assert "| f0 at VIN = 0.6 V (MHz) | 415.0 | failed | failed | failed |" in text
+    assert ("| f0 at VIN = 0.6 V (MHz) | 347.1 | failed | failed | failed | model (extracted core) |"
+            in text)
+    assert "| tt | `tt/tintune.params` | `# fitted at tt, 1.2 V` |" in text
+    assert "| ss_hot | `tt/tintune.params`" not in text
+    assert "| ss_hot | `ss_hot/tintune.params` | not read, see Failures |" in text
     assert "- ss_hot: bias: ngspice exits with 1" in text
-    assert "Every run finished" not in text
+    assert "Every parameter file was read" not in text
+
+
+def test_missing_parameter_files_fail_their_corners(tmp_path, monkeypatch):
+    """main() with a parameter file for tt alone, the bench runs replaced by copies of the cases."""
+    def runs(corners):
+        assert list(corners) == ["tt"]
+        shutil.copytree(corner(tmp_path), tmp_path / "build" / "tt")
+        return {}
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(record, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(record, "RECORD", tmp_path / "noise.md")
+    monkeypatch.setattr(record, "ROOT", tmp_path)
+    monkeypatch.setattr(record, "runs", runs)
+    folder = parameter_folder(tmp_path, {"tt": "noise_tt"})
+    assert record.main(["--params", str(folder)]) == 1
+
+    text = (tmp_path / "noise.md").read_text()
+    assert "| f0 at VIN = 0.6 V (MHz) | 347.1 | failed | failed | failed |" in text
+    for name in ("ss_hot", "ss_cold", "ff_hot"):
+        assert (f"- {name}: model parameters: {folder}/{name}/tintune.params: cannot be read "
+                "(No such file or directory)") in text
 
 
 def test_bias_copy_matches_ring():

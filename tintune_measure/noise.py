@@ -1,20 +1,18 @@
-"""Jitter estimate from the bias noise of the ring and the tuning slope around VIN = 0.6 V."""
+"""Jitter estimate from the bias noise of the ring and the model's ring law at VIN = 0.6 V."""
 
 import re
 from dataclasses import dataclass
 
 import numpy as np
 
-from .clock import clock_edges
-from .raw import MeasureError, read_raw
-from .run import Run
+from tintune_model import equations
 
-VIN_STEPS = (0.58, 0.6, 0.62)
+from .raw import MeasureError, read_raw
+
+VIN = 0.6
 SPECTRA = ("n1", "p1", "n5", "p5", "mean")
 SPAN = (1e3, 1e9)
 STAGES = 5
-TRAN_STOP = 250e-9
-TRAN_WINDOW = (100e-9, 250e-9)
 VIN_TOLERANCE = 1e-6
 CONTRIBUTION_SLACK = 0.01
 WHITE_SHARE = 0.5
@@ -25,9 +23,13 @@ DEVICE_TOTAL = re.compile(r"onoise_[a-z]\.(.+)\.(nsg13_lv_[np]mos|nr1|r1)")
 
 @dataclass
 class Bias:
-    vin: np.ndarray
-    control: np.ndarray
-    mean: np.ndarray
+    control: float
+    mean: float
+
+    @property
+    def mirror(self):
+        """Mean starving current over the control current."""
+        return self.mean / self.control
 
 
 @dataclass
@@ -38,17 +40,17 @@ class Spectra:
 
 # inputs
 def read_bias(path):
-    """Control current and mean starving current at VIN = 0.58, 0.6 and 0.62 V."""
+    """Control current and mean starving current at the DC point VIN = 0.6 V."""
     plots = [plot for plot in read_raw(path) if not plot.complex and plot.name.lower().startswith("dc")]
     if not plots:
         raise MeasureError(f"{path.name}: holds no DC sweep")
     plot = plots[-1]
     vin = plot.checked(0, "the VIN sweep")
-    if vin.size != len(VIN_STEPS) or np.any(np.abs(vin - VIN_STEPS) > VIN_TOLERANCE):
-        raise MeasureError(f"{path.name}: the sweep runs over {np.round(vin, 6).tolist()} V, "
-                           f"not {list(VIN_STEPS)} V")
-    bias = Bias(vin, plot.vector("ictl"), plot.vector("mean"))
-    if np.any(bias.control <= 0) or np.any(bias.mean <= 0):
+    if vin.size != 1 or abs(vin[0] - VIN) > VIN_TOLERANCE:
+        raise MeasureError(f"{path.name}: the DC point is at {np.round(vin, 6).tolist()} V, "
+                           f"not at {VIN} V alone")
+    bias = Bias(float(plot.vector("ictl")[0]), float(plot.vector("mean")[0]))
+    if not (bias.control > 0 and bias.mean > 0):
         raise MeasureError(f"{path.name}: a control or starving current is not positive, "
                            "so the bias is off")
     return bias
@@ -100,14 +102,6 @@ def contributions(path, at):
     return sorted(shares.items(), key=lambda item: -item[1])
 
 
-def clock_rate(directory, vdd):
-    """Clock frequency of one transient run, over the measurement window."""
-    run = Run(directory, vdd, TRAN_STOP)
-    trace = run.transient("noise_tran.raw")
-    rate, _, _ = clock_edges(run, trace, *TRAN_WINDOW)
-    return rate
-
-
 # noise arithmetic
 def current_psd(spectra):
     """Effective power density (A^2/Hz) of the charging current, with its common and own parts.
@@ -134,14 +128,18 @@ def current_psd(spectra):
     return common + own, common, own
 
 
-def tuning_slope(low_rate, high_rate, bias):
-    """df/dI in Hz/A, on the mean starving current."""
-    slope = (high_rate - low_rate) / (bias.mean[-1] - bias.mean[0])
-    if not slope > 0:
-        raise MeasureError(f"the clock does not speed up with the starving current from "
-                           f"VIN = {bias.vin[0]:g} V to {bias.vin[-1]:g} V "
-                           f"({low_rate / 1e6:.3f} MHz to {high_rate / 1e6:.3f} MHz)")
-    return slope
+def ring_slope(current, parameters):
+    """Frequency and df/dI (Hz/A) of the ring law at a control current, the slope analytic.
+
+    With f = f_unit (I/1 uA)^alpha / (1 + I/i_sat), d ln f / dI = alpha/I - 1/(I + i_sat).
+    """
+    rate = float(equations.ring_frequency(current, parameters))
+    slope = rate * (parameters["alpha"] / current - 1 / (current + parameters["i_sat"]))
+    if not (rate > 0 and slope > 0):
+        raise MeasureError(f"the ring law gives {rate / 1e6:.4g} MHz and a slope of "
+                           f"{slope / 1e12:.4g} MHz/uA at {current * 1e6:.4g} uA, "
+                           "so the clock does not speed up with the control current")
+    return rate, slope
 
 
 def log_interpolate(frequency, values, at):

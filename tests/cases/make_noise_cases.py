@@ -2,13 +2,18 @@
 
 Every file written here is generated test input, not a simulation result. The spectra are built
 from a common bias part and an own part per starving device with the truth values below, and the
-clocks run at exactly the truth frequencies.
+parameter files hold a made-up ring law with alpha = 1, whose slope has a closed form.
 """
+
+import sys
 
 import numpy as np
 
 import make_cases
-from make_cases import VDD, clock_points, phase_edges, rise_fall_edges, target, write_raw
+from make_cases import HERE, VDD, target, write_raw
+
+sys.path.insert(0, str(HERE.parents[1]))
+from tintune_model import parameters  # noqa: E402
 
 # the title of every raw file names the script that wrote it
 make_cases.GENERATOR = "tests/cases/make_noise_cases.py"
@@ -16,8 +21,12 @@ make_cases.GENERATOR = "tests/cases/make_noise_cases.py"
 # truth tables
 FREQUENCY = np.logspace(3, 9, 121)
 SPECTRUM = {"white": 2.5e-23, "flicker": 4e-17, "own_nmos": 6e-24, "own_pmos": 3e-24}
-BIAS = {"vin": [0.58, 0.6, 0.62], "ictl": [20e-6, 21e-6, 22e-6], "mean": [22e-6, 23e-6, 24e-6]}
-CLOCK = {"low": 400e6, "high": 430e6, "stop": 250e-9}
+BIAS = {"vin": 0.6, "ictl": 21e-6, "mean": 23e-6}
+# only f_unit, alpha and i_sat enter the record, the rest are placeholders of the right size
+MODEL = {"i_off": 2e-6, "g_r3": 14e-6, "v_r3": -0.2, "s_r3": 0.01, "i_r3_max": 40e-6, "c_r3": 0.3e-6,
+         "g_r1": 22e-6, "v_r1": 0.2, "s_r1": 0.06, "i_r1_max": 16e-6, "c_r1": 2e-6,
+         "f_unit": 20e6, "alpha": 1.0, "i_sat": 100e-6, "tau_wake": 20e-9, "i_q": 20e-6,
+         "k_ctl": 3.0, "c_sw": 60e-15}
 SHARES = {"xbias.xdiode": 0.45, "xconverter.xmd": 0.3, "xconverter.xr1a": 0.15, "xreference.xmp2": 0.1}
 DEVICE_MODELS = {"xbias.xdiode": "nsg13_lv_nmos", "xconverter.xmd": "nsg13_lv_pmos",
                  "xconverter.xr1a": "nr1", "xreference.xmp2": "nsg13_lv_pmos"}
@@ -52,16 +61,21 @@ def write_spectra(case, densities, names=("n1", "p1", "n5", "p5", "mean"), point
 
 def write_bias(case, vin=None):
     variables = [("v(v-sweep)", "voltage"), ("i(ictl)", "current"), ("i(mean)", "current")]
+    vin = [BIAS["vin"]] if vin is None else vin
     write_raw(target(case, "noise_dc.raw"), case, variables,
-              [vin or BIAS["vin"], BIAS["ictl"], BIAS["mean"]],
+              [vin, [BIAS["ictl"]] * len(vin), [BIAS["mean"]] * len(vin)],
               plotname="DC transfer characteristic")
 
 
-def write_clock(case, rate):
-    rises, falls = phase_edges([(0.0, CLOCK["stop"], rate)])
-    wave = clock_points(rise_fall_edges(rises, falls), CLOCK["stop"])
-    write_raw(target(case, "noise_tran.raw"), case, [("time", "time"), ("v(clk)", "voltage")],
-              list(wave))
+def write_parameters(case, first_line, values=None, drop=None):
+    """A parameter file in the agreement bench's layout, with its corner line first."""
+    path = HERE / f"{case}.params"
+    comment = [line for line in (first_line,
+                                 f"generated test input ({make_cases.GENERATOR}), not a fit") if line]
+    parameters.write(path, values or MODEL, comment)
+    if drop:
+        path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                                if not line.startswith(drop)))
 
 
 def write_contributions(case, shares, reverse=False):
@@ -88,8 +102,7 @@ def noise_cases():
     write_spectra("noise_ok", read_outs())
     write_bias("noise_ok")
     write_contributions("noise_ok", SHARES)
-    write_clock("noise_low", CLOCK["low"])
-    write_clock("noise_high", CLOCK["high"])
+    write_parameters("noise_tt", "fitted at tt, 1.2 V")
 
     # contributions listed in the other order
     write_contributions("noise_reversed", SHARES, reverse=True)
@@ -113,8 +126,14 @@ def noise_cases():
     # a spectrum that stops at 500 MHz
     write_spectra("noise_narrow", read_outs(), points=115)
 
-    # the sweep at other inputs
-    write_bias("noise_off_grid", vin=[0.5, 0.6, 0.7])
+    # the DC point at another input, and the old three-point sweep
+    write_bias("noise_off_grid", vin=[0.7])
+    write_bias("noise_three", vin=[0.58, 0.6, 0.62])
+
+    # parameter files: one entry lost, no corner line, fitted at another corner
+    write_parameters("noise_no_alpha", "fitted at tt, 1.2 V", drop="alpha =")
+    write_parameters("noise_no_corner", None)
+    write_parameters("noise_other_corner", "fitted at ss_hot, 1.14 V")
 
 
 if __name__ == "__main__":

@@ -1,19 +1,0 @@
-* noise_tran: Tintune at VIN = vin, for the tuning slope around 0.6 V
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include benches/fixture.sp
-.include design/tintune_core.sp
-.include design/tintune_buffer.sp
-.include design/tintune.sp
-
-vdd vdd 0 {vdd}
-vbench vbench 0 {vdd}
-vsrc src 0 {vin}
-vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-xbed src pdin clk pd vdd vbench 0 tintune_testbed
-
-.control
-tran 50p 250n
-write noise_tran.raw v(clk)
-rusage time
-.endc
-.end

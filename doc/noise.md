@@ -5,25 +5,30 @@ This file is written by `make noise` (doc/noise.py) and is not edited by hand.
 Every figure here is an estimate. ngspice has no periodic noise analysis and its devices are silent
 in transient, so we cannot simulate the noise of the running ring. Instead we take the noise of the
 currents that charge the ring nodes from a `.noise` analysis of the converter, the reference and the
-ring's bias at VIN = 0.6 V, and turn it into frequency noise with the ring's tuning slope from two
-transient runs of the whole circuit. All of it is simulated on the schematic, because extraction is
-only available inside signoff.
+ring's bias at VIN = 0.6 V, simulated on the schematic, and refer it to the control current through
+the mirror ratio of the same DC point. The ring law of the behavioural model then turns it into
+frequency noise. That law is fitted to the extracted core at each corner, so the centre frequency
+f0 and the tuning slope are those of the drawn ring, which runs well below the schematic ring (see
+the band table in the README).
 
 ## Results
 
-| figure | tt | ss_hot | ss_cold | ff_hot |
-| --- | --- | --- | --- | --- |
-| f0 at VIN = 0.6 V (MHz) | 419.1 | 355.6 | 314.5 | 479.2 |
-| control current ictl (µA) | 21.38 | 18.43 | 17.53 | 26.43 |
-| mean starving current (µA) | 23.23 | 19.28 | 17.83 | 30.90 |
-| df/dI on the starving current (MHz/µA) | 16.84 | 15.87 | 15.31 | 16.66 |
-| L(100 kHz) (dBc/Hz) | -52.4 | -54.0 | -54.5 | -51.1 |
-| L(1 MHz) (dBc/Hz) | -80.2 | -81.5 | -82.2 | -78.9 |
-| L(10 MHz) (dBc/Hz) | -103.3 | -104.5 | -105.3 | -102.1 |
-| white S_f at 20 MHz (Hz²/Hz) | 7946 | 6138 | 5048 | 10592 |
-| rms period jitter, white part (ps) | 7.35 | 8.26 | 9.01 | 6.94 |
-| rms jitter from 1 MHz to 100 MHz (ps) | 44.5 | 45.3 | 46.9 | 45.0 |
-| own noise of the starving devices at 1 MHz (%) | 28 | 28 | 28 | 28 |
+| figure | tt | ss_hot | ss_cold | ff_hot | source |
+| --- | --- | --- | --- | --- | --- |
+| f0 at VIN = 0.6 V (MHz) | 271.5 | 223.8 | 197.9 | 327.0 | model (extracted core) |
+| control current I_ctl (µA) | 21.38 | 18.43 | 17.53 | 26.43 | schematic |
+| mean starving current I_mean (µA) | 23.23 | 19.28 | 17.83 | 30.90 | schematic |
+| mirror ratio m | 1.086 | 1.046 | 1.017 | 1.169 | schematic |
+| df/dI_ctl (MHz/µA) | 10.17 | 9.19 | 8.86 | 11.00 | model (extracted core) |
+| L(100 kHz) (dBc/Hz) | -57.5 | -59.1 | -59.4 | -56.1 | both |
+| L(1 MHz) (dBc/Hz) | -85.3 | -86.7 | -87.1 | -83.9 | both |
+| L(10 MHz) (dBc/Hz) | -108.4 | -109.6 | -110.2 | -107.0 | both |
+| white S_f at 20 MHz (Hz²/Hz) | 2455 | 1880 | 1635 | 3378 | both |
+| rms period jitter, white part (ps) | 7.83 | 9.16 | 10.27 | 6.95 | both |
+| rms jitter from 1 MHz to 100 MHz (ps) | 38.2 | 39.8 | 42.4 | 37.3 | both |
+| own noise of the starving devices at 1 MHz (%) | 28 | 28 | 28 | 28 | schematic |
+
+The source column says where each figure comes from: the `.noise` bench on the schematic, the model fitted to the extracted core, or both.
 
 The three devices with the largest share at 1 MHz in the noise power of the mean of the ten starving currents, as `.noise` gives it before the own noise of the starving devices is weighted:
 
@@ -34,6 +39,20 @@ The three devices with the largest share at 1 MHz in the noise power of the mean
 | ss_cold | xdiode (ring bias) 30 % | xmo (converter) 21 % | xmd (converter) 21 % |
 | ff_hot | xdiode (ring bias) 28 % | xmd (converter) 22 % | xmo (converter) 21 % |
 
+## Model parameters
+
+f0 and df/dI_ctl come from the parameter files below, read from `/work/coord/params`. The agreement bench
+of `signoff run signoff/tintune.toml` writes them when it fits the model to the extracted core. The
+first line of each file names the corner and supply of its fit, and a file fitted at another corner
+or supply is refused.
+
+| corner | file | first line |
+| --- | --- | --- |
+| tt | `tt/tintune.params` | `# fitted at tt, 1.2 V` |
+| ss_hot | `ss_hot/tintune.params` | `# fitted at ss_hot, 1.14 V` |
+| ss_cold | `ss_cold/tintune.params` | `# fitted at ss_cold, 1.14 V` |
+| ff_hot | `ff_hot/tintune.params` | `# fitted at ff_hot, 1.32 V` |
+
 ## What was run
 
 `benches/noise.sp` holds the reference and converter schematics, fed from VIN through the bench
@@ -42,13 +61,13 @@ sum `ictl` drives a copy of the ring's bias as drawn in `design/tintune_ring.sp`
 its switch, xpdiode and the power-down devices, together with the five starving NMOS and the five
 starving PMOS of the stages. The switching devices are left out, because a running ring has no
 operating point to linearise, and every starving drain is held through a meter at VDD/2, where a
-ring node crosses the threshold of the next stage. The deck sweeps VIN over 0.58 V, 0.6 V and 0.62 V for the currents and runs `.noise` from 1 kHz to
-1 GHz at 20 points a decade, once for each of five outputs: one starving NMOS (n1), one starving
-PMOS (p1), the mean of the five NMOS (n5), the mean of the five PMOS (p5) and the mean of all ten.
+ring node crosses the threshold of the next stage. The deck takes the control current and the mean
+starving current at the DC point VIN = 0.6 V and runs `.noise` there from 1 kHz to 1 GHz at 20
+points a decade, once for each of five outputs: one starving NMOS (n1), one starving PMOS (p1), the
+mean of the five NMOS (n5), the mean of the five PMOS (p5) and the mean of all ten.
 
-`benches/noise_tran.sp` is the whole circuit (the tintune_core and tintune_buffer schematics in the
-bench fixture, with the power-down driver and the divider load) at VIN = 0.58 V and 0.62 V for
-250 ns with a 50 ps step. The clock frequency is read from 100 ns to 250 ns.
+No transient is run. The ring law is evaluated at the control current of the bench's DC point,
+which the converter and the reference set and which a capacitance-only extraction does not change.
 
 | corner | MOS | supply (V) | temperature (°C) | resistors and capacitors |
 | --- | --- | --- | --- | --- |
@@ -64,14 +83,19 @@ Every run is one ngspice thread with seed 1, in its own folder under `build/nois
 Densities S are one-sided power densities. The own noise of one starving device follows from one
 device against the mean of five, S_own,n = 5/4 (S_n1 - S_n5), and the same for the PMOS. Each ring
 transition is driven by one starving device, so its own noise counts in full while it conducts.
-The common bias noise is the mean of all ten less their own share.
+The common bias noise is the mean of all ten less their own share. The model's ring law takes the
+control current, so the starving-current noise is divided by the square of the mirror ratio before
+the slope is applied.
 
 | quantity | formula |
 | --- | --- |
 | charging-current noise | S_I = S_mean - (S_own,n + S_own,p) / 20 + (S_own,n + S_own,p) / 2 |
-| tuning slope | df/dI = (f(0.62) - f(0.58)) / (I(0.62) - I(0.58)), on the mean starving current I |
-| centre frequency | f0 = (f(0.58) + f(0.62)) / 2 |
-| frequency noise | S_f = (df/dI)² S_I |
+| mirror ratio | m = I_mean / I_ctl, mean starving current over control current at VIN = 0.6 V |
+| noise referred to the control current | S_ctl = S_I / m² |
+| ring law of the model | f(I) = f_unit (I / 1 µA)^α / (1 + I / i_sat) |
+| centre frequency | f0 = f(I_ctl) |
+| tuning slope (analytic) | df/dI_ctl = f0 (α / I_ctl - 1 / (I_ctl + i_sat)) |
+| frequency noise | S_f = (df/dI_ctl)² S_ctl |
 | phase noise | L(Δf) = S_f(Δf) / (2 Δf²) |
 | white level | S_f,white = S_f(20 MHz) - S_f(1 kHz) · 1 kHz / 20 MHz |
 | rms period jitter | σ_T = sqrt(S_f,white / (2 f0³)) |
@@ -90,12 +114,16 @@ own noise in full is right for its white part, which folds down from the harmoni
 conducts for one transition a period. It overstates their flicker noise by up to ten times.
 
 Not included are the noise of the switching devices of the ring (xup, xdown, xgate) and of the
-buffer, noise on the supply, on pd and from the loop filter (their sources are ideal), and any
-wiring, since the ring and the converter are simulated as schematics. The extracted core runs slower
-than the schematic (see the band table in the README), while the bias noise does not depend on the
-ring's wiring. If the slope falls in proportion to the frequency, S_f falls with the square of the
-frequency ratio and the period jitter rises with the inverse square root of it.
+buffer, and noise on the supply, on pd and from the loop filter (their sources are ideal). The
+noise bench has no wiring, because extraction is only available inside signoff. The extraction is
+capacitance only, so it changes neither the DC point nor the noise sources, and the wiring it adds
+to the bias lines can only filter their noise. The mirror ratio is taken with every starving drain
+at VDD/2, while the drains swing in the running ring.
+
+f0 and the slope are as good as the model's fit. The agreement row of the sign-off compares the
+model's frequency with the extracted core, while the slope, its derivative, is not compared on its
+own.
 
 ## Failures
 
-Every run finished and every figure was read, at all four corners.
+Every parameter file was read, every run finished and every figure was read, at all four corners.
