@@ -5,7 +5,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings layout rules model clean
+.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings layout rules model clean \
+	tuning-record loop-record
 
 all: test
 
@@ -74,6 +75,20 @@ model: $(MODEL_DIR)/tintune.osdi
 $(MODEL_DIR)/tintune.osdi: model/tintune.va
 	mkdir -p $(MODEL_DIR)
 	openvaf $< -o $@
+
+# records of the model from fitted parameters, outside CI: make tuning-record PARAMS=<folder>
+PARAMS ?= build/signoff/tintune/spec/agreement
+RECORD_DIR := build/records
+
+tuning-record: model
+	$(PYTHON) -m tintune_model tuning-record --params $(PARAMS) --work $(RECORD_DIR)/tuning \
+		--record doc/tuning-record.md --plot doc/model_tuning.png \
+		--command-line "make tuning-record PARAMS=$(PARAMS)"
+
+loop-record: model
+	$(PYTHON) -m tintune_model loop-record --params $(PARAMS) --work $(RECORD_DIR)/loop \
+		--record doc/loop-record.md --plot doc/model_loop.png \
+		--command-line "make loop-record PARAMS=$(PARAMS)"
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ import sys
 
 from tintune_measure.raw import MeasureError
 
-from . import agreement, fit, parameters, spice
+from . import agreement, fit, parameters, records, spice
 
 
 def main(argv=None):
@@ -14,7 +14,10 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     bench = commands.add_parser("agreement", help="fit the model to block runs and compare it with the circuit")
     bench.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    records.add_commands(commands)
     options = parser.parse_args(argv)
+    if options.command != "agreement":
+        return records.main(options)
 
     try:
         folder = options.dir or os.environ.get("SIGNOFF_DIR")

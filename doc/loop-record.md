@@ -1,0 +1,54 @@
+# Loop record of the model
+
+`make loop-record` writes this record and `doc/model_loop.png` with `python3 -m tintune_model loop-record` (tintune_model/records.py). Every figure here comes from the behavioural model with its fitted parameters, not from the transistors.
+
+This copy was made by `make loop-record PARAMS=/work/coord/params`, which read these parameter files:
+
+| corner | VDD (V) | file | corner line |
+| --- | --- | --- | --- |
+| tt | 1.2 | `/work/coord/params/tt/tintune.params` | `# fitted at tt, 1.2 V` |
+| ss_hot | 1.14 | `/work/coord/params/ss_hot/tintune.params` | `# fitted at ss_hot, 1.14 V` |
+| ss_cold | 1.14 | `/work/coord/params/ss_cold/tintune.params` | `# fitted at ss_cold, 1.14 V` |
+| ff_hot | 1.32 | `/work/coord/params/ff_hot/tintune.params` | `# fitted at ff_hot, 1.32 V` |
+
+## Loop
+
+One 25 MHz reference serves both targets, 200 MHz (N = 8) and 250 MHz (N = 10), as in a clock generator whose divider ratio is programmed. Both ratios are small, so the loop bandwidth can be a tenth of the reference and a lock takes a few microseconds of simulated time.
+
+The phase-frequency detector is two XSPICE flip-flops reset by an AND of their outputs, with 100 ps in the reset path, and it is held in reset while `pd` is high. The divider is an XSPICE `d_fdiv` on the model's `clk`, and `clk` rests low in power-down, so the divider starts from the same state in every run. The charge pump is an ideal current of ±I_CP into the loop-filter node (a controlled source with no compliance limit). The filter is R in series with C1, and C2 across both. Every XSPICE delay is set in the deck.
+
+The filter is sized at tt, 200 MHz, for a crossover of 2.5 MHz and a phase margin of 60°, with K_VCO from the fitted equations at the lock point. The same values then serve every corner and target.
+
+| quantity | value |
+| --- | --- |
+| reference | 25 MHz |
+| I_CP | 20 µA |
+| K_VCO at the design point (0.408 V) | 392 MHz/V |
+| R | 17.26 kΩ |
+| C1 | 13.76 pF |
+| C2 | 1.065 pF |
+| zero, 1/(2π R C1) | 0.670 MHz |
+| pole, (C1 + C2)/(2π R C1 C2) | 9.33 MHz |
+
+## Results
+
+The fitted model runs in the loop above at each corner, with VIN starting at 0.3 V and `pd` released at 100 ns. The lock time runs from the release to the later of two moments: the first reference edge after which every divided edge lies within 400 ps (1 % of the reference period) of it, and the time after which VIN stays within 1 mV of its settled value. The settled VIN is the mean of the last 1 µs of a 10 µs run, and the static phase error is the mean divided edge less reference edge over the same time. K_VCO, the crossover and the phase margin are computed from the equations at the lock point, with the continuous-time loop gain.
+
+| corner | target (MHz) | N | K_VCO (MHz/V) | crossover (MHz) | phase margin (°) | lock time (µs) | settled VIN (V) | VIN from the equations (V) | static phase error (ps) | in 0.05 V to VDD − 0.15 V | status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 200 | 8 | 392 | 2.50 | 60.0 | 0.99 | 0.4085 | 0.4085 | -0.3 | yes | locked |
+| ss_hot | 200 | 8 | 284 | 1.88 | 59.0 | 1.03 | 0.5128 | 0.5128 | -0.9 | yes | locked |
+| ss_cold | 200 | 8 | 266 | 1.78 | 58.6 | 1.19 | 0.6078 | 0.6078 | -0.9 | yes | locked |
+| ff_hot | 200 | 8 | 443 | 2.78 | 59.9 | 0.87 | 0.3142 | 0.3142 | -0.3 | yes | locked |
+| tt | 250 | 10 | 368 | 1.94 | 59.2 | 1.03 | 0.5396 | 0.5396 | -0.2 | yes | locked |
+| ss_hot | 250 | 10 | 237 | 1.34 | 55.3 | 1.79 | 0.7034 | 0.7034 | 0.4 | yes | locked |
+| ss_cold | 250 | 10 | 154 | 0.96 | 49.1 | 2.95 | 0.8394 | 0.8393 | 0.4 | yes | locked |
+| ff_hot | 250 | 10 | 447 | 2.31 | 59.9 | 0.99 | 0.4263 | 0.4263 | -0.1 | yes | locked |
+
+The plot shows VIN over the first 4 µs of each run. The spikes are the pump current through R and into C2 during acquisition. The dip just after the release comes from the first divided edge, which arrives before the first reference edge, so the pump first pulls VIN down for up to one reference period.
+
+![VIN against time in the loop](model_loop.png)
+
+## Failures
+
+Every run finished and was measured.
