@@ -51,10 +51,11 @@ plots:
 crossings:
 	bash benches/crossings.sh
 
-# jitter estimate at VIN = 0.6 V from .noise of the ring's bias and the fitted ring law, outside CI
-# (doc/noise.md), with PARAMS the folder of CORNER/tintune.params that the agreement bench writes
+# Records outside CI. Each reads the model's fitted parameters from PARAMS/CORNER/tintune.params,
+# which the agreement bench of the last sign-off run wrote.
 PARAMS ?= build/signoff/tintune/spec/agreement
 
+# jitter estimate at VIN = 0.6 V from .noise of the ring's bias and the fitted ring law (doc/noise.md)
 noise:
 	$(PYTHON) doc/noise.py --params $(PARAMS)
 
@@ -83,8 +84,7 @@ $(MODEL_DIR)/tintune.osdi: model/tintune.va
 	mkdir -p $(MODEL_DIR)
 	openvaf $< -o $@
 
-# records of the model from fitted parameters, outside CI: make tuning-record PARAMS=<folder>
-PARAMS ?= build/signoff/tintune/spec/agreement
+# tuning curve and closed loop of the model (doc/tuning-record.md, doc/loop-record.md)
 RECORD_DIR := build/records
 
 tuning-record: model
