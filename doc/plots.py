@@ -39,15 +39,31 @@ def finish(figure, axes, ylabel, title, path):
 
 
 def tuning(spec, output, timeline):
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    figure, (frequency_axes, gain_axes) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
     for corner, vdd in CORNERS.items():
         run = Run(spec / "sweep" / corner, vdd, timeline.stop)
         trace = run.transient("sweep.raw")
         vins = np.array(sweep_points(vdd))
         rates = level_frequencies(run, trace, vins, timeline.start, timeline.dwell, timeline.settle)
-        axes.plot(vins, rates / 1e6, marker="o", label=f"{corner}, {vdd:.2f} V")
-    axes.axhline(250, color="grey", linestyle=":", label="250 MHz")
-    finish(figure, axes, "clk frequency (MHz)", "Tuning curve, extracted core, sweep bench", output / "tuning.png")
+        label = f"{corner}, {vdd:.2f} V"
+        frequency_axes.plot(vins, rates / 1e6, marker="o", markersize=4, label=label)
+
+        # gain between adjacent points, drawn at their middle
+        gain = np.diff(rates) / np.diff(vins)
+        gain_axes.plot((vins[1:] + vins[:-1]) / 2, gain / 1e6, marker="o", markersize=4, label=label)
+    frequency_axes.axhline(250, color="grey", linestyle=":", label="250 MHz")
+    frequency_axes.set_ylabel("clk frequency (MHz)")
+    frequency_axes.set_title("Tuning curve")
+    gain_axes.set_ylabel("K_VCO (MHz/V)")
+    gain_axes.set_title("Tuning gain between sweep points")
+    gain_axes.set_ylim(bottom=0)
+    for axes in (frequency_axes, gain_axes):
+        axes.set_xlabel("VIN (V)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle("Extracted core, sweep bench", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output / "tuning.png")
 
 
 def handover(spec, output):

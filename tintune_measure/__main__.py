@@ -6,8 +6,6 @@ import os
 import re
 import sys
 
-import numpy as np
-
 from . import clock, handover, supply, tuning
 from .raw import MeasureError
 from .run import Run
@@ -19,12 +17,6 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
 WINDOWED = ("floor", "mid", "core", "main", "pd", "push", "ramp")
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
-
-
-def number(value):
-    # positional notation, because signoff reads 9e-10 as a missing unit prefix
-    return np.format_float_positional(round(value, 9), precision=9, unique=False, fractional=False,
-                                      trim="-")
 
 
 def spice_number(text):
@@ -123,10 +115,7 @@ def main(argv=None):
         print(f"{name}: {error}", file=sys.stderr)
         return 1
 
-    for line in result.notes:
-        print(line)
-    for figure, value in result.figures.items():
-        print(f"{figure} = {number(value)}")
+    result.print()
     return 0
 
 

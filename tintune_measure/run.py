@@ -9,6 +9,12 @@ from .raw import MeasureError, read_raw
 TIME_SLACK = 1e-12
 
 
+def number(value):
+    # positional notation, because signoff reads 9e-10 as a missing unit prefix
+    return np.format_float_positional(round(value, 9), precision=9, unique=False, fractional=False,
+                                      trim="-")
+
+
 class Result:
     def __init__(self):
         self.notes = []
@@ -25,6 +31,12 @@ class Result:
         if not np.isfinite(value):
             raise MeasureError(f"{name} came out as {value}")
         self.figures[name] = value
+
+    def print(self):
+        for line in self.notes:
+            print(line)
+        for name, value in self.figures.items():
+            print(f"{name} = {number(value)}")
 
 
 class Trace:

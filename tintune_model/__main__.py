@@ -31,10 +31,7 @@ def main(argv=None):
         print(f"agreement: {error}", file=sys.stderr)
         return 1
 
-    for line in result.notes:
-        print(line)
-    for name, value in result.figures.items():
-        print(f"{name} = {value:.6g}")
+    result.print()
     return 0
 
 

@@ -124,3 +124,29 @@ shielded space check on the lines and keeps the pairs in which one edge runs alo
 about a second per bisection step. The grown region is now built from edge bands and corner sectors,
 which gives the same result and brought the rule tests from 64 s to 10 s.
 
+
+## Model and its faults
+
+**A least-squares wake did not fit.** The first wake fit matched a first-order rise to the cycle
+frequencies after `pd` falls and gave 4.2 ns with a 46 % misfit at tt. The core does not rise in first
+order: its first edge comes 11 ns after the release, the frequency overshoots to 397 MHz (46 % above its
+final 272 MHz) within 10 ns and then decays over about 30 ns. The wake time constant is now chosen so that
+the model settles to 1 % of its final frequency when the core does (85 ns at tt, 19.4 ns time constant).
+The model does not show the overshoot.
+
+**The MP1 bulk fault was not caught.** With MP1's bulk on vdd in the converter schematic, the DC run gives
+up to 28 % more control current at the bottom of the range (5.86 µA against 4.58 µA at 0 V, ss_hot) and
+the same current at the top. The ring law is fitted to the drawn core through exactly these currents, so
+its three parameters bend to take most of the distortion up (at tt the exponent went from 0.93 to 1.43).
+The ring-law fit error rose from 0.04 % to 1.2 %, but the agreement error stayed at 1.50 % at tt, 0.91 %
+at ss_hot, 1.00 % at ss_cold and 0.36 % at ff_hot, under the 5 % limit (`signoff sim` of the agreement
+bench on a patched copy). A smooth, monotonic error in the converter's current is absorbed by a ring law
+that is fitted through it. The fault stays in as a listed miss, and a second slip was planted that the
+fitted ring law cannot take up: the R1 leg switch driven from `pd` instead of `pd_b` in the converter
+schematic. Its DC run clips the control current near 18.5 µA from 0.9 V up, while the drawn core still
+runs from 364 MHz to 408 MHz over that span (tt), so no single ring law passes through both. The
+agreement error under this slip is 7.6 % at tt, 6.5 % at ss_hot, 11.3 % at ss_cold and 4.5 % at ff_hot.
+
+**An error inside `.control` left ngspice's exit status at 0.** A vector named `all` (a reserved word)
+failed in the noise deck, yet ngspice exited 0 with part of its output written. Every run that the fit
+and the records make is now also failed on an error line in its log.
