@@ -30,10 +30,12 @@ handover-worst:
 	echo "Handover mismatch sample with the smallest slope ratio ($$(basename $$(dirname $$worst))):"; \
 	grep ' = ' $$worst
 
-# ngspice analysis time of every run of the last signoff run, in seconds
+# ngspice analysis time of every run of the last signoff run, in seconds (the agreement bench's
+# runs sit one folder deeper, named converter, core, model and circuit)
 cpu:
-	@grep -H 'Total analysis time' build/signoff/*/spec/*/*/run.log | \
-		sed -E 's|build/signoff/([^/]*)/spec/([^/]*)/([^/]*)/run.log:.*= *|\1 \2 \3 |'
+	@logs=$$(find build/signoff -path '*/spec/*' -name run.log 2>/dev/null | sort); \
+	test -n "$$logs" || { echo "cpu: no run logs under build/signoff" >&2; exit 1; }; \
+	grep -H 'Total analysis time' $$logs | sed -E 's|build/signoff/([^/]*)/spec/(.*)/run.log:.*= *|\1 \2 |'
 
 # typical tuning sweep, the main job
 sweep: layout

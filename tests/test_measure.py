@@ -564,9 +564,9 @@ def test_command_line(tmp_path):
     assert done.stderr.strip()
 
 
-# ngspice's own files
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+# ngspice's own files, which need ngspice itself: without it the test fails
 def test_ngspice_raw_files(capsys, tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not installed"
     shutil.copy(CASES / "ngspice_format.sp", tmp_path)
     (tmp_path / "bin").mkdir()
     (tmp_path / "asc").mkdir()

@@ -1,6 +1,7 @@
 """The agreement bench: block runs, the fit, then the model against the whole circuit."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -62,15 +63,16 @@ def converter_run(folder, header, netlist, vdd, result):
     i_off = float(np.mean(offset))
     if i_off <= 0 or np.ptp(offset) > 0.05 * i_off:
         raise MeasureError(f"{raw}: I1 runs from {np.min(offset) * 1e6:.3f} to {np.max(offset) * 1e6:.3f} uA")
-    follower, worst = fit.converter(vin, current, i_off)
+    sources = plot.vector("v1") + plot.vector("v3")
+    if np.any(sources <= 0):
+        raise MeasureError(f"{raw}: neither follower conducts at some input")
+    follower, worst = fit.converter(vin, current, i_off, plot.vector("v1") / sources)
     result.note(f"converter fit: largest error {worst * 100:.2f} % of the control current")
     return vin, offset + current, dict(follower, i_off=i_off)
 
 
-def core_run(folder, header, netlist, vdd, vin, control, result):
+def core_fit(raw, vdd, vin, control, result):
     inputs = ring_law_inputs(vdd)
-    labels = {f"law{index}": value for index, value in enumerate(inputs)}
-    raw = spice.run(folder / "core", BENCHES / "core.sp", "core.raw", [header, netlist], labels)
     run = Run(raw.parent, vdd, CORE_STOP)
     trace = run.transient(raw.name)
     edges = crossings(trace.time, trace.vector("v(out)"), vdd / 2)
@@ -108,18 +110,26 @@ def agreement(directory, vdd):
     netlist = environment_file("SIGNOFF_NETLIST")
     result = Result()
 
-    # fit from block runs
-    vin, control, values = converter_run(folder, header, netlist, vdd, result)
-    values.update(core_run(folder, header, netlist, vdd, vin, control, result))
-    parameters.write(folder / "tintune.params", values,
-                     [f"fitted at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {vdd:g} V"])
+    # The core and the whole circuit do not depend on each other, so they run side by side, one
+    # ngspice thread each. The whole circuit is the longest run of the bench.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        laws = {f"law{index}": value for index, value in enumerate(ring_law_inputs(vdd))}
+        core = pool.submit(spice.run, folder / "core", BENCHES / "core.sp", "core.raw", [header, netlist], laws)
+        circuit = pool.submit(spice.run, folder / "circuit", BENCHES / "circuit.sp", "circuit.raw",
+                              [header, netlist])
 
-    # model and whole circuit at the eleven inputs
-    card = folder / "model" / "card.sp"
-    card.parent.mkdir(parents=True, exist_ok=True)
-    card.write_text(parameters.model_card(values))
-    model_raw = spice.run(folder / "model", BENCHES / "model.sp", "model.raw", [header, card], model=True)
-    circuit_raw = spice.run(folder / "circuit", BENCHES / "circuit.sp", "circuit.raw", [header, netlist])
+        # fit from block runs
+        vin, control, values = converter_run(folder, header, netlist, vdd, result)
+        values.update(core_fit(core.result(), vdd, vin, control, result))
+        parameters.write(folder / "tintune.params", values,
+                         [f"fitted at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {vdd:g} V"])
+
+        # model against the whole circuit at the eleven inputs
+        card = folder / "model" / "card.sp"
+        card.parent.mkdir(parents=True, exist_ok=True)
+        card.write_text(parameters.model_card(values))
+        model_raw = spice.run(folder / "model", BENCHES / "model.sp", "model.raw", [header, card], model=True)
+        circuit_raw = circuit.result()
 
     levels = even_points(vdd)
     rates = {}

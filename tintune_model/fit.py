@@ -12,35 +12,50 @@ class FitError(Exception):
     pass
 
 
-def _converter_curve(vin, g3, v3, s3, m3, c3, g1, v1, s1, m1, c1):
-    # currents in uA and gains in uA/V keep the fit well scaled
-    return equations.follower(vin, g3, v3, s3, m3, c3) + equations.follower(vin, g1, v1, s1, m1, c1)
-
-
-def converter(vin, current, offset):
-    """R3 and R1 follower terms from the converter's DC sweep, weighted by the whole control current."""
-    vin = np.asarray(vin, dtype=float)
-    current = np.asarray(current, dtype=float) / MICRO
+def _path(vin, current, weight, label):
+    """One follower term through one path's current, in uA and uA/V so that the fit is well scaled."""
     top = float(np.max(current))
     if top <= 0:
-        raise FitError("the converter gives no current over the sweep")
+        raise FitError(f"the {label} path gives no current over the sweep")
 
-    # R3 conducts from the bottom of the range, R1 takes over above it
-    start = [top / 2, -0.2, 0.03, 0.45 * top, 0.03 * top, top / 0.8, 0.3, 0.05, 0.6 * top, 0.08 * top]
-    lower = [0.05 * top, -0.8, 0.003, 0.05 * top, 0.002 * top, 0.05 * top, 0.1, 0.003, 0.05 * top, 0.002 * top]
-    upper = [10 * top, 0.1, 0.15, 1.5 * top, 0.5 * top, 10 * top, 0.8, 0.15, 1.5 * top, 0.5 * top]
-    weight = current + offset / MICRO
+    slope = np.gradient(current, vin)
+    steepest = int(np.argmax(slope))
+    gain = float(slope[steepest])
+    start = [gain, vin[steepest] - current[steepest] / gain, 0.03, 1.05 * top, 0.05 * top]
+    lower = [0.01 * gain, -1.0, 0.002, 0.5 * top, 1e-3 * top]
+    upper = [10 * gain, 1.2, 0.3, 3 * top, top]
+    start = list(np.clip(start, lower, upper))
     try:
-        values, _ = curve_fit(_converter_curve, vin, current, p0=start, bounds=(lower, upper),
+        values, _ = curve_fit(equations.follower, vin, current, p0=start, bounds=(lower, upper),
                               sigma=weight, maxfev=20000)
     except (RuntimeError, ValueError) as error:
-        raise FitError(f"converter fit: {error}") from None
+        raise FitError(f"{label} path fit: {error}") from None
+    return values
 
-    names = ("g_r3", "v_r3", "s_r3", "i_r3_max", "c_r3", "g_r1", "v_r1", "s_r1", "i_r1_max", "c_r1")
-    scales = (MICRO, 1, 1, MICRO, MICRO, MICRO, 1, 1, MICRO, MICRO)
-    fitted = {name: value * scale for name, value, scale in zip(names, values, scales)}
-    residual = (_converter_curve(vin, *values) - current) / weight
-    return fitted, float(np.max(np.abs(residual)))
+
+def converter(vin, current, offset, share_r1):
+    """R3 and R1 follower terms from the converter's DC sweep, each path fitted to its own current.
+
+    R1 and R3 are equal resistors with equal leg switches, so share_r1, the R1 source voltage over the
+    sum of the R1 and R3 source voltages, splits the summed current between the two paths.
+    """
+    vin = np.asarray(vin, dtype=float)
+    current = np.asarray(current, dtype=float) / MICRO
+    share_r1 = np.asarray(share_r1, dtype=float)
+    if np.any(share_r1 < 0) or np.any(share_r1 > 1):
+        raise FitError("the R1 share of the converter current lies outside 0 to 1")
+
+    # weighted by the whole control current, which sets the frequency
+    weight = current + offset / MICRO
+    fitted = {}
+    total = np.zeros_like(current)
+    for label, part in (("r3", current * (1 - share_r1)), ("r1", current * share_r1)):
+        values = _path(vin, part, weight, label.upper())
+        total += equations.follower(vin, *values)
+        gain, v_on, knee, i_max, clip = values
+        fitted.update({f"g_{label}": gain * MICRO, f"v_{label}": v_on, f"s_{label}": knee,
+                       f"i_{label}_max": i_max * MICRO, f"c_{label}": clip * MICRO})
+    return fitted, float(np.max(np.abs(total - current) / weight))
 
 
 def _ring_curve(current, f_unit, alpha, i_sat):

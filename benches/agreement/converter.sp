@@ -20,7 +20,9 @@ let vin = v(vin)
 let ioff = i(vreference)
 let iconv = i(vconverter)
 settype current ioff iconv
-write converter.raw vin ioff iconv
+let v1 = v(xconverter.n1)
+let v3 = v(xconverter.n3)
+write converter.raw vin ioff iconv v1 v3
 rusage time
 .endc
 .end
