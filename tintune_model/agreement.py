@@ -68,26 +68,45 @@ def converter_run(folder, header, netlist, vdd, result):
         raise MeasureError(f"{raw}: neither follower conducts at some input")
     follower, worst = fit.converter(vin, current, i_off, plot.vector("v1") / sources)
     result.note(f"converter fit: largest error {worst * 100:.2f} % of the control current")
-    return vin, offset + current, dict(follower, i_off=i_off)
+
+    # the ring's input device: its voltage against the current through it
+    diode = plot.vector("v(ictl)")
+    if np.any(np.diff(diode) < 0):
+        raise MeasureError(f"{raw}: v(ictl) falls while the control current rises")
+    return vin, offset + current, diode, dict(follower, i_off=i_off)
 
 
-def core_fit(raw, vdd, vin, control, result):
+def core_fit(raw, vdd, vin, control, diode, result):
+    """Ring law, supply and wake from the drawn core, at the current that its own ring carries.
+
+    The core's ictl voltage, read through the input device's DC law, gives the ring's current
+    independently of the converter schematic, so a converter that differs from the drawn one shows
+    up as a model error and is not fitted away by the ring law.
+    """
     inputs = ring_law_inputs(vdd)
     run = Run(raw.parent, vdd, CORE_STOP)
     trace = run.transient(raw.name)
     edges = crossings(trace.time, trace.vector("v(out)"), vdd / 2)
     supply = -trace.vector("i(vdd)")
+    bias = trace.vector("v(xcore.ictl)")
 
-    rates, drawn = [], []
+    rates, drawn, currents = [], [], []
     for value, (begin, end) in zip(inputs, core_windows()):
         run.window(trace, begin, end)
         inside = within(edges, begin, end)
         rates.append(frequency(inside, f"{raw} at {value:.3f} V"))
         drawn.append(mean(trace.time, supply, inside[0], inside[-1]))
-    currents = np.interp(inputs, vin, control)
-    for value, current, rate, idd in zip(inputs, currents, rates, drawn):
-        result.note(f"core at {value:.3f} V: {current * 1e6:.3f} uA, {rate / 1e6:.3f} MHz, "
-                    f"{idd * 1e6:.2f} uA from vdd")
+        level = mean(trace.time, bias, inside[0], inside[-1])
+        if not diode[0] <= level <= diode[-1]:
+            raise MeasureError(f"{raw}: ictl at {level:.4f} V lies outside the DC run's "
+                               f"{diode[0]:.4f} V to {diode[-1]:.4f} V")
+        currents.append(np.interp(level, diode, control))
+    currents = np.array(currents)
+    expected = np.interp(inputs, vin, control)
+    for value, current, converter, rate, idd in zip(inputs, currents, expected, rates, drawn):
+        offset = (current / converter - 1) * 100
+        result.note(f"core at {value:.3f} V: {current * 1e6:.3f} uA in the ring ({offset:+.2f} % against the DC run), "
+                    f"{rate / 1e6:.3f} MHz, {idd * 1e6:.2f} uA from vdd")
 
     law, worst = fit.ring_law(currents, rates)
     result.note(f"ring law fit: largest error {worst * 100:.2f} %")
@@ -119,8 +138,8 @@ def agreement(directory, vdd):
                               [header, netlist])
 
         # fit from block runs
-        vin, control, values = converter_run(folder, header, netlist, vdd, result)
-        values.update(core_fit(core.result(), vdd, vin, control, result))
+        vin, control, diode, values = converter_run(folder, header, netlist, vdd, result)
+        values.update(core_fit(core.result(), vdd, vin, control, diode, result))
         parameters.write(folder / "tintune.params", values,
                          [f"fitted at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {vdd:g} V"])
 

@@ -22,7 +22,7 @@ let iconv = i(vconverter)
 settype current ioff iconv
 let v1 = v(xconverter.n1)
 let v3 = v(xconverter.n3)
-write converter.raw vin ioff iconv v1 v3
+write converter.raw vin ioff iconv v1 v3 v(ictl)
 rusage time
 .endc
 .end

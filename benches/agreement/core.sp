@@ -18,7 +18,7 @@ xcout out 0 cparasitic c=2f
 
 .control
 tran 50p 920n
-write core.raw v(out) v(pd) i(vdd)
+write core.raw v(out) v(pd) i(vdd) v(xcore.ictl)
 rusage time
 .endc
 .end
