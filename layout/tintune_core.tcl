@@ -907,6 +907,12 @@ proc build_core {} {
         incr index
     }
 
+    # ictl is labelled but is no port, so that benches can probe it even where LVS fails
+    lassign $pin_of(ictl) x y
+    rect m4 [expr {$x - 0.1}] [expr {$y - 0.5}] [expr {$x + 0.1}] [expr {$y + 0.5}]
+    box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
+    label ictl c m4
+
     puts "tintune_core: [format %.2f $top_width] um x [format %.2f $offset] um"
     cellname delete $scratch
     edit_cell tintune_core
