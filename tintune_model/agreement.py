@@ -69,17 +69,18 @@ def converter_run(folder, header, netlist, vdd, result):
     follower, worst = fit.converter(vin, current, i_off, plot.vector("v1") / sources)
     result.note(f"converter fit: largest error {worst * 100:.2f} % of the control current")
 
-    # the ring's input device: its voltage against the current through it
-    diode = plot.vector("v(ictl)")
-    if np.any(np.diff(diode) < 0):
-        raise MeasureError(f"{raw}: v(ictl) falls while the control current rises")
-    return vin, offset + current, diode, dict(follower, i_off=i_off)
+    # the ring's input device alone: its voltage against its current
+    device = Run(raw.parent, vdd, 0).sweep("diode.raw")
+    law = (device.vector("v(device)"), device.vector("idevice"))
+    if np.any(np.diff(law[0]) <= 0):
+        raise MeasureError(f"{raw.parent / 'diode.raw'}: the input device's voltage does not rise with its current")
+    return vin, offset + current, law, dict(follower, i_off=i_off)
 
 
-def core_fit(raw, vdd, vin, control, diode, result):
+def core_fit(raw, vdd, vin, control, device, result):
     """Ring law, supply and wake from the drawn core, at the current that its own ring carries.
 
-    The core's ictl voltage, read through the input device's DC law, gives the ring's current
+    The core's ictl voltage, read through the input device's own DC law, gives the ring's current
     independently of the converter schematic, so a converter that differs from the drawn one shows
     up as a model error and is not fitted away by the ring law.
     """
@@ -97,10 +98,11 @@ def core_fit(raw, vdd, vin, control, diode, result):
         rates.append(frequency(inside, f"{raw} at {value:.3f} V"))
         drawn.append(mean(trace.time, supply, inside[0], inside[-1]))
         level = mean(trace.time, bias, inside[0], inside[-1])
-        if not diode[0] <= level <= diode[-1]:
-            raise MeasureError(f"{raw}: ictl at {level:.4f} V lies outside the DC run's "
-                               f"{diode[0]:.4f} V to {diode[-1]:.4f} V")
-        currents.append(np.interp(level, diode, control))
+        voltage, current = device
+        if not voltage[0] <= level <= voltage[-1]:
+            raise MeasureError(f"{raw}: ictl at {level:.4f} V lies outside the input device's DC run, "
+                               f"{voltage[0]:.4f} V to {voltage[-1]:.4f} V")
+        currents.append(np.interp(level, voltage, current))
     currents = np.array(currents)
     expected = np.interp(inputs, vin, control)
     for value, current, converter, rate, idd in zip(inputs, currents, expected, rates, drawn):
@@ -138,8 +140,8 @@ def agreement(directory, vdd):
                               [header, netlist])
 
         # fit from block runs
-        vin, control, diode, values = converter_run(folder, header, netlist, vdd, result)
-        values.update(core_fit(core.result(), vdd, vin, control, diode, result))
+        vin, control, device, values = converter_run(folder, header, netlist, vdd, result)
+        values.update(core_fit(core.result(), vdd, vin, control, device, result))
         parameters.write(folder / "tintune.params", values,
                          [f"fitted at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {vdd:g} V"])
 

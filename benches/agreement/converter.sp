@@ -1,4 +1,4 @@
-* agreement: reference and converter into the ring's input device, DC sweep of VIN
+* agreement: reference and converter into the ring's input device, DC sweep of VIN, and the device alone
 .param vin_step=5m
 
 vsup vdd 0 {vdd}
@@ -12,6 +12,11 @@ vreference ioff ictl 0
 vconverter iconv ictl 0
 xload ictl ictl 0 0 sg13_lv_nmos w=3u l=0.36u ng=2
 
+* a second copy, driven alone, for its voltage against its current
+iforce 0 forced 0
+vforced forced device 0
+xforced device device 0 0 sg13_lv_nmos w=3u l=0.36u ng=2
+
 .control
 op
 let top = v(vdd)
@@ -22,7 +27,11 @@ let iconv = i(vconverter)
 settype current ioff iconv
 let v1 = v(xconverter.n1)
 let v3 = v(xconverter.n3)
-write converter.raw vin ioff iconv v1 v3 v(ictl)
+write converter.raw vin ioff iconv v1 v3
+dc iforce 0.2u 100u 0.1u
+let idevice = i(vforced)
+settype current idevice
+write diode.raw idevice v(device)
 rusage time
 .endc
 .end
