@@ -134,18 +134,25 @@ final 272 MHz) within 10 ns and then decays over about 30 ns. The wake time cons
 the model settles to 1 % of its final frequency when the core does (85 ns at tt, 19.4 ns time constant).
 The model does not show the overshoot.
 
-**The MP1 bulk fault was not caught.** With MP1's bulk on vdd in the converter schematic, the DC run gives
-up to 28 % more control current at the bottom of the range (5.86 µA against 4.58 µA at 0 V, ss_hot) and
-the same current at the top. The ring law is fitted to the drawn core through exactly these currents, so
-its three parameters bend to take most of the distortion up (at tt the exponent went from 0.93 to 1.43).
-The ring-law fit error rose from 0.04 % to 1.2 %, but the agreement error stayed at 1.50 % at tt, 0.91 %
-at ss_hot, 1.00 % at ss_cold and 0.36 % at ff_hot, under the 5 % limit (`signoff sim` of the agreement
-bench on a patched copy). A smooth, monotonic error in the converter's current is absorbed by a ring law
-that is fitted through it. The fault stays in as a listed miss, and a second slip was planted that the
-fitted ring law cannot take up: the R1 leg switch driven from `pd` instead of `pd_b` in the converter
-schematic. Its DC run clips the control current near 18.5 µA from 0.9 V up, while the drawn core still
-runs from 364 MHz to 408 MHz over that span (tt), so no single ring law passes through both. The
-agreement error under this slip is 7.6 % at tt, 6.5 % at ss_hot, 11.3 % at ss_cold and 4.5 % at ff_hot.
+**The MP1 bulk fault was not caught at first.** With MP1's bulk on vdd in the converter schematic, the
+DC run gives up to 28 % more control current at the bottom of the range (5.86 µA against 4.58 µA at 0 V,
+ss_hot) and the same current at the top. In the first fit the ring law was fitted to the drawn core at the
+currents that this DC run gives at the core's inputs, so its three parameters bent to take the distortion
+up (at tt the exponent went from 0.93 to 1.43). The agreement error stayed at 1.50 % at tt, 0.91 % at
+ss_hot, 1.00 % at ss_cold and 0.36 % at ff_hot, under the 5 % limit (`signoff sim` of the agreement bench on
+a patched copy). A second slip was planted meanwhile, the R1 leg switch driven from `pd` instead of `pd_b`,
+which no ring law can take up (7.6 %, 6.5 %, 11.3 % and 4.5 %). Fitting each follower path to its own share
+of the current (second attempt, for parameters that mean what their names say) still left 1.91 %, 1.29 %,
+1.49 % and 0.92 %. The third attempt reads the current that the drawn ring really carries: the mean of the
+core's `ictl` over each window, through a DC run of the ring's input device alone. That current agrees with
+the DC run of the converter within 0.03 % on the right circuit, so the fit is as good as before, and under
+the fault the model's follower terms no longer match the core. `ictl` had to be labelled in the core's top
+cell, because signoff names the extracted nets after the schematic only where LVS matches, and with the
+fault it does not. With this third fit the healthy agreement error is 0.77 % at tt, 0.53 % at ss_hot,
+0.64 % at ss_cold and 1.18 % at ff_hot, and under the MP1 fault it is 24.8 %, 20.1 %, 21.5 % and 29.0 %
+(`signoff sim` of the agreement bench on the current code and on a patched copy of it): the fault is
+caught at every corner. The R1 switch fault was then dropped from the sign-off configuration, since the
+MP1 fault now guards the same row and each fault run of the agreement bench costs several minutes of CI.
 
 **An error inside `.control` left ngspice's exit status at 0.** A vector named `all` (a reserved word)
 failed in the noise deck, yet ngspice exited 0 with part of its output written. Every run that the fit
