@@ -201,9 +201,9 @@ TEMPLATE = """\
 This file is written by `make noise` (doc/noise.py) and is not edited by hand.
 
 Every figure here is an estimate. ngspice has no periodic noise analysis and its devices are silent
-in transient, so we cannot simulate the noise of the running ring. Instead we take the noise of the
-currents that charge the ring nodes from a `.noise` analysis of the converter, the reference and the
-ring's bias at VIN = 0.6 V, simulated on the schematic, and refer it to the control current through
+in transient, so the noise of the running ring cannot be simulated. Instead the noise of the
+currents that charge the ring nodes is taken from a `.noise` analysis of the converter, the reference and the
+ring's bias at VIN = 0.6 V, simulated on the schematic, and referred to the control current through
 the mirror ratio of the same DC point. The ring law of the behavioural model then turns it into
 frequency noise. That law is fitted to the extracted core at each corner, so the centre frequency
 f0 and the tuning slope are those of the drawn ring, which runs well below the schematic ring (see

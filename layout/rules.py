@@ -37,7 +37,7 @@ LAYERS = {
 }
 
 # LU.b, SG13G2 Layout Rules, section 7.2.2. Section 7.2 says that latch-up rules are not
-# checked by default, so we measure it here. A tie is the geometric one of section 4.2 (Activ
+# checked by default, so it is measured here. A tie is the geometric one of section 4.2 (Activ
 # under pSD in PWell); whether it is contacted and grounded is left to LVS.
 TIE_DISTANCE = 20.0
 
@@ -322,8 +322,8 @@ def overlap(part, other):
 def wide_pairs(lines, wide_edges, distance, run):
     """Spaces under distance where a wide line's edge faces another edge over more than run."""
     # A separation check of the lines against their own wide part finds nothing between two wide
-    # lines, because each wide edge is shielded by its copy in the lines. So we take the shielded
-    # space check of the lines and keep the pairs in which one edge runs along a wide part.
+    # lines, because each wide edge is shielded by its copy in the lines. So the shielded
+    # space check of the lines is taken, keeping the pairs in which one edge runs along a wide part.
     pairs = lines.space_check(distance, False, db.Region.Euclidian, None, run + 1, None)
     found = []
     for pair in pairs.each():

@@ -26,8 +26,8 @@ The reference is its own cell inside the core, so that its start-up is simulated
 ## Results
 
 Every figure below comes from `signoff run signoff/tintune.toml` and `signoff run signoff/tintune_core.toml`
-in the `.ci/run` of commit 5348752 on a clean clone with an empty HOME (their `spec/table.md` and
-`spec/values.csv`). Only this README changed after that commit. The whole-circuit benches simulate the
+in the `.ci/run` of commit 54b42eb on a clean clone with an empty HOME (their `spec/table.md`,
+`spec/values.csv` and `report.json`). Only documents, the records and comments changed after that commit. The whole-circuit benches simulate the
 extracted core (capacitance only) with the buffer and the kit cells of the bench as schematics. signoff's
 own table marks every row "on the schematic", while its notes name only the buffer, the converter and the
 kit cells as simulated from SPICE netlists, and the frequencies match the extracted core bench (302.2 MHz
@@ -47,7 +47,7 @@ changes no DC figure and LVS holds the drawn devices to the schematic.
 | pd_current | at most 200 nA at ff_hot | | | | 89.6 | extracted core | met |
 | idd | at most 0.6 mA at tt | 0.158 | | | | extracted core | met |
 | startup | at least 1 µA | 1.82 | 1.92 | 1.46 | 2.49 | extracted reference cell | met |
-| agreement | at most 5 % | | | | | | not built (the model comes later) |
+| agreement | at most 5 % | 0.77 | 0.53 | 0.64 | 1.18 | model against the whole circuit with the extracted core | met |
 | deadband | at least 0.1 V at tt | 0.1 | | | | single-follower baseline schematic, extracted reference | met |
 | gain_ratio_stretch | at least 0.5 (stretch) | 0.454 | 0.477 | 0.479 | 0.593 | extracted core | missed except at ff_hot, printed only |
 | pushing | at most 1 %/% (stretch) | 0.36 | 0.71 | 1.04 | 0.50 | extracted core | missed at ss_cold, printed only |
@@ -64,9 +64,9 @@ The wake is slower than on the schematic (52 to 64 ns there), because the extrac
 
 `signoff run signoff/tintune_core.toml` ends in `SIGNOFF PASS`: DRC is clean in both cells, LVS matches
 (94 devices and 5 ports in `tintune_core`, 28 devices and 4 ports in `tintune_reference`), and both
-planted layout faults are caught. `signoff run signoff/tintune.toml` ends in `SIGNOFF OPEN`: the only
-failing row is agreement, which stands in `signoff/pending` with the model and the second circuit fault.
-Neither is signed off as a whole until the pending list is empty.
+planted layout faults are caught. `signoff run signoff/tintune.toml` ends in `SIGNOFF PASS`: every row
+is met, and both planted circuit faults are caught (the start-up gate by the startup row, MP1's bulk on
+vdd by the agreement row). `signoff/pending` is empty.
 
 ### Band and extraction loss
 
@@ -112,29 +112,63 @@ the linearity row holds at every corner with it.
 
 ### CPU time
 
-ngspice's own analysis time of each run, in seconds, from `make cpu` after the `.ci/run` named below (one
-ngspice thread a run, printed by `rusage time` at the end of each deck). The whole `.ci/run` on a clean
-clone with an empty HOME took 12 min 46 s on 8 cores and 81 CPU-minutes, faults and layout checks
-included. `signoff run signoff/tintune_core.toml` took 1.4 minutes of that.
+ngspice's own analysis time of each run, in seconds, from `make cpu` after the `.ci/run` of commit
+54b42eb named above (one ngspice thread a run, printed by `rusage time` at the end of each deck). That
+whole `.ci/run` on a clean clone with an empty HOME took 16 min 41 s on 8 cores and 99 CPU-minutes
+(`time`: 16m40.7s real, 99m16.3s user), faults and layout checks included. Of that,
+`signoff run signoff/tintune.toml` spent 732 s on its rows and 205 s on its faults, and
+`signoff run signoff/tintune_core.toml` 48 s on its checks.
 
 | bench | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| floor | 56 | 43 | 42 | 48 |
-| sweep | 223 | 200 | 182 | 262 |
-| main | 67 | 50 | 63 | 93 |
-| wake | 102 | 81 | 86 | 108 |
-| pd | | | | 37 |
-| push | 44 | 37 | 33 | 40 |
-| ramp | 88 | 94 | 88 | 97 |
-| startup | 1 | 1 | 1 | 1 |
+| floor | 32 | 30 | 28 | 34 |
+| sweep | 163 | 135 | 132 | 209 |
+| main | 47 | 37 | 38 | 64 |
+| wake | 86 | 71 | 73 | 108 |
+| pd | | | | 35 |
+| push | 34 | 30 | 35 | 42 |
+| ramp | 68 | 71 | 75 | 64 |
+| startup | 0.5 | 0.5 | 0.7 | 0.5 |
 | handover | 0.1 | 0.1 | 0.1 | 0.1 |
-| handover, 30 samples | 3 in all | | | |
-| mid, 30 samples | 1026 in all, at most 42 a sample | | | |
-| deadband | 219 | | | |
-| core (tintune_core.toml) | | 46 | | |
+| handover, 30 samples | 4 in all | | | |
+| mid, 30 samples | 947 in all, at most 45 a sample | | | |
+| deadband | 215 | | | |
+| agreement, whole circuit | 246 | 227 | 233 | 287 |
+| agreement, core runs | 158 | 140 | 137 | 168 |
+| agreement, model | 43 | 32 | 37 | 48 |
+| agreement, converter and device DC | 1.2 | 1.6 | 2.1 | 1.3 |
+| core (tintune_core.toml) | | 33 | | |
 
-No single run takes more than 5 CPU-minutes. signoff runs pd only at ff_hot, core only at ss_hot, and
-mid and deadband only at tt, where their rows are set.
+The agreement bench runs its core runs and its whole-circuit run side by side, one ngspice thread each.
+The MP1 fault reruns the agreement bench at the four corners on a patched copy (1195 s of ngspice time
+in all), and the start-up fault reruns the startup bench (2 s). No single run takes more than 5
+CPU-minutes. signoff runs pd only at ff_hot, core only at ss_hot, and mid and deadband only at tt, where
+their rows are set.
+
+## Model
+
+`model/tintune.va` is a Verilog-A model of the whole part with the same pins (`vdd vss vin pd clk`),
+compiled by OpenVAF (`make model`) and loaded by ngspice as an OSDI device. It integrates the phase in
+cycles on an internal node and uses no events (no `cross`, `timer`, `transition`, `idtmod` or
+`absdelay`). The control current is I1 plus one softplus follower term for each of the R3 and R1
+paths, the frequency follows a fitted ring law of that current, the wake after `pd` falls is first
+order, `clk` is a smooth full-swing function of the phase held low in power-down, and the supply
+current follows the same currents. The [datasheet](doc/datasheet.md) gives the equations and the
+parameters at each corner.
+
+The `agreement` bench (`python3 -m tintune_model agreement`, run by signoff at each corner) fits the
+model and judges it. DC runs of the converter and the reference give the follower terms and I1; five
+runs of the extracted core, at inputs that are not among those compared, give the ring law against
+the current that the drawn ring carries, the supply terms and the wake. The model and the whole
+circuit then run at the eleven even inputs from 0.05 V to VDD − 0.15 V, and the largest frequency
+error is the row's figure: 0.77 % at tt, 0.53 % at ss_hot, 0.64 % at ss_cold and 1.18 % at ff_hot,
+against 5 %. The fitted parameters stay in the run's own folder
+(`build/signoff/tintune/spec/agreement/CORNER/tintune.params`). With MP1's bulk on vdd in the
+converter schematic (the planted fault), the error is 20 % to 29 % at every corner, so the row
+catches it. The [failures notes](doc/failures.md) give the three fits that led here.
+
+The tuning record, the loop record and the jitter estimate run on the fitted model outside CI (see
+Use). Their copies in `doc/` were made from the parameter files of the `.ci/run` of commit 54b42eb.
 
 ## Sign-off
 
@@ -145,27 +179,44 @@ every bench of `signoff/tintune.toml` at the four corners, checks DRC and LVS of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which lists every row, part and fault that is not met or not built yet.
 
-Other tools used: ngspice 45 with the SG13G2 kit under `$PDK_ROOT`, Magic (the layout script), Python 3
-with numpy, KLayout's Python module from the `klayout` package (the EXTBlock step and our own LU.b and
-wide-metal spacing script), pytest (the measurement and rule tests) and matplotlib (the datasheet plots).
+Other tools used: ngspice 45 with the SG13G2 kit under `$PDK_ROOT`, OpenVAF (the model), Magic (the
+layout script), Python 3 with numpy and scipy (the fit), KLayout's Python module from the `klayout`
+package (the EXTBlock step and our own LU.b and wide-metal spacing script), pytest (the tests) and
+matplotlib (the plots).
 
 ## Use
+
+Set up once (the Python packages that the project imports, then the model and the layout):
+
+    python3 -m pip install pytest matplotlib klayout numpy scipy
+    make model layout
 
 Run the main job, the tuning sweep at the typical corner:
 
     make sweep
 
-Run the tests (the measurement and rule tests, the layout, our own rule script on it, then `signoff run`
-on every configuration in `signoff/`):
+Run the tests (the measurement, model and rule tests, the layout, our own rule script on it, then
+`signoff run` on every configuration in `signoff/`):
 
     make test
 
-`make layout` draws the core into `build/layout/`, and `make rules` measures LU.b and the wide-metal
-spacing on it (SG13G2 Layout Rules, sections 7.2, 5.16, 5.17 and 5.25). `make bench BENCH=wake CORNER=ss_cold` runs one
-bench at one corner, `make plots` redraws the datasheet plots from the last sign-off run, `make cpu` lists
-the ngspice analysis time of every run of the last sign-off run, and `make crossings` runs the shortest
-bench of each block at the crossings of the ranges (doc/crossings.md). `.ci/run` installs the Python
-packages and runs `make test`.
+| target | what it does |
+| --- | --- |
+| `make model` | compiles `model/tintune.va` with OpenVAF into `build/model/tintune.osdi` |
+| `make layout` | draws the core into `build/layout/` |
+| `make rules` | measures LU.b and the wide-metal spacing on the layout (SG13G2 Layout Rules, sections 7.2, 5.16, 5.17 and 5.25) |
+| `make bench BENCH=wake CORNER=ss_cold` | runs one bench at one corner |
+| `make plots` | redraws the datasheet plots from the last sign-off run |
+| `make cpu` | lists the ngspice analysis time of every run of the last sign-off run |
+| `make handover-worst` | prints the window edges of the worst handover mismatch sample of the last sign-off run |
+| `make crossings` | runs the shortest bench of each block at the crossings of the ranges (doc/crossings.md) |
+| `make tuning-record` | the model's tuning curve in 5 mV steps at each corner ([record](doc/tuning-record.md)) |
+| `make loop-record` | a closed loop of the model locking at 200 MHz and 250 MHz at each corner ([record](doc/loop-record.md)) |
+| `make noise` | the jitter estimate at VIN = 0.6 V ([record](doc/noise.md)) |
+
+The three records are too long for CI. They read the model's parameters from the agreement bench of the
+last sign-off run (`PARAMS=build/signoff/tintune/spec/agreement` by default), so they follow
+`make signoff`. `.ci/run` installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 
@@ -173,8 +224,10 @@ packages and runs `make test`.
 | --- | --- |
 | design | the four leaf blocks and the two assemblies (`tintune_core`, `tintune`) |
 | layout | the Magic script that draws the core, the EXTBlock step and our own layout rule script |
-| benches | the ngspice benches, their fixture and the single-follower baseline |
+| model | the Verilog-A model |
+| benches | the ngspice benches, their fixture, the single-follower baseline, the agreement bench's decks and the records' decks |
 | tintune_measure | the frequency and settling measurement that each bench runs as its post step |
-| tests | measurement and rule tests, their generated inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| tintune_model | the model's equations, parameter files, fit, agreement bench and records |
+| tests | measurement, model, fit, record and rule tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | signoff | the two sign-off configurations, the locked limits and the pending list |
-| doc | datasheet, design review findings, design failures, plots |
+| doc | datasheet, design review findings, design failures, records, plots |

@@ -15,7 +15,7 @@ ring's switching devices are doubled. The schematic without wire loads then span
 
 **The ring's frequency was mostly set by estimated wiring.** Once the wire loads left the blocks under the
 drawn core, the tt frequency at VIN = VDD − 0.15 V rose from 708 MHz to 1116 MHz. The ring's own gate and
-junction capacitance was then about the size of the 2 fF per node that we had guessed for wiring, so the
+junction capacitance was then about the size of the 2 fF per node that the benches had assumed for wiring, so the
 extracted frequency would have depended on routing more than on the devices. The switching devices are
 now twice as wide (PMOS 2 µm, NMOS 1 µm), which brings the devices' own load well above the wiring.
 
@@ -150,8 +150,8 @@ the fault the model's follower terms no longer match the core. `ictl` had to be 
 cell, because signoff names the extracted nets after the schematic only where LVS matches, and with the
 fault it does not. With this third fit the healthy agreement error is 0.77 % at tt, 0.53 % at ss_hot,
 0.64 % at ss_cold and 1.18 % at ff_hot, and under the MP1 fault it is 24.8 %, 20.1 %, 21.5 % and 29.0 %
-(`signoff sim` of the agreement bench on the current code and on a patched copy of it): the fault is
-caught at every corner. The R1 switch fault was then dropped from the sign-off configuration, since the
+(`signoff sim` of the agreement bench on the current code and on a patched copy of it, and the same
+figures in the `.ci/run` of commit 54b42eb): the fault is caught at every corner. The R1 switch fault was then dropped from the sign-off configuration, since the
 MP1 fault now guards the same row and each fault run of the agreement bench costs several minutes of CI.
 
 **An error inside `.control` left ngspice's exit status at 0.** A vector named `all` (a reserved word)

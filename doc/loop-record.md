@@ -2,14 +2,14 @@
 
 `make loop-record` writes this record and `doc/model_loop.png` with `python3 -m tintune_model loop-record` (tintune_model/records.py). Every figure here comes from the behavioural model with its fitted parameters, not from the transistors.
 
-This copy was made by `make loop-record PARAMS=/work/coord/params`, which read these parameter files:
+This copy was made by `make loop-record PARAMS=build/signoff/tintune/spec/agreement`, which read these parameter files:
 
 | corner | VDD (V) | file | corner line |
 | --- | --- | --- | --- |
-| tt | 1.2 | `/work/coord/params/tt/tintune.params` | `# fitted at tt, 1.2 V` |
-| ss_hot | 1.14 | `/work/coord/params/ss_hot/tintune.params` | `# fitted at ss_hot, 1.14 V` |
-| ss_cold | 1.14 | `/work/coord/params/ss_cold/tintune.params` | `# fitted at ss_cold, 1.14 V` |
-| ff_hot | 1.32 | `/work/coord/params/ff_hot/tintune.params` | `# fitted at ff_hot, 1.32 V` |
+| tt | 1.2 | `build/signoff/tintune/spec/agreement/tt/tintune.params` | `# fitted at tt, 1.2 V` |
+| ss_hot | 1.14 | `build/signoff/tintune/spec/agreement/ss_hot/tintune.params` | `# fitted at ss_hot, 1.14 V` |
+| ss_cold | 1.14 | `build/signoff/tintune/spec/agreement/ss_cold/tintune.params` | `# fitted at ss_cold, 1.14 V` |
+| ff_hot | 1.32 | `build/signoff/tintune/spec/agreement/ff_hot/tintune.params` | `# fitted at ff_hot, 1.32 V` |
 
 ## Loop
 
@@ -23,10 +23,10 @@ The filter is sized at tt, 200 MHz, for a crossover of 2.5 MHz and a phase margi
 | --- | --- |
 | reference | 25 MHz |
 | I_CP | 20 µA |
-| K_VCO at the design point (0.408 V) | 392 MHz/V |
-| R | 17.26 kΩ |
-| C1 | 13.76 pF |
-| C2 | 1.065 pF |
+| K_VCO at the design point (0.409 V) | 398 MHz/V |
+| R | 17.01 kΩ |
+| C1 | 13.97 pF |
+| C2 | 1.080 pF |
 | zero, 1/(2π R C1) | 0.670 MHz |
 | pole, (C1 + C2)/(2π R C1 C2) | 9.33 MHz |
 
@@ -36,14 +36,14 @@ The fitted model runs in the loop above at each corner, with VIN starting at 0.3
 
 | corner | target (MHz) | N | K_VCO (MHz/V) | crossover (MHz) | phase margin (°) | lock time (µs) | settled VIN (V) | VIN from the equations (V) | static phase error (ps) | in 0.05 V to VDD − 0.15 V | status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 200 | 8 | 392 | 2.50 | 60.0 | 0.99 | 0.4085 | 0.4085 | -0.3 | yes | locked |
-| ss_hot | 200 | 8 | 284 | 1.88 | 59.0 | 1.03 | 0.5128 | 0.5128 | -0.9 | yes | locked |
-| ss_cold | 200 | 8 | 266 | 1.78 | 58.6 | 1.19 | 0.6078 | 0.6078 | -0.9 | yes | locked |
-| ff_hot | 200 | 8 | 443 | 2.78 | 59.9 | 0.87 | 0.3142 | 0.3142 | -0.3 | yes | locked |
-| tt | 250 | 10 | 368 | 1.94 | 59.2 | 1.03 | 0.5396 | 0.5396 | -0.2 | yes | locked |
-| ss_hot | 250 | 10 | 237 | 1.34 | 55.3 | 1.79 | 0.7034 | 0.7034 | 0.4 | yes | locked |
-| ss_cold | 250 | 10 | 154 | 0.96 | 49.1 | 2.95 | 0.8394 | 0.8393 | 0.4 | yes | locked |
-| ff_hot | 250 | 10 | 447 | 2.31 | 59.9 | 0.99 | 0.4263 | 0.4263 | -0.1 | yes | locked |
+| tt | 200 | 8 | 398 | 2.50 | 60.0 | 0.99 | 0.4092 | 0.4092 | -0.9 | yes | locked |
+| ss_hot | 200 | 8 | 290 | 1.89 | 59.0 | 1.11 | 0.5116 | 0.5116 | -0.3 | yes | locked |
+| ss_cold | 200 | 8 | 272 | 1.79 | 58.6 | 1.23 | 0.6039 | 0.6039 | -0.9 | yes | locked |
+| ff_hot | 200 | 8 | 456 | 2.82 | 59.8 | 0.91 | 0.3153 | 0.3152 | -0.3 | yes | locked |
+| tt | 250 | 10 | 374 | 1.95 | 59.2 | 1.03 | 0.5384 | 0.5384 | -0.2 | yes | locked |
+| ss_hot | 250 | 10 | 240 | 1.34 | 55.2 | 1.79 | 0.6981 | 0.6981 | 0.4 | yes | locked |
+| ss_cold | 250 | 10 | 150 | 0.93 | 48.4 | 3.03 | 0.8419 | 0.8419 | 0.4 | yes | locked |
+| ff_hot | 250 | 10 | 456 | 2.32 | 59.9 | 0.99 | 0.4245 | 0.4245 | -0.1 | yes | locked |
 
 The plot shows VIN over the first 4 µs of each run. The spikes are the pump current through R and into C2 during acquisition. The dip just after the release comes from the first divided edge, which arrives before the first reference edge, so the pump first pulls VIN down for up to one reference period.
 

@@ -3,9 +3,9 @@
 This file is written by `make noise` (doc/noise.py) and is not edited by hand.
 
 Every figure here is an estimate. ngspice has no periodic noise analysis and its devices are silent
-in transient, so we cannot simulate the noise of the running ring. Instead we take the noise of the
-currents that charge the ring nodes from a `.noise` analysis of the converter, the reference and the
-ring's bias at VIN = 0.6 V, simulated on the schematic, and refer it to the control current through
+in transient, so the noise of the running ring cannot be simulated. Instead the noise of the
+currents that charge the ring nodes is taken from a `.noise` analysis of the converter, the reference and the
+ring's bias at VIN = 0.6 V, simulated on the schematic, and referred to the control current through
 the mirror ratio of the same DC point. The ring law of the behavioural model then turns it into
 frequency noise. That law is fitted to the extracted core at each corner, so the centre frequency
 f0 and the tuning slope are those of the drawn ring, which runs well below the schematic ring (see
@@ -15,7 +15,7 @@ the band table in the README).
 
 | figure | tt | ss_hot | ss_cold | ff_hot | source |
 | --- | --- | --- | --- | --- | --- |
-| f0 at VIN = 0.6 V (MHz) | 271.5 | 223.8 | 197.9 | 327.0 | model (extracted core) |
+| f0 at VIN = 0.6 V (MHz) | 271.6 | 223.9 | 198.0 | 327.1 | model (extracted core) |
 | control current I_ctl (µA) | 21.38 | 18.43 | 17.53 | 26.43 | schematic |
 | mean starving current I_mean (µA) | 23.23 | 19.28 | 17.83 | 30.90 | schematic |
 | mirror ratio m | 1.086 | 1.046 | 1.017 | 1.169 | schematic |
@@ -23,8 +23,8 @@ the band table in the README).
 | L(100 kHz) (dBc/Hz) | -57.5 | -59.1 | -59.4 | -56.1 | both |
 | L(1 MHz) (dBc/Hz) | -85.3 | -86.7 | -87.1 | -83.9 | both |
 | L(10 MHz) (dBc/Hz) | -108.4 | -109.6 | -110.2 | -107.0 | both |
-| white S_f at 20 MHz (Hz²/Hz) | 2455 | 1880 | 1635 | 3378 | both |
-| rms period jitter, white part (ps) | 7.83 | 9.16 | 10.27 | 6.95 | both |
+| white S_f at 20 MHz (Hz²/Hz) | 2455 | 1880 | 1635 | 3379 | both |
+| rms period jitter, white part (ps) | 7.83 | 9.15 | 10.26 | 6.95 | both |
 | rms jitter from 1 MHz to 100 MHz (ps) | 38.2 | 39.8 | 42.4 | 37.3 | both |
 | own noise of the starving devices at 1 MHz (%) | 28 | 28 | 28 | 28 | schematic |
 
@@ -41,7 +41,7 @@ The three devices with the largest share at 1 MHz in the noise power of the mean
 
 ## Model parameters
 
-f0 and df/dI_ctl come from the parameter files below, read from `/work/coord/params`. The agreement bench
+f0 and df/dI_ctl come from the parameter files below, read from `build/signoff/tintune/spec/agreement`. The agreement bench
 of `signoff run signoff/tintune.toml` writes them when it fits the model to the extracted core. The
 first line of each file names the corner and supply of its fit, and a file fitted at another corner
 or supply is refused.

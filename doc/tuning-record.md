@@ -2,14 +2,14 @@
 
 `make tuning-record` writes this record and `doc/model_tuning.png` with `python3 -m tintune_model tuning-record` (tintune_model/records.py). Every figure here comes from the behavioural model with its fitted parameters, not from the transistors.
 
-This copy was made by `make tuning-record PARAMS=/work/coord/params`, which read these parameter files:
+This copy was made by `make tuning-record PARAMS=build/signoff/tintune/spec/agreement`, which read these parameter files:
 
 | corner | VDD (V) | file | corner line |
 | --- | --- | --- | --- |
-| tt | 1.2 | `/work/coord/params/tt/tintune.params` | `# fitted at tt, 1.2 V` |
-| ss_hot | 1.14 | `/work/coord/params/ss_hot/tintune.params` | `# fitted at ss_hot, 1.14 V` |
-| ss_cold | 1.14 | `/work/coord/params/ss_cold/tintune.params` | `# fitted at ss_cold, 1.14 V` |
-| ff_hot | 1.32 | `/work/coord/params/ff_hot/tintune.params` | `# fitted at ff_hot, 1.32 V` |
+| tt | 1.2 | `build/signoff/tintune/spec/agreement/tt/tintune.params` | `# fitted at tt, 1.2 V` |
+| ss_hot | 1.14 | `build/signoff/tintune/spec/agreement/ss_hot/tintune.params` | `# fitted at ss_hot, 1.14 V` |
+| ss_cold | 1.14 | `build/signoff/tintune/spec/agreement/ss_cold/tintune.params` | `# fitted at ss_cold, 1.14 V` |
+| ff_hot | 1.32 | `build/signoff/tintune/spec/agreement/ff_hot/tintune.params` | `# fitted at ff_hot, 1.32 V` |
 
 ## Method
 
@@ -23,17 +23,17 @@ The tuning range is 0.05 V to VDD − 0.15 V, and the largest and smallest K_VCO
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| f at 0.05 V (MHz) | 86.7 | 80.2 | 66.7 | 99.9 |
-| f at VDD − 0.15 V (MHz) | 392.9 | 302.8 | 271.0 | 542.3 |
-| K_VCO at 0.05 V (MHz/V) | 206 | 165 | 165 | 269 |
-| K_VCO at 0.6 V (MHz/V) | 353 | 265 | 267 | 437 |
-| K_VCO at VDD − 0.15 V (MHz/V) | 159 | 128 | 132 | 250 |
-| largest K_VCO (MHz/V) | 394 | 302 | 294 | 448 |
-| at VIN (V) | 0.375 | 0.375 | 0.415 | 0.415 |
-| smallest K_VCO (MHz/V) | 159 | 128 | 132 | 250 |
-| at VIN (V) | 1.050 | 0.990 | 0.985 | 1.170 |
-| smallest over largest K_VCO | 0.40 | 0.42 | 0.45 | 0.56 |
-| largest difference from the equations (%) | 0.0047 | 0.0040 | 0.0039 | 0.0060 |
+| f at 0.05 V (MHz) | 87.1 | 80.6 | 66.7 | 100.6 |
+| f at VDD − 0.15 V (MHz) | 390.9 | 301.3 | 270.6 | 539.1 |
+| K_VCO at 0.05 V (MHz/V) | 213 | 170 | 167 | 254 |
+| K_VCO at 0.6 V (MHz/V) | 360 | 271 | 273 | 437 |
+| K_VCO at VDD − 0.15 V (MHz/V) | 168 | 132 | 133 | 244 |
+| largest K_VCO (MHz/V) | 400 | 307 | 301 | 459 |
+| at VIN (V) | 0.380 | 0.380 | 0.430 | 0.375 |
+| smallest K_VCO (MHz/V) | 168 | 132 | 133 | 244 |
+| at VIN (V) | 1.050 | 0.990 | 0.990 | 1.170 |
+| smallest over largest K_VCO | 0.42 | 0.43 | 0.44 | 0.53 |
+| largest difference from the equations (%) | 0.0053 | 0.0044 | 0.0038 | 0.0064 |
 
 ![Tuning curve and K_VCO of the model](model_tuning.png)
 
