@@ -101,7 +101,7 @@ The tuning range on the extracted core is 87 to 392 MHz at tt, 81 to 302 MHz at 
 at ss_cold and 100 to 541 MHz at ff_hot over 0.05 V to VDD − 0.15 V. A loop can therefore lock to 250 MHz
 at every corner with more than 20 % of margin below it. The narrowest margin is at the top at ss_cold
 (271 MHz, 8 % above 250 MHz). The gain rises from the bottom, peaks near 0.4 V, where both follower paths
-conduct, and falls as the R1 path nears its clip.
+conduct, and falls as the R3 path clips and the R1 path bends over.
 
 | K_VCO between sweep points (MHz/V) | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
@@ -123,8 +123,7 @@ from the running ring, once just after a rising `clk` edge). The wake from power
 115.6 ns to 1 % of the final frequency, against a run of the same deck that never entered power-down.
 Note that the frequency overshoots after the release: at tt and VIN = 0.6 V the sixth cycle runs at
 397 MHz against a final 272 MHz (first core run of the agreement bench of the same run, extracted
-core), so a loop that starts counting at the
-release sees a large early frequency error.
+core), so a loop that starts counting at the release sees a large early frequency error.
 
 ## Mismatch
 
