@@ -48,39 +48,22 @@ def mutated(tmp_path, old, new):
     return path
 
 
-def test_missing_entry_fails(tmp_path):
-    path = mutated(tmp_path, "tau_wake = 1.93726391e-08  # s\n", "")
-    with pytest.raises(parameters.ParameterError, match="missing tau_wake"):
-        parameters.read(path)
+# (text in the good file, its replacement, what the error must say)
+BAD_FILES = {
+    "missing": ("tau_wake = 1.93726391e-08  # s\n", "", "missing tau_wake"),
+    "non_numeric": ("alpha = 0.93206542", "alpha = fast", "'alpha' is not a number"),
+    "empty_value": ("alpha = 0.93206542", "alpha =", "expected 'name = value'"),
+    "infinite": ("i_q = 1.96090883e-05", "i_q = inf", "i_q"),
+    "unknown": ("alpha = 0.93206542", "alpha = 0.93206542\nbeta = 1", "unknown parameter 'beta'"),
+    "repeated": ("alpha = 0.93206542", "alpha = 0.93206542\nalpha = 0.9", "given twice"),
+}
 
 
-def test_non_numeric_entry_fails(tmp_path):
-    path = mutated(tmp_path, "alpha = 0.93206542", "alpha = fast")
-    with pytest.raises(parameters.ParameterError, match="'alpha' is not a number"):
-        parameters.read(path)
-
-
-def test_empty_value_fails(tmp_path):
-    path = mutated(tmp_path, "alpha = 0.93206542", "alpha =")
-    with pytest.raises(parameters.ParameterError, match="expected 'name = value'"):
-        parameters.read(path)
-
-
-def test_infinite_entry_fails(tmp_path):
-    path = mutated(tmp_path, "i_q = 1.96090883e-05", "i_q = inf")
-    with pytest.raises(parameters.ParameterError, match="i_q"):
-        parameters.read(path)
-
-
-def test_unknown_entry_fails(tmp_path):
-    path = mutated(tmp_path, "alpha = 0.93206542", "alpha = 0.93206542\nbeta = 1")
-    with pytest.raises(parameters.ParameterError, match="unknown parameter 'beta'"):
-        parameters.read(path)
-
-
-def test_repeated_entry_fails(tmp_path):
-    path = mutated(tmp_path, "alpha = 0.93206542", "alpha = 0.93206542\nalpha = 0.9")
-    with pytest.raises(parameters.ParameterError, match="given twice"):
+@pytest.mark.parametrize("case", BAD_FILES)
+def test_bad_entry_fails(tmp_path, case):
+    old, new, message = BAD_FILES[case]
+    path = mutated(tmp_path, old, new)
+    with pytest.raises(parameters.ParameterError, match=message):
         parameters.read(path)
 
 
