@@ -25,7 +25,6 @@ MODELS = PDK / "libs.tech" / "ngspice" / "models"
 OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
 RING = ROOT / "design" / "tintune_ring.sp"
 BENCH = ROOT / "benches" / "noise.sp"
-PARAMETER_FILE = "tintune.params"
 JOBS = 2
 
 # name: MOS corner, passives, temperature, supply
@@ -44,7 +43,6 @@ CONTRIBUTORS = 3
 BLOCKS = {"xbias": "ring bias", "xconverter": "converter", "xreference": "reference",
           "xsource": "VIN source"}
 ERROR_LINE = re.compile(r"^\s*error\b", re.IGNORECASE | re.MULTILINE)
-FITTED_LINE = re.compile(r"#\s*fitted at (\S+), (\d+(?:\.\d*)?) V")
 
 
 # bench copy of the ring bias
@@ -85,23 +83,8 @@ def check_copy():
 
 # model parameters
 def model_parameters(folder, corner):
-    """Fitted parameters of one corner and the corner line at the top of their file.
-
-    The agreement bench writes '# fitted at CORNER, SUPPLY V' as the first line. A file fitted
-    at another corner or supply is refused, so that a wrong PARAMS folder cannot pass.
-    """
-    path = Path(folder) / corner / PARAMETER_FILE
-    values = parameters.read(path)
-    first = path.read_text().splitlines()[0].strip()
-    match = FITTED_LINE.fullmatch(first)
-    if not match:
-        raise parameters.ParameterError(f"{path}: the first line is '{first}', "
-                                        "not '# fitted at CORNER, SUPPLY V'")
-    supply = CORNERS[corner][3]
-    if match.group(1) != corner or abs(float(match.group(2)) - supply) > 1e-6:
-        raise parameters.ParameterError(f"{path}: the file was {first[1:].strip()}, "
-                                        f"not at {corner}, {supply:g} V")
-    return values, first
+    """Fitted parameters of one corner and the corner line at the top of their file."""
+    return parameters.read_fitted(Path(folder) / corner / parameters.FILE, corner, CORNERS[corner][3])
 
 
 # run folders
@@ -354,7 +337,7 @@ def parameter_table(params, lines):
     rows = ["| corner | file | first line |", "| --- | --- | --- |"]
     for corner in CORNERS:
         first = f"`{lines[corner]}`" if corner in lines else "not read, see Failures"
-        rows.append(f"| {corner} | `{corner}/{PARAMETER_FILE}` | {first} |")
+        rows.append(f"| {corner} | `{corner}/{parameters.FILE}` | {first} |")
     return "\n".join(rows)
 
 

@@ -39,7 +39,7 @@ def parameter_folder(tmp_path, cases):
     folder = tmp_path / "params"
     for name, case in cases.items():
         (folder / name).mkdir(parents=True, exist_ok=True)
-        shutil.copy(CASES / f"{case}.params", folder / name / record.PARAMETER_FILE)
+        shutil.copy(CASES / f"{case}.params", folder / name / parameters.FILE)
     return folder
 
 
@@ -236,7 +236,7 @@ def test_bad_parameter_file_fails(tmp_path, case, message):
 
 def test_truncated_parameter_file_fails(tmp_path):
     folder = parameter_folder(tmp_path, {"tt": "noise_tt"})
-    truncate(folder / "tt" / record.PARAMETER_FILE)
+    truncate(folder / "tt" / parameters.FILE)
     with pytest.raises(parameters.ParameterError, match="tintune.params"):
         record.model_parameters(folder, "tt")
 

@@ -142,8 +142,8 @@ def agreement(directory, vdd):
         # fit from block runs
         vin, control, device, values = converter_run(folder, header, netlist, vdd, result)
         values.update(core_fit(core.result(), vdd, vin, control, device, result))
-        parameters.write(folder / "tintune.params", values,
-                         [f"fitted at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}, {vdd:g} V"])
+        corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
+        parameters.write(folder / parameters.FILE, values, [parameters.fitted_line(corner, vdd)])
 
         # model against the whole circuit at the eleven inputs
         card = folder / "model" / "card.sp"

@@ -1,6 +1,7 @@
 """Parameter files of the model: one 'name = value' line for each parameter, in SI units."""
 
 import math
+import re
 from pathlib import Path
 
 # name, unit, scale and unit as printed
@@ -26,6 +27,9 @@ PARAMETERS = (
 )
 NAMES = tuple(name for name, *_ in PARAMETERS)
 MODEL = "tintune"
+FILE = "tintune.params"
+# first line of a fitted file: '# fitted at CORNER, SUPPLY V'
+FITTED = re.compile(r"#\s*fitted at (\S+), (\d+(?:\.\d*)?) V")
 
 
 class ParameterError(Exception):
@@ -63,6 +67,28 @@ def read(path):
     if missing:
         raise ParameterError(f"{path}: missing {', '.join(missing)}")
     return values
+
+
+def fitted_line(corner, vdd):
+    """The comment that names the corner and supply of a fit, as the first line of its file."""
+    return f"fitted at {corner}, {vdd:g} V"
+
+
+def read_fitted(path, corner, vdd):
+    """Parameters fitted at one corner, and their first line, which must name that corner and supply.
+
+    A file fitted at another corner or supply is refused, so that a wrong folder cannot pass.
+    """
+    path = Path(path)
+    values = read(path)
+    first = path.read_text().splitlines()[0].strip()
+    match = FITTED.fullmatch(first)
+    if not match:
+        raise ParameterError(f"{path}: the first line is '{first}', not '# fitted at CORNER, SUPPLY V'")
+    if match[1] != corner or abs(float(match[2]) - vdd) > 1e-6:
+        raise ParameterError(f"{path}: the file was fitted at {match[1]}, {match[2]} V, not at {corner}, "
+                             f"{vdd:g} V (its folder stands for {corner})")
+    return values, first
 
 
 def write(path, values, comment=()):

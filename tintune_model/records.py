@@ -1,7 +1,6 @@
 """Records of the fitted model at every corner: its tuning curve, and a closed loop locking to it."""
 
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,8 +16,6 @@ from . import equations, parameters, spice
 
 BENCHES = spice.ROOT / "benches" / "records"
 CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ss_cold": 1.14, "ff_hot": 1.32}
-PARAMS_FILE = "tintune.params"
-CORNER_LINE = re.compile(r"#\s*fitted at (\S+), ([0-9.]+) V")
 
 # tuning range that the design guarantees
 RANGE_LOW = 0.05
@@ -68,7 +65,7 @@ class Corner:
 # parameter files
 def read_corners(folder):
     folder = Path(folder)
-    missing = [folder / name / PARAMS_FILE for name in CORNERS if not (folder / name / PARAMS_FILE).is_file()]
+    missing = [folder / name / parameters.FILE for name in CORNERS if not (folder / name / parameters.FILE).is_file()]
     if missing:
         raise parameters.ParameterError(
             "missing fitted parameters: " + ", ".join(str(path) for path in missing)
@@ -76,15 +73,8 @@ def read_corners(folder):
 
     corners = []
     for name, vdd in CORNERS.items():
-        path = folder / name / PARAMS_FILE
-        values = parameters.read(path)
-        first = path.read_text().splitlines()[0].strip()
-        match = CORNER_LINE.fullmatch(first)
-        if not match:
-            raise parameters.ParameterError(f"{path}: the first line is not '# fitted at <corner>, <VDD> V': '{first}'")
-        if match[1] != name or abs(float(match[2]) - vdd) > 1e-6:
-            raise parameters.ParameterError(
-                f"{path}: fitted at {match[1]}, {match[2]} V, but the folder stands for {name} at {vdd:g} V")
+        path = folder / name / parameters.FILE
+        values, first = parameters.read_fitted(path, name, vdd)
         corners.append(Corner(name, vdd, path, first, values))
     return corners
 
