@@ -157,3 +157,12 @@ MP1 fault now guards the same row and each fault run of the agreement bench cost
 **An error inside `.control` left ngspice's exit status at 0.** A vector named `all` (a reserved word)
 failed in the noise deck, yet ngspice exited 0 with part of its output written. Every run that the fit
 and the records make is now also failed on an error line in its log.
+
+**The R1 clip parameters depend on the numerical library.** `signoff sim` of the agreement bench at tt
+after the CI run gave the same error (0.77 %) but i_r1_max = 56.0 µA and c_r1 = 0.019 µA, against
+44.6 µA and 0.95 µA in the `.ci/run` of commit 54b42eb. The converter's DC run was identical to the
+last digit. The difference came from OpenBLAS: the shell set `OPENBLAS_CORETYPE=Haswell` and the CI's
+empty environment did not, and refitting the same data under each setting reproduces both results. The
+R1 path does not clip inside 0 V to VDD, so its clip current and clip knee lie in a flat valley of the
+fit. The fit is left as it is; the datasheet says that the two figures are not determined. A fit that
+fixes the clip where the path does not reach it would make them reproducible.
