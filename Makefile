@@ -21,21 +21,33 @@ signoff: layout model
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# window edges of the handover mismatch sample with the smallest slope ratio, from the last signoff run
+# window edges of the handover mismatch sample with the smallest slope ratio at each sampled corner,
+# from the last signoff run
 SAMPLES := build/signoff/tintune/spec/handover
 handover-worst:
-	@worst=$$(grep -H '^slope_ratio = ' $(SAMPLES)/tt_sample_*/post.log 2>/dev/null | \
-		sort -t= -k2 -g | head -n 1 | cut -d: -f1); \
-	test -n "$$worst" || { echo "handover-worst: no mismatch samples under $(SAMPLES)" >&2; exit 1; }; \
-	echo "Handover mismatch sample with the smallest slope ratio ($$(basename $$(dirname $$worst))):"; \
-	grep ' = ' $$worst
+	@corners=$$(ls -d $(SAMPLES)/*_sample_* 2>/dev/null | sed -E 's|.*/(.*)_sample_[^/]*$$|\1|' | sort -u); \
+	test -n "$$corners" || { echo "handover-worst: no mismatch samples under $(SAMPLES)" >&2; exit 1; }; \
+	for corner in $$corners; do \
+		samples=$$(ls -d $(SAMPLES)/$${corner}_sample_* | wc -l); \
+		found=$$(grep -l '^slope_ratio = ' $(SAMPLES)/$${corner}_sample_*/post.log 2>/dev/null | wc -l); \
+		test "$$found" -eq "$$samples" || \
+			{ echo "handover-worst: $$found of $$samples $$corner samples give a slope ratio" >&2; exit 1; }; \
+		worst=$$(grep -H '^slope_ratio = ' $(SAMPLES)/$${corner}_sample_*/post.log | \
+			sort -t= -k2 -g | head -n 1 | cut -d: -f1); \
+		echo "Handover mismatch sample with the smallest slope ratio at $$corner ($$(basename $$(dirname $$worst))):"; \
+		grep ' = ' $$worst; \
+	done
 
 # ngspice analysis time of every run of the last signoff run, in seconds (the agreement bench's
 # runs sit one folder deeper, named converter, core, model and circuit)
+# A deck prints rusage time after each analysis, because a reset clears the count, so every line of
+# a run is added up.
 cpu:
 	@logs=$$(find build/signoff -path '*/spec/*' -name run.log 2>/dev/null | sort); \
 	test -n "$$logs" || { echo "cpu: no run logs under build/signoff" >&2; exit 1; }; \
-	grep -H 'Total analysis time' $$logs | sed -E 's|build/signoff/([^/]*)/spec/(.*)/run.log:.*= *|\1 \2 |'
+	awk '/Total analysis time/ { total[FILENAME] += $$NF; count[FILENAME]++ } \
+		END { for (file in total) printf "%s %.2f (%d analyses)\n", file, total[file], count[file] }' $$logs | \
+		sort | sed -E 's|build/signoff/([^/]*)/spec/(.*)/run.log |\1 \2 |'
 
 # typical tuning sweep, the main job
 sweep: layout
