@@ -14,6 +14,7 @@ xbed src pdin clk pd vdd vbench 0 tintune_testbed
 .control
 tran 1n 1u
 write pd_low.raw v(clk) i(vdd)
+rusage time
 
 * at VDD/2 power-down comes just after a rising clk edge
 alterparam fraction=0.5
@@ -22,10 +23,12 @@ tran 1n 150n
 let half = v(vdd)[0]/2
 meas tran edge when v(clk)=$&half rise=last
 let tedge = edge + 20p
+rusage time
 alterparam tenter=$&tedge
 reset
 tran 1n 1u
 write pd_mid.raw v(clk) i(vdd)
+rusage time
 
 alterparam fraction=1
 alterparam tenter=150n

@@ -14,10 +14,12 @@ xbed src pdin clk pd vdd vbench 0 tintune_testbed
 .control
 tran 50p 300n
 write push_low.raw v(clk)
+rusage time
 alterparam scale=1
 reset
 tran 50p 300n
 write push_nom.raw v(clk)
+rusage time
 alterparam scale=1.02
 reset
 tran 50p 300n

@@ -15,6 +15,7 @@ xbed src pdin clk pd vdd vbench 0 tintune_testbed
 .control
 tran 50p 1.1u
 write ramp_dc.raw v(clk)
+rusage time
 alterparam start=0
 reset
 tran 50p 1.1u
