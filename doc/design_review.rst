@@ -3,7 +3,9 @@ Design review findings
 
 The plan was reviewed before design work, and a second review of the plan added two cases (S1, S2).
 After the first cut, the frequency plan, the drawn core, the model and the faults were reviewed again
-(DR11 to DR16).
+(DR11 to DR16). With every row met on the extracted core, the plans for the wake, the stretch rows and
+the drawn macro were reviewed once more (DR17 to DR20), and the wake cases were checked on the wake
+bench of the extracted core.
 Each row gives the failing case, its severity, the fix in the circuit or the benches, and the bench or
 test of this project that covers it. Where the covering part is not built yet, the row says so and the
 item stands in ``signoff/pending``.
@@ -130,7 +132,9 @@ item stands in ``signoff/pending``.
      - high
      - The offset-open fault is dropped. The second circuit fault ties MP1's bulk to vdd in the converter
        schematic, which moves the model's follower terms while the drawn core keeps the right device.
-     - not built yet: the fault comes with the model and its ``agreement`` row (``signoff/pending``)
+     - the ``mp1_bulk`` fault of ``signoff/tintune.toml`` (``fails = "spec:agreement"``), which
+       reruns the agreement bench at every corner on the patched copy. In the ``.ci/run`` of commit
+       54b42eb the agreement error rose to 20 % to 29 % there, against 5 %.
    * - DR15
      - With the leaves drawn and their wire loads gone, the startup bench would ramp a bare reference
        schematic, and no bench ramps the supply of the drawn core.
@@ -144,5 +148,43 @@ item stands in ``signoff/pending``.
      - An agreement run that holds the whole circuit for 3 µs at ff_hot takes 285 to 360 CPU-s, over
        the 5 CPU-minute cap.
      - medium
-     - Each agreement input is to be held about 150 ns.
-     - not built yet: the model and its agreement bench (``signoff/pending``)
+     - Each agreement input is held 150 ns, in the whole-circuit run, in the model run and in the
+       core runs after the first input.
+     - ``agreement`` bench at every corner, with its analysis times in the README's CPU table (287 s
+       for the whole circuit at ff_hot in the ``.ci/run`` of commit 54b42eb)
+   * - DR17
+     - The wake is judged at VIN = 0.6 V alone. The reference's start-up pull adds a current to
+       ``ictl`` that does not follow VIN, so at VIN = 0.05 V the first cycles run at 1.9 to 2.5 times
+       the final frequency and the clock settles to 1 % in 100 to 143 ns, against 1.3 to 1.5 times
+       and 73 to 116 ns at 0.6 V.
+     - high
+     - The wake bench runs at VIN = 0.05 V, 0.6 V and VDD − 0.15 V, and prints for each input the
+       time to 1 %, the time to the first edge and the fastest cycle over the final frequency.
+     - ``wake`` bench at every corner, extracted core
+   * - DR18
+     - Removing the overshoot alone makes the wake worse for a loop. The ring loses 1.4 to 3.7 cycles
+       before its first edge and the overshoot wins most of them back, while a first-order rise that
+       meets the 250 ns row would lose about 17 cycles, two reference periods at N = 8.
+     - high
+     - The loop needs the phase gained or lost by the end of the wake against a clock that restarted
+       at once at the final frequency. A project row holds it to 2 cycles either way at every corner
+       and input, and the wake is made faster by shortening the time to the first edge.
+     - ``wake_phase`` project row (``wake.phase_cycles``, the largest magnitude over the three
+       inputs), measurement tests with known phases of either sign
+   * - DR19
+     - The top's own wiring escapes every frequency check. The models configuration lists leaves, so
+       the ring-to-buffer wire, the buffer and the clock run to the edge of the drawn macro are never
+       simulated, and only the locked 250 MHz row at ss_hot would see the macro.
+     - high
+     - A margin row runs on the drawn macro at every corner (``macro.f_mhz`` at least 300 MHz), in the
+       macro's own configuration.
+     - not built yet: the macro configuration and its ``band_margin`` row
+   * - DR20
+     - The agreement run at ff_hot already takes 287 s against the 5 CPU-minute cap. A compact ring
+       raises the extracted frequency by 1.2 to 1.3 times, and the cost follows the cycles simulated,
+       so a fixed 150 ns hold would take 330 to 356 s.
+     - medium
+     - Transients that hold an input hold a count of cycles rather than a fixed time, and no run
+       exceeds 5 CPU-minutes.
+     - not built yet: every hold is still a fixed time. The README's CPU table gives each run's
+       analysis time.
