@@ -56,6 +56,10 @@ BAD_FILES = {
     "infinite": ("i_q = 1.96090883e-05", "i_q = inf", "i_q"),
     "unknown": ("alpha = 0.93206542", "alpha = 0.93206542\nbeta = 1", "unknown parameter 'beta'"),
     "repeated": ("alpha = 0.93206542", "alpha = 0.93206542\nalpha = 0.9", "given twice"),
+    "negative_f_unit": ("f_unit = 18003443.5", "f_unit = -18003443.5", r"'f_unit' is -1.80034e\+07, outside"),
+    "zero_tau_wake": ("tau_wake = 1.93726391e-08", "tau_wake = 0", r"'tau_wake' is 0, outside the range \(0:inf\)"),
+    "alpha_above_range": ("alpha = 0.93206542", "alpha = 2.5", r"outside the range \(0:2\]"),
+    "negative_i_q": ("i_q = 1.96090883e-05", "i_q = -1e-6", "'i_q' is -1e-06, outside"),
 }
 
 
@@ -65,6 +69,19 @@ def test_bad_entry_fails(tmp_path, case):
     path = mutated(tmp_path, old, new)
     with pytest.raises(parameters.ParameterError, match=message):
         parameters.read(path)
+
+
+def test_range_edges_follow_the_model(tmp_path):
+    # i_off may be zero, tau_wake may not
+    assert parameters.read(mutated(tmp_path, "i_off = 1.81432403e-06", "i_off = 0"))["i_off"] == 0
+    assert parameters.read(mutated(tmp_path, "alpha = 0.93206542", "alpha = 2"))["alpha"] == 2
+
+
+def test_model_without_a_declaration_fails(tmp_path):
+    source = tmp_path / "tintune.va"
+    source.write_text(parameters.SOURCE.read_text().replace("parameter real alpha", "real alpha"))
+    with pytest.raises(parameters.ParameterError, match="declares no parameter alpha"):
+        parameters.declared_ranges(source)
 
 
 def test_absent_file_fails(tmp_path):

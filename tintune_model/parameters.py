@@ -28,12 +28,53 @@ PARAMETERS = (
 NAMES = tuple(name for name, *_ in PARAMETERS)
 MODEL = "tintune"
 FILE = "tintune.params"
+SOURCE = Path(__file__).resolve().parent.parent / "model" / "tintune.va"
+# a declaration such as 'parameter real alpha = 0.93 from (0:2];'
+DECLARATION = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*[^;]*?(?:\s+from\s*([\[(])\s*([^:\s]+)\s*:\s*([^\])\s]+)\s*([\])]))?\s*;",
+                         re.MULTILINE)
 # first line of a fitted file: '# fitted at CORNER, SUPPLY V'
 FITTED = re.compile(r"#\s*fitted at (\S+), (\d+(?:\.\d*)?) V")
 
 
 class ParameterError(Exception):
     pass
+
+
+class Range:
+    def __init__(self, low, high, low_open, high_open):
+        self.low, self.high = low, high
+        self.low_open, self.high_open = low_open, high_open
+
+    def holds(self, value):
+        above = value > self.low if self.low_open else value >= self.low
+        below = value < self.high if self.high_open else value <= self.high
+        return above and below
+
+    def __str__(self):
+        return f"{'(' if self.low_open else '['}{self.low:g}:{self.high:g}{')' if self.high_open else ']'}"
+
+
+def declared_ranges(source=SOURCE):
+    """The range that the Verilog-A model declares for each parameter, (-inf:inf) where it gives none."""
+    try:
+        text = Path(source).read_text()
+    except OSError as error:
+        raise ParameterError(f"{source}: cannot be read ({error.strerror})") from None
+    ranges = {}
+    for match in DECLARATION.finditer(text):
+        name, opening, low, high, closing = match.groups()
+        if opening is None:
+            ranges[name] = Range(-math.inf, math.inf, True, True)
+            continue
+        try:
+            bounds = [float(low), float(high)]
+        except ValueError:
+            raise ParameterError(f"{source}: the range of '{name}' is not read as two numbers") from None
+        ranges[name] = Range(*bounds, opening == "(", closing == ")")
+    undeclared = [name for name in NAMES if name not in ranges]
+    if undeclared:
+        raise ParameterError(f"{source}: declares no parameter {', '.join(undeclared)}")
+    return ranges
 
 
 def read(path):
@@ -66,6 +107,13 @@ def read(path):
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise ParameterError(f"{path}: missing {', '.join(missing)}")
+
+    # ranges of the model, which would refuse the value or run with a meaningless one
+    ranges = declared_ranges()
+    for name, value in values.items():
+        if not ranges[name].holds(value):
+            raise ParameterError(f"{path}: '{name}' is {value:g}, outside the range {ranges[name]} "
+                                 f"that {SOURCE.name} declares")
     return values
 
 
