@@ -3,6 +3,7 @@
 
 import argparse
 import shlex
+import sys
 import tomllib
 from pathlib import Path
 
@@ -12,12 +13,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from tintune_measure import MeasureError  # noqa: E402
 from tintune_measure.__main__ import build_parser  # noqa: E402
 from tintune_measure.run import Run  # noqa: E402
 from tintune_measure.tuning import level_frequencies, sweep_points  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ss_cold": 1.14, "ff_hot": 1.32}
-
 
 
 def sweep_timeline(config):
@@ -28,17 +29,16 @@ def sweep_timeline(config):
     return build_parser().parse_args(words[words.index("tintune_measure") + 1:])
 
 
-def finish(figure, axes, ylabel, title, path):
+def finish(figure, axes, ylabel, title):
     axes.set_xlabel("VIN (V)")
     axes.set_ylabel(ylabel)
     axes.set_title(title)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(path)
 
 
-def tuning(spec, output, timeline):
+def tuning(spec, timeline):
     figure, (frequency_axes, gain_axes) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
     for corner, vdd in CORNERS.items():
         run = Run(spec / "sweep" / corner, vdd, timeline.stop)
@@ -63,10 +63,10 @@ def tuning(spec, output, timeline):
         axes.legend(fontsize=7)
     figure.suptitle("Extracted core, sweep bench", fontsize=10)
     figure.tight_layout()
-    figure.savefig(output / "tuning.png")
+    return figure
 
 
-def handover(spec, output):
+def handover(spec):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     for corner, vdd in CORNERS.items():
         run = Run(spec / "handover" / corner, vdd, vdd)
@@ -74,8 +74,8 @@ def handover(spec, output):
         vin = plot.vector("v(vin)")
         keep = (vin >= 0) & (vin <= vdd)
         axes.plot(vin[keep], plot.vector("i(iconv)")[keep] * 1e6, label=f"{corner}, {vdd:.2f} V")
-    finish(figure, axes, "converter output current (uA)", "Converter output, schematic, handover bench",
-           output / "converter.png")
+    finish(figure, axes, "converter output current (uA)", "Converter output, schematic, handover bench")
+    return figure
 
 
 def main():
@@ -85,9 +85,23 @@ def main():
     parser.add_argument("--output", default="doc", type=Path)
     parser.add_argument("--config", default="signoff/tintune.toml", help="configuration holding the sweep bench")
     options = parser.parse_args()
-    tuning(options.spec, options.output, sweep_timeline(options.config))
-    handover(options.spec, options.output)
+
+    # both plots are drawn before either file is written, so that a failed run leaves the old ones
+    if not options.spec.is_dir():
+        print(f"plots: {options.spec} is missing, so there is no sign-off run to plot "
+              "(run 'make signoff' first, or pass --spec)", file=sys.stderr)
+        return 1
+    try:
+        figures = {"tuning.png": tuning(options.spec, sweep_timeline(options.config)),
+                   "converter.png": handover(options.spec)}
+    except MeasureError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    for name, figure in figures.items():
+        figure.savefig(options.output / name)
+        print(f"plots: wrote {options.output / name}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
