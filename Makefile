@@ -71,7 +71,7 @@ PARAMS ?= build/signoff/tintune/spec/agreement
 
 # jitter estimate at VIN = 0.6 V from .noise of the ring's bias and the fitted ring law (doc/noise.md)
 noise:
-	$(PYTHON) doc/noise.py --params $(PARAMS)
+	$(PYTHON) -m tintune_model noise --params $(PARAMS) --record doc/noise.md --work build/noise
 
 # the drawn core, from the kit's Magic device generators
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -17,8 +17,7 @@ from tintune_measure import MeasureError  # noqa: E402
 from tintune_measure.__main__ import build_parser  # noqa: E402
 from tintune_measure.run import Run  # noqa: E402
 from tintune_measure.tuning import level_frequencies, sweep_points  # noqa: E402
-
-CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ss_cold": 1.14, "ff_hot": 1.32}
+from tintune_model import spice  # noqa: E402
 
 
 def sweep_timeline(config):
@@ -38,9 +37,9 @@ def finish(figure, axes, ylabel, title):
     figure.tight_layout()
 
 
-def tuning(spec, timeline):
+def tuning(spec, timeline, corners):
     figure, (frequency_axes, gain_axes) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100)
-    for corner, vdd in CORNERS.items():
+    for corner, vdd in corners.items():
         run = Run(spec / "sweep" / corner, vdd, timeline.stop)
         trace = run.transient("sweep.raw")
         vins = np.array(sweep_points(vdd))
@@ -66,9 +65,9 @@ def tuning(spec, timeline):
     return figure
 
 
-def handover(spec):
+def handover(spec, corners):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for corner, vdd in CORNERS.items():
+    for corner, vdd in corners.items():
         run = Run(spec / "handover" / corner, vdd, vdd)
         plot = run.sweep("handover.raw")
         vin = plot.vector("v(vin)")
@@ -92,9 +91,10 @@ def main():
               "(run 'make signoff' first, or pass --spec)", file=sys.stderr)
         return 1
     try:
-        figures = {"tuning.png": tuning(options.spec, sweep_timeline(options.config)),
-                   "converter.png": handover(options.spec)}
-    except MeasureError as error:
+        corners = {corner.name: corner.vdd for corner in spice.corners()}
+        figures = {"tuning.png": tuning(options.spec, sweep_timeline(options.config), corners),
+                   "converter.png": handover(options.spec, corners)}
+    except (MeasureError, spice.SpiceError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     for name, figure in figures.items():

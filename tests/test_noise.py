@@ -1,8 +1,8 @@
 """Known-answer tests of the jitter estimate on the generated cases in tests/cases/."""
 
-import importlib.util
 import shutil
 import sys
+from types import SimpleNamespace
 from pathlib import Path
 
 import numpy as np
@@ -14,17 +14,15 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(CASES))
 
 import make_noise_cases as truth  # noqa: E402
-from tintune_measure import MeasureError, noise  # noqa: E402
-from tintune_model import equations, parameters  # noqa: E402
+from tintune_measure import MeasureError  # noqa: E402
+from tintune_model import equations, noise, parameters, spice  # noqa: E402
 
-_spec = importlib.util.spec_from_file_location("noise_record", ROOT / "doc" / "noise.py")
-record = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(record)
+CORNERS = {corner.name: corner for corner in spice.corners()}
 
 
 # helpers
 def corner(tmp_path, spectra="noise_ok", bias="noise_ok", contributions="noise_ok"):
-    """Run folder of one corner as doc/noise.py lays it out."""
+    """Run folder of one corner as the noise command lays it out."""
     target = tmp_path / "corner"
     (target / "bias").mkdir(parents=True, exist_ok=True)
     shutil.copy(CASES / f"{spectra}.noise_spectra.raw", target / "bias" / "noise_spectra.raw")
@@ -129,7 +127,7 @@ def test_ring_law_past_its_peak_fails():
 
 # one corner end to end
 def test_corner_figures(tmp_path):
-    figures = record.figures(corner(tmp_path), MODEL)
+    figures = noise.figures(corner(tmp_path), MODEL)
     current = truth.expected_current_power()
     frequency_power = SLOPE ** 2 * current / MIRROR ** 2
 
@@ -147,7 +145,7 @@ def test_corner_figures(tmp_path):
     assert figures["white"] == pytest.approx(white, rel=1e-3)
     assert figures["period_jitter"] == pytest.approx(np.sqrt(white / (2 * RATE ** 3)), rel=1e-3)
 
-    low, high = record.BAND
+    low, high = noise.BAND
     phase = white * (1 / low - 1 / high) + gain * truth.SPECTRUM["flicker"] / 2 * (
         1 / low ** 2 - 1 / high ** 2)
     assert figures["integrated_jitter"] == pytest.approx(np.sqrt(phase) / (2 * np.pi * RATE), rel=1e-3)
@@ -199,7 +197,7 @@ def test_truncated_input_fails(tmp_path, name):
     folder = corner(tmp_path)
     truncate(folder / name)
     with pytest.raises(MeasureError):
-        record.figures(folder, MODEL)
+        noise.figures(folder, MODEL)
 
 
 @pytest.mark.parametrize("name", ["bias/noise_spectra.raw", "bias/noise_dc.raw"])
@@ -207,12 +205,12 @@ def test_missing_input_fails(tmp_path, name):
     folder = corner(tmp_path)
     (folder / name).unlink()
     with pytest.raises(MeasureError, match="no such file"):
-        record.figures(folder, MODEL)
+        noise.figures(folder, MODEL)
 
 
 # parameter files
 def test_parameter_file_and_its_corner_line(tmp_path):
-    values, first = record.model_parameters(parameter_folder(tmp_path, {"tt": "noise_tt"}), "tt")
+    values, first = noise.model_parameters(parameter_folder(tmp_path, {"tt": "noise_tt"}), CORNERS["tt"])
     assert values == MODEL
     assert first == "# fitted at tt, 1.2 V"
 
@@ -220,7 +218,7 @@ def test_parameter_file_and_its_corner_line(tmp_path):
 def test_missing_parameter_file_fails(tmp_path):
     folder = parameter_folder(tmp_path, {"tt": "noise_tt"})
     with pytest.raises(parameters.ParameterError, match=r"ss_hot/tintune\.params: cannot be read"):
-        record.model_parameters(folder, "ss_hot")
+        noise.model_parameters(folder, CORNERS["ss_hot"])
 
 
 @pytest.mark.parametrize("case, message", [
@@ -231,65 +229,109 @@ def test_missing_parameter_file_fails(tmp_path):
 def test_bad_parameter_file_fails(tmp_path, case, message):
     folder = parameter_folder(tmp_path, {"tt": case})
     with pytest.raises(parameters.ParameterError, match=message):
-        record.model_parameters(folder, "tt")
+        noise.model_parameters(folder, CORNERS["tt"])
 
 
 def test_truncated_parameter_file_fails(tmp_path):
     folder = parameter_folder(tmp_path, {"tt": "noise_tt"})
     truncate(folder / "tt" / parameters.FILE)
     with pytest.raises(parameters.ParameterError, match="tintune.params"):
-        record.model_parameters(folder, "tt")
+        noise.model_parameters(folder, CORNERS["tt"])
 
 
 # record
-def test_record_marks_failed_corner(tmp_path):
-    results = {"tt": record.figures(corner(tmp_path), MODEL)}
-    path = tmp_path / "noise.md"
-    record.record(results, {"ss_hot": ["bias: ngspice exits with 1"]}, "params",
-                  {"tt": "# fitted at tt, 1.2 V"}, path)
-    text = path.read_text()
-    assert "make noise" in text
-    assert ("| f0 at VIN = 0.6 V (MHz) | 347.1 | failed | failed | failed | model (extracted core) |"
-            in text)
-    assert "| tt | `tt/tintune.params` | `# fitted at tt, 1.2 V` |" in text
-    assert "| ss_hot | `tt/tintune.params`" not in text
-    assert "| ss_hot | `ss_hot/tintune.params` | not read, see Failures |" in text
-    assert "- ss_hot: bias: ngspice exits with 1" in text
-    assert "Every parameter file was read" not in text
+OLD_RECORD = "an older record\n"
 
 
-def test_missing_parameter_files_fail_their_corners(tmp_path, monkeypatch):
-    """main() with a parameter file for tt alone, the bench runs replaced by copies of the cases."""
-    def runs(corners):
-        assert list(corners) == ["tt"]
-        shutil.copytree(corner(tmp_path), tmp_path / "build" / "tt")
-        return {}
+def fitted_folder(tmp_path, skip=()):
+    """A PARAMS folder with the tt case's parameters under the first line of every corner."""
+    body = (CASES / "noise_tt.params").read_text().split("\n", 1)[1]
+    folder = tmp_path / "params"
+    for name, corner in CORNERS.items():
+        if name in skip:
+            continue
+        (folder / name).mkdir(parents=True)
+        (folder / name / parameters.FILE).write_text(f"# fitted at {name}, {corner.vdd:g} V\n" + body)
+    return folder
+
+
+def run_noise(tmp_path, monkeypatch, folder, failing=()):
+    """main() with the bench runs replaced by copies of the cases, failing at the named corners."""
+    case = tmp_path / "cases" / "corner"
+    if not case.exists():
+        corner(tmp_path / "cases")
+
+    def runs(corners, work):
+        for one in corners:
+            if one.name not in failing:
+                shutil.copytree(case, Path(work) / one.name)
+        return {name: "bias: ngspice failed: exit status 1" for name in failing}
 
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    monkeypatch.setattr(record, "BUILD", tmp_path / "build")
-    monkeypatch.setattr(record, "RECORD", tmp_path / "noise.md")
-    monkeypatch.setattr(record, "ROOT", tmp_path)
-    monkeypatch.setattr(record, "runs", runs)
-    folder = parameter_folder(tmp_path, {"tt": "noise_tt"})
-    assert record.main(["--params", str(folder)]) == 1
+    monkeypatch.setattr(spice, "kit_folder", lambda: tmp_path)
+    monkeypatch.setattr(noise, "runs", runs)
+    path = tmp_path / "noise.md"
+    path.write_text(OLD_RECORD)
+    options = SimpleNamespace(params=str(folder), record=str(path), work=str(tmp_path / "work"))
+    return noise.main(options), path
 
-    text = (tmp_path / "noise.md").read_text()
-    assert "| f0 at VIN = 0.6 V (MHz) | 347.1 | failed | failed | failed |" in text
-    for name in ("ss_hot", "ss_cold", "ff_hot"):
-        assert (f"- {name}: model parameters: {folder}/{name}/tintune.params: cannot be read "
-                "(No such file or directory)") in text
+
+def test_record_of_four_corners(tmp_path, monkeypatch):
+    code, path = run_noise(tmp_path, monkeypatch, fitted_folder(tmp_path))
+    assert code == 0
+    text = path.read_text()
+    assert "make noise" in text
+    assert "| figure | tt | ss_hot | ss_cold | ff_hot | source |" in text
+    assert "| f0 at VIN = 0.6 V (MHz) | 347.1 | 347.1 | 347.1 | 347.1 | model (extracted core) |" in text
+    assert "| ss_cold | `ss_cold/tintune.params` | `# fitted at ss_cold, 1.14 V` |" in text
+    assert "| ff_hot | ff | 1.32 | 85 | bcs |" in text
+    assert "Every parameter file was read" in text
+
+
+def test_missing_parameter_file_leaves_the_record(tmp_path, monkeypatch, capsys):
+    folder = fitted_folder(tmp_path, skip=("ss_cold",))
+    code, path = run_noise(tmp_path, monkeypatch, folder)
+    assert code == 1
+    assert path.read_text() == OLD_RECORD
+    error = capsys.readouterr().err
+    assert f"ss_cold: model parameters: {folder}/ss_cold/tintune.params: cannot be read" in error
+    assert "left as it was" in error
+    assert not (tmp_path / "work").exists()
+
+
+def test_no_signoff_run_leaves_the_record(tmp_path, monkeypatch, capsys):
+    code, path = run_noise(tmp_path, monkeypatch, tmp_path / "absent")
+    assert code == 1
+    assert path.read_text() == OLD_RECORD
+    assert capsys.readouterr().err.count("cannot be read") == len(CORNERS)
+
+
+def test_failed_run_leaves_the_record(tmp_path, monkeypatch, capsys):
+    code, path = run_noise(tmp_path, monkeypatch, fitted_folder(tmp_path), failing=("ss_hot",))
+    assert code == 1
+    assert path.read_text() == OLD_RECORD
+    assert "noise ss_hot: bias: ngspice failed" in capsys.readouterr().err
+
+
+def test_unread_figures_leave_the_record(tmp_path, monkeypatch, capsys):
+    corner(tmp_path / "cases")
+    truncate(tmp_path / "cases" / "corner" / "bias" / "noise_dc.raw")
+    code, path = run_noise(tmp_path, monkeypatch, fitted_folder(tmp_path))
+    assert code == 1
+    assert path.read_text() == OLD_RECORD
+    assert "truncated" in capsys.readouterr().err
 
 
 def test_bias_copy_matches_ring():
-    assert record.check_copy() == []
+    assert noise.check_copy() == []
 
 
 def test_bias_copy_with_other_size_fails(tmp_path, monkeypatch):
     bench = tmp_path / "noise.sp"
-    text = record.BENCH.read_text()
+    text = noise.BENCH.read_text()
     line = "xtop3 top3 pbias vdd vdd sg13_lv_pmos w=6u l=0.36u ng=2"
     assert line in text
     bench.write_text(text.replace(line, line.replace("w=6u", "w=3u")))
-    monkeypatch.setattr(record, "BENCH", bench)
-    assert record.check_copy() == ["xtop3 is sg13_lv_pmos l=0.36u ng=2 w=3u in the bench but "
+    monkeypatch.setattr(noise, "BENCH", bench)
+    assert noise.check_copy() == ["xtop3 is sg13_lv_pmos l=0.36u ng=2 w=3u in the bench but "
                                    "sg13_lv_pmos l=0.36u ng=2 w=6u in the ring"]

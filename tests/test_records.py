@@ -2,6 +2,7 @@
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -11,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from tintune_measure.raw import MeasureError  # noqa: E402
-from tintune_model import parameters, records  # noqa: E402
+from tintune_model import parameters, records, spice  # noqa: E402
 
 VDD = 1.2
 
@@ -155,7 +156,7 @@ def test_lock_is_the_later_of_phase_and_input():
 # parameter folders
 def corner_folder(tmp_path, lines=None, skip=()):
     body = [line for line in (CASES / "model_tt.params").read_text().splitlines() if not line.startswith("#")]
-    for name, vdd in records.CORNERS.items():
+    for name, vdd in ((corner.name, corner.vdd) for corner in spice.corners()):
         if name in skip:
             continue
         folder = tmp_path / name
@@ -195,3 +196,38 @@ def test_wrong_corner_line_fails(tmp_path, line, message):
     folder = corner_folder(tmp_path, {"ss_hot": line})
     with pytest.raises(parameters.ParameterError, match=message):
         records.read_corners(folder)
+
+
+# records are written only after runs that succeeded
+OLD = "an older record\n"
+
+
+def record_options(tmp_path, params, handler):
+    record, plot = tmp_path / "record.md", tmp_path / "record.png"
+    record.write_text(OLD)
+    plot.write_bytes(b"an older plot")
+    return SimpleNamespace(params=str(params), record=str(record), plot=str(plot), work=str(tmp_path / "work"),
+                           command_line="make test-record", command="tuning-record", handler=handler)
+
+
+def test_record_without_a_signoff_run(tmp_path, capsys):
+    options = record_options(tmp_path, tmp_path / "absent", records.tuning_record)
+    assert records.main(options) == 1
+    assert "run 'make signoff' first" in capsys.readouterr().err
+    assert Path(options.record).read_text() == OLD
+
+
+@pytest.mark.parametrize("handler, patched", [(records.tuning_record, "tuning_run"),
+                                              (records.loop_record, "loop_run")])
+def test_failed_run_leaves_the_record(tmp_path, monkeypatch, capsys, handler, patched):
+    def failing(corner, *arguments):
+        raise spice.SpiceError(f"{corner.name}: ngspice failed: exit status 1")
+
+    monkeypatch.setattr(records, patched, failing)
+    (tmp_path / "params").mkdir()
+    options = record_options(tmp_path, corner_folder(tmp_path / "params"), handler)
+    assert records.main(options) == 1
+    error = capsys.readouterr().err
+    assert "ss_cold: ngspice failed" in error and "left as they were" in error
+    assert Path(options.record).read_text() == OLD
+    assert Path(options.plot).read_bytes() == b"an older plot"

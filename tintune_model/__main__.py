@@ -6,7 +6,7 @@ import sys
 
 from tintune_measure.raw import MeasureError
 
-from . import agreement, fit, parameters, records, spice
+from . import agreement, fit, noise, parameters, records, spice
 
 
 def main(argv=None):
@@ -15,7 +15,10 @@ def main(argv=None):
     bench = commands.add_parser("agreement", help="fit the model to block runs and compare it with the circuit")
     bench.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     records.add_commands(commands)
+    noise.add_command(commands)
     options = parser.parse_args(argv)
+    if options.command == "noise":
+        return noise.main(options)
     if options.command != "agreement":
         return records.main(options)
 

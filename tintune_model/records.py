@@ -15,7 +15,6 @@ from tintune_measure.waveform import crossings, frequency, largest, mean, smalle
 from . import equations, parameters, spice
 
 BENCHES = spice.ROOT / "benches" / "records"
-CORNERS = {"tt": 1.2, "ss_hot": 1.14, "ss_cold": 1.14, "ff_hot": 1.32}
 
 # tuning range that the design guarantees
 RANGE_LOW = 0.05
@@ -65,17 +64,19 @@ class Corner:
 # parameter files
 def read_corners(folder):
     folder = Path(folder)
-    missing = [folder / name / parameters.FILE for name in CORNERS if not (folder / name / parameters.FILE).is_file()]
+    table = spice.corners()
+    missing = [folder / corner.name / parameters.FILE for corner in table
+               if not (folder / corner.name / parameters.FILE).is_file()]
     if missing:
         raise parameters.ParameterError(
             "missing fitted parameters: " + ", ".join(str(path) for path in missing)
             + " (run 'make signoff' first, or pass PARAMS=<folder>)")
 
     corners = []
-    for name, vdd in CORNERS.items():
-        path = folder / name / parameters.FILE
-        values, first = parameters.read_fitted(path, name, vdd)
-        corners.append(Corner(name, vdd, path, first, values))
+    for corner in table:
+        path = folder / corner.name / parameters.FILE
+        values, first = parameters.read_fitted(path, corner.name, corner.vdd)
+        corners.append(Corner(corner.name, corner.vdd, path, first, values))
     return corners
 
 
@@ -357,6 +358,9 @@ def tuning_record(options):
         except (spice.SpiceError, MeasureError) as error:
             failures.append(f"{corner.name}: {error}")
 
+    if failures:
+        return failures, False
+
     rows = (("f at 0.05 V (MHz)", "f_low", 1e-6, 1), ("f at VDD − 0.15 V (MHz)", "f_top", 1e-6, 1),
             ("K_VCO at 0.05 V (MHz/V)", "k_low", 1e-6, 0), ("K_VCO at 0.6 V (MHz/V)", "k_mid", 1e-6, 0),
             ("K_VCO at VDD − 0.15 V (MHz/V)", "k_top", 1e-6, 0),
@@ -392,14 +396,14 @@ def tuning_record(options):
 
     plot_tuning(results, corners, options.plot)
     Path(options.record).write_text("\n".join(lines))
-    return failures
+    return failures, True
 
 
 def loop_record(options):
     corners = read_corners(options.params)
     design = loop_design(corners)
     work = Path(options.work)
-    rows, traces, failures = [], {}, []
+    rows, traces, failures, errors = [], {}, [], []
     for target in RATIOS:
         for corner in corners:
             k = None
@@ -410,8 +414,7 @@ def loop_record(options):
                 lock, time, control = loop_run(corner, target, design, work / f"{corner.name}_{target / 1e6:.0f}")
                 traces[(corner.name, target)] = (time, control)
             except (spice.SpiceError, MeasureError) as error:
-                failures.append(f"{corner.name} at {target / 1e6:g} MHz: {error}")
-                rows.append((corner, target, lock_point, k, None))
+                errors.append(f"{corner.name} at {target / 1e6:g} MHz: {error}")
                 continue
             rows.append((corner, target, lock_point, k, lock))
             inside = RANGE_LOW <= lock.final <= corner.top
@@ -420,6 +423,9 @@ def loop_record(options):
             elif not inside:
                 failures.append(f"{corner.name} at {target / 1e6:g} MHz: settles at {lock.final:.3f} V, outside "
                                 f"{RANGE_LOW:g} V to {corner.top:.2f} V")
+
+    if errors:
+        return errors, False
 
     lines = header("Loop record of the model", options.command_line, "loop-record", options.plot, corners)
     lines += loop_design_lines(design)
@@ -444,15 +450,11 @@ def loop_record(options):
         else:
             design_cells = ["out of range"] * 3
         point = "none" if lock_point is None else f"{lock_point:.4f}"
-        if lock is None:
-            run_cells = ["failed"] * 3 + [point, "failed", "failed"]
-            status = "run failed"
-        else:
-            inside = RANGE_LOW <= lock.final <= corner.top
-            settled = f"{lock.final:.4f}" if lock.settled is not None else f"{lock.final:.4f}, still moving"
-            run_cells = ["none" if lock.time is None else f"{lock.time * 1e6:.2f}", settled, point, f"{lock.phase_error * 1e12:.1f}",
-                         "yes" if inside else "no"]
-            status = ("locked" if inside else "locked outside the range") if lock.locked else "no lock"
+        inside = RANGE_LOW <= lock.final <= corner.top
+        settled = f"{lock.final:.4f}" if lock.settled is not None else f"{lock.final:.4f}, still moving"
+        run_cells = ["none" if lock.time is None else f"{lock.time * 1e6:.2f}", settled, point, f"{lock.phase_error * 1e12:.1f}",
+                     "yes" if inside else "no"]
+        status = ("locked" if inside else "locked outside the range") if lock.locked else "no lock"
         lines.append(f"| {corner.name} | {target / 1e6:g} | {ratio} | " + " | ".join(design_cells + run_cells)
                      + f" | {status} |")
     lines += ["", f"The plot shows VIN over the first {PLOT_SPAN * 1e6:g} µs of each run. The spikes are the "
@@ -464,7 +466,7 @@ def loop_record(options):
 
     plot_loop(traces, corners, options.plot)
     Path(options.record).write_text("\n".join(lines))
-    return failures
+    return failures, True
 
 
 def loop_design_lines(design):
@@ -559,12 +561,17 @@ def add_commands(commands):
 
 
 def main(options):
+    """A record is written only when every run of it finished and was measured. A loop that runs but
+    does not lock is a result, and its record is written with it."""
     try:
-        failures = options.handler(options)
-    except (parameters.ParameterError, RecordError) as error:
+        failures, written = options.handler(options)
+    except (parameters.ParameterError, RecordError, spice.SpiceError) as error:
         print(f"{options.command}: {error}", file=sys.stderr)
         return 1
-    print(f"{options.command}: wrote {options.record} and {options.plot}")
+    if written:
+        print(f"{options.command}: wrote {options.record} and {options.plot}")
+    else:
+        print(f"{options.command}: {options.record} and {options.plot} are left as they were", file=sys.stderr)
     for text in failures:
         print(f"{options.command}: {text}", file=sys.stderr)
     return 1 if failures else 0

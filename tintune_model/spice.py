@@ -3,15 +3,63 @@
 import os
 import re
 import subprocess
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "tintune.osdi"
+LIMITS = ROOT / "signoff" / "tintune.limits.toml"
 FAILURE = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
 
 
 class SpiceError(Exception):
     pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+def corners(limits=LIMITS):
+    """The corners of the specification, as the locked limits give them to signoff."""
+    try:
+        table = tomllib.loads(Path(limits).read_text())["corner"]
+        return [Corner(**{key: entry[key] for key in ("name", "process", "vdd", "temp", "res", "cap", "hbt")
+                          if key in entry}) for entry in table]
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{limits}: no corner table can be read ({error})") from None
+
+
+def kit_folder():
+    """The kit's ngspice folder under PDK_ROOT."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SpiceError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not folder.is_dir():
+        raise SpiceError(f"{folder} is missing")
+    return folder
+
+
+def corner_header(corner):
+    """The kit's corner libraries, options and temperature for a deck run outside signoff."""
+    models = kit_folder() / "models"
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+             f".lib {models}/cornerMOShv.lib mos_{corner.process}",
+             f".lib {models}/cornerRES.lib res_{corner.res}",
+             f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+             f".lib {models}/cornerHBT.lib hbt_{corner.hbt}",
+             f".lib {models}/cornerDIO.lib dio_{corner.process}",
+             ".option seed=1 method=gear reltol=1e-4",
+             f".temp {corner.temp:g}"]
+    return "\n".join(lines) + "\n"
 
 
 def compose(deck, includes=(), parameters=None, model=False):

@@ -1,6 +1,6 @@
 # Jitter estimate
 
-This file is written by `make noise` (doc/noise.py) and is not edited by hand.
+This file is written by `make noise` (tintune_model/noise.py) and is not edited by hand.
 
 Every figure here is an estimate. ngspice has no periodic noise analysis and its devices are silent
 in transient, so the noise of the running ring cannot be simulated. Instead the noise of the
