@@ -1,5 +1,7 @@
 """Known-answer tests of the model's fit."""
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -18,12 +20,83 @@ VIN = np.arange(0, 1.2001, 0.005)
 
 
 def test_converter_recovers_both_paths():
+    # R1 opens to 19 uA at 1.2 V, far under its 30 uA clip, so only its clip parameters are set by rule
     r3 = equations.path_r3(VIN, PATHS)
     r1 = equations.path_r1(VIN, PATHS)
     fitted, worst = fit.converter(VIN, r3 + r1, 1.8e-6, r1 / (r1 + r3))
     assert worst < 1e-4
     for name, value in PATHS.items():
-        assert fitted[name] == pytest.approx(value, rel=0.02, abs=2e-3), name
+        if name in ("i_r1_max", "c_r1"):
+            continue
+        assert fitted[name] == pytest.approx(value, rel=0.02, abs=2e-9), name
+    assert fitted["i_r1_max"] == pytest.approx(2 * r1[-1], rel=1e-12)
+    assert fitted["c_r1"] == pytest.approx(0.01 * r1[-1], rel=1e-12)
+
+
+# A path that bends near the top without reaching its clip: the clip's middle (open current 22 uA)
+# lies beyond the 19 uA that the path opens to at 1.2 V, where the slope is still 0.73 of its peak.
+BENT = {"g_r1": 20e-6, "v_r1": 0.25, "s_r1": 0.05, "i_r1_max": 22e-6, "c_r1": 3e-6}
+
+
+def bent_path():
+    return equations.path_r1(VIN, BENT) / 1e-6
+
+
+def test_clip_rule_on_a_bent_path():
+    current = bent_path()
+    clip, knee = fit.clip_from_bend(VIN, current)
+    # the rule reads the bend from two slopes, so it lands near the generating values
+    assert clip == pytest.approx(22, rel=0.1)
+    assert knee == pytest.approx(3, rel=0.25)
+
+    # the top point lies on the fixed clip, with the slope share of the data there
+    slope = np.gradient(current, VIN)
+    share = slope[-1] / slope.max()
+    assert clip - knee * np.log1p(np.exp(np.log(share / (1 - share)))) == pytest.approx(current[-1], rel=1e-12)
+
+
+def test_bent_path_keeps_the_rule_values():
+    current = bent_path()
+    values = fit._path(VIN, current, np.ones_like(VIN), "R1")
+    assert values[3:] == list(fit.clip_from_bend(VIN, current))
+    fitted = equations.follower(VIN, *values)
+    assert np.max(np.abs(fitted - current)) < 0.02 * current.max()
+
+
+def test_clipping_path_is_fitted_in_full():
+    # R3 clips at 13 uA inside the sweep, so all five terms are fitted
+    current = equations.path_r3(VIN, PATHS) / 1e-6
+    assert fit.clip_from_bend(VIN, current) is None
+    values = fit._path(VIN, current, np.ones_like(VIN), "R3")
+    assert values[3] == pytest.approx(13, rel=0.02)
+    assert values[4] == pytest.approx(0.8, rel=0.05)
+
+
+FIT_SCRIPT = """
+import sys
+import numpy as np
+sys.path.insert(0, {root!r})
+from tintune_model import equations, fit
+vin = np.arange(0, 1.2001, 0.005)
+paths = {paths!r}
+r3 = equations.path_r3(vin, paths)
+r1 = equations.path_r1(vin, paths)
+fitted, _ = fit.converter(vin, r3 + r1, 1.8e-6, r1 / (r1 + r3))
+print(repr(fitted["i_r1_max"]), repr(fitted["c_r1"]))
+"""
+
+
+def test_clip_parameters_follow_no_numerical_library():
+    # the same data fitted under two OpenBLAS kernels gives the same R1 clip parameters to the last bit
+    paths = dict(PATHS, **{key: value for key, value in BENT.items()})
+    script = FIT_SCRIPT.format(root=str(ROOT), paths=paths)
+    printed = []
+    for kernel in ("Haswell", "Prescott"):
+        environment = dict(os.environ, OPENBLAS_CORETYPE=kernel)
+        done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, env=environment)
+        assert done.returncode == 0, done.stderr
+        printed.append(done.stdout)
+    assert printed[0] == printed[1]
 
 
 def test_converter_share_sets_which_path_is_which():

@@ -12,6 +12,43 @@ class FitError(Exception):
     pass
 
 
+# A path whose slope at the top of the sweep is still above half its peak never reaches the middle of
+# its clip, so the clip current and knee lie in a flat valley of the fit and would follow the numerical
+# library. They are then set from the bend of the data instead.
+CLIP_REACHED = 0.5
+# above this share of the peak slope at the top, the path is taken as straight
+STRAIGHT = 0.98
+
+
+def logit(share):
+    return float(np.log(share / (1 - share)))
+
+
+def clip_from_bend(vin, current):
+    """Fixed clip current and knee (uA) of a path that does not reach its clip, or None if it does.
+
+    The clip scales the open slope by sigmoid((I_max - I_open)/c). Two slope shares of the data, r at
+    the top and r_m where the share has fallen halfway from 1 to r, lie an open-current span of
+    g (V_top - V_m) apart, with g the peak slope, which gives c. I_max then puts the top point on the
+    curve: I_top = I_max - c softplus(logit r).
+    """
+    slope = np.gradient(current, vin)
+    steepest = int(np.argmax(slope))
+    peak = float(slope[steepest])
+    share = slope / peak
+    top = float(share[-1])
+    if top <= CLIP_REACHED:
+        return None
+    if top >= STRAIGHT:
+        # no bend to follow: a narrow clip well above the largest current
+        return 2 * float(current[-1]), 0.01 * float(current[-1])
+
+    middle = (1 + top) / 2
+    index = steepest + int(np.argmax(share[steepest:] <= middle))
+    knee = peak * (vin[-1] - vin[index]) / (logit(share[index]) - logit(top))
+    return float(current[-1]) - knee * float(np.log(1 - top)), knee
+
+
 def _path(vin, current, weight, label):
     """One follower term through one path's current, in uA and uA/V so that the fit is well scaled."""
     top = float(np.max(current))
@@ -25,12 +62,20 @@ def _path(vin, current, weight, label):
     lower = [0.01 * gain, -1.0, 0.002, 0.5 * top, 1e-3 * top]
     upper = [10 * gain, 1.2, 0.3, 3 * top, top]
     start = list(np.clip(start, lower, upper))
+
+    fixed = clip_from_bend(vin, current)
+    if fixed is None:
+        curve = equations.follower
+    else:
+        def curve(vin, gain, v_on, knee):
+            return equations.follower(vin, gain, v_on, knee, *fixed)
+        start, lower, upper = start[:3], lower[:3], upper[:3]
     try:
-        values, _ = curve_fit(equations.follower, vin, current, p0=start, bounds=(lower, upper),
+        values, _ = curve_fit(curve, vin, current, p0=start, bounds=(lower, upper),
                               sigma=weight, maxfev=20000)
     except (RuntimeError, ValueError) as error:
         raise FitError(f"{label} path fit: {error}") from None
-    return values
+    return list(values) + list(fixed or ())
 
 
 def converter(vin, current, offset, share_r1):
