@@ -1,24 +1,40 @@
-* wake: Tintune at VIN = 0.6 V, leaving power-down against a run that never entered it
+* wake: Tintune leaving power-down at VIN = 0.05 V, 0.6 V and VDD - 0.15 V
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
 .include design/tintune_core.sp
 .include design/tintune.sp
 
-* the reference run keeps pd low after the first release
-.param tenter=2u
+* pd falls at 20 ns, rises from the running ring and falls again at a fixed release time
+* The clock before the entry is the reference, a run that has never entered power-down.
+* The first edge after the release depends on the hold (at 0.05 V and tt, 32.1 ns after 40 ns,
+* 28.2 ns after 100 ns, 28.0 ns after 300 ns and 24.7 ns from the operating point), so wake figures
+* are only compared at the same hold.
+.param vin=0.05 release=350n hold=100n
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vsrc src 0 0.6
-vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 {tenter} 0 {tenter+0.1n} {vdd} {tenter+300n} {vdd} {tenter+300.1n} 0)
+vsrc src 0 {vin}
+vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 {release-hold} 0 {release-hold+0.1n} {vdd} {release} {vdd}
++ {release+0.1n} 0)
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
+* The internal step is held to 100 ps (50 ps would follow from the output step), because most
+* steps of the hold and of the slow inputs sit at that bound.
 .control
-tran 50p 900n
-write wake_ref.raw v(clk) v(pd)
-alterparam tenter=200n
+tran 50p 620n 0 100p
+write wake_low.raw v(clk) v(pd) v(src)
+rusage time
+
+alterparam vin=0.6
 reset
-tran 50p 900n
-write wake_pd.raw v(clk) v(pd)
+tran 50p 620n 0 100p
+write wake_mid.raw v(clk) v(pd) v(src)
+rusage time
+
+let top = v(vdd)[0] - 0.15
+alterparam vin=$&top
+reset
+tran 50p 620n 0 100p
+write wake_top.raw v(clk) v(pd) v(src)
 rusage time
 .endc
 .end

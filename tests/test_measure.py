@@ -270,9 +270,15 @@ def test_deadband_width(capsys, tmp_path, case, width):
 
 
 # wake
-def wake_settle(case):
+WAKE_OPTIONS = ["--stop", "600n", "--ref-from", "100n", "--ref-to", "250n"]
+WAKE_LABELS = ("low", "mid", "top")
+
+
+def wake_settle(case, label):
     run = truth.WAKE_RUNS[case]
-    start = truth.wake_edges(run)[run["settled"]]
+    ramp = run[label]["ramp"]
+    outside = [index for index, ratio in enumerate(ramp) if abs(ratio - 1) > 0.01]
+    start = truth.wake_edges(run, label)[outside[-1] + 1 if outside else 0]
     if run.get("inverted"):
         start += truth.WAKE["high"]
     return (start - truth.WAKE["release"]) * 1e9
@@ -280,34 +286,89 @@ def wake_settle(case):
 
 @pytest.mark.parametrize("case", ["wake_ramp", "wake_inverted"])
 def test_wake_settling(capsys, tmp_path, case):
-    figures = passes(capsys, "wake", folder(tmp_path, case), "--stop", "600n", "--ref-from", "100n")
-    assert figures["settle_ns"] == pytest.approx(wake_settle(case), abs=1e-6)
+    figures = passes(capsys, "wake", folder(tmp_path, case), *WAKE_OPTIONS)
+    for label in WAKE_LABELS:
+        assert figures[f"{label}_settle_ns"] == pytest.approx(wake_settle(case, label), abs=1e-6)
+    assert figures["settle_ns"] == figures["mid_settle_ns"]
+
+
+def test_wake_figures(capsys, tmp_path):
+    run = truth.WAKE_RUNS["wake_ramp"]
+    figures = passes(capsys, "wake", folder(tmp_path, "wake_ramp"), *WAKE_OPTIONS)
+    for label in WAKE_LABELS:
+        ramp = run[label]["ramp"]
+        assert figures[f"{label}_f_mhz"] == pytest.approx(truth.WAKE["rates"][label] / 1e6, rel=1e-9)
+        assert figures[f"{label}_first_edge_ns"] == pytest.approx(run[label]["delay"] * 1e9, abs=1e-6)
+        assert figures[f"{label}_peak"] == pytest.approx(max(ramp), rel=1e-6)
+        assert figures[f"{label}_peak_cycle"] == ramp.index(max(ramp)) + 1
+        assert figures[f"{label}_phase_cycles"] == pytest.approx(truth.wake_phase(run, label), abs=1e-6)
+    phases = [truth.wake_phase(run, label) for label in WAKE_LABELS]
+    assert figures["phase_cycles"] == pytest.approx(max(abs(phase) for phase in phases), abs=1e-6)
+
+
+@pytest.mark.parametrize("case, worst, sign", [("wake_lag", "low", -1), ("wake_lead", "top", 1)])
+def test_wake_largest_phase_either_sign(capsys, tmp_path, case, worst, sign):
+    run = truth.WAKE_RUNS[case]
+    figures = passes(capsys, "wake", folder(tmp_path, case), *WAKE_OPTIONS)
+    phases = {label: truth.wake_phase(run, label) for label in WAKE_LABELS}
+    assert max(phases, key=lambda label: abs(phases[label])) == worst
+    assert np.sign(phases[worst]) == sign
+    assert figures[f"{worst}_phase_cycles"] == pytest.approx(phases[worst], abs=1e-6)
+    assert figures["phase_cycles"] == pytest.approx(abs(phases[worst]), abs=1e-6)
 
 
 def test_wake_rising_edges_matter(capsys, tmp_path):
-    ramp = passes(capsys, "wake", folder(tmp_path, "wake_ramp"), "--stop", "600n", "--ref-from",
-                  "100n")
-    flipped = passes(capsys, "wake", folder(tmp_path, "wake_inverted"), "--stop", "600n",
-                     "--ref-from", "100n")
-    assert flipped["settle_ns"] - ramp["settle_ns"] == pytest.approx(truth.WAKE["high"] * 1e9, abs=1e-6)
+    ramp = passes(capsys, "wake", folder(tmp_path, "wake_ramp"), *WAKE_OPTIONS)
+    flipped = passes(capsys, "wake", folder(tmp_path, "wake_inverted"), *WAKE_OPTIONS)
+    for label in WAKE_LABELS:
+        assert (flipped[f"{label}_first_edge_ns"] - ramp[f"{label}_first_edge_ns"] ==
+                pytest.approx(truth.WAKE["high"] * 1e9, abs=1e-6))
 
 
 def test_wake_never_settles(capsys, tmp_path):
-    error = fails(capsys, "wake", folder(tmp_path, "wake_never"), "--stop", "600n", "--ref-from",
-                  "100n")
-    assert "never settles" in error
+    error = fails(capsys, "wake", folder(tmp_path, "wake_never"), *WAKE_OPTIONS)
+    assert "wake_mid.raw" in error and "never settles" in error
 
 
-def test_wake_too_few_settled_cycles(capsys, tmp_path):
-    error = fails(capsys, "wake", folder(tmp_path, "wake_late"), "--stop", "600n", "--ref-from",
-                  "100n")
+def test_wake_ends_before_settling(capsys, tmp_path):
+    error = fails(capsys, "wake", folder(tmp_path, "wake_late"), *WAKE_OPTIONS)
     assert "fewer than 4" in error
 
 
-def test_wake_files_swapped_fail(capsys, tmp_path):
-    directory = folder(tmp_path, "wake_ramp", {"wake_pd.raw": "wake_ref.raw",
-                       "wake_ref.raw": "wake_pd.raw"})
-    fails(capsys, "wake", directory, "--stop", "600n", "--ref-from", "100n")
+def test_wake_inputs_swapped_fail(capsys, tmp_path):
+    directory = folder(tmp_path, "wake_ramp", {"wake_low.raw": "wake_top.raw",
+                                               "wake_top.raw": "wake_low.raw"})
+    error = fails(capsys, "wake", directory, *WAKE_OPTIONS)
+    assert "v(src)" in error
+
+
+def test_wake_reference_window_after_entry_fails(capsys, tmp_path):
+    error = fails(capsys, "wake", folder(tmp_path, "wake_ramp"), "--stop", "600n", "--ref-from", "100n",
+                  "--ref-to", "260n")
+    assert "reference window" in error
+
+
+@pytest.mark.parametrize("label", WAKE_LABELS)
+def test_wake_truncated_file_fails(capsys, tmp_path, label):
+    directory = folder(tmp_path, "wake_ramp")
+    path = directory / f"wake_{label}.raw"
+    path.write_bytes(path.read_bytes()[:-300])
+    error = fails(capsys, "wake", directory, *WAKE_OPTIONS)
+    assert "truncated" in error
+
+
+def test_wake_garbled_file_fails(capsys, tmp_path):
+    directory = folder(tmp_path, "wake_ramp")
+    path = directory / "wake_top.raw"
+    path.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pts:", 1))
+    fails(capsys, "wake", directory, *WAKE_OPTIONS)
+
+
+def test_wake_missing_input_fails(capsys, tmp_path):
+    directory = folder(tmp_path, "wake_ramp")
+    (directory / "wake_low.raw").unlink()
+    error = fails(capsys, "wake", directory, *WAKE_OPTIONS)
+    assert "wake_low.raw" in error
 
 
 # pd

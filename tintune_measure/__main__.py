@@ -66,7 +66,10 @@ def build_parser():
                            help="time skipped at the start of each level")
 
     bench = benches.add_parser("wake", parents=[common], help="wake bench")
-    bench.add_argument("--ref-from", dest="reference_start", type=spice_number, required=True)
+    bench.add_argument("--ref-from", dest="reference_start", type=spice_number, required=True,
+                       help="start of the reference window, after the first release")
+    bench.add_argument("--ref-to", dest="reference_end", type=spice_number, required=True,
+                       help="end of the reference window, before power-down is entered")
 
     bench = benches.add_parser("startup", parents=[common], help="startup bench")
     bench.add_argument("--at", dest="times", type=spice_number, nargs="+", required=True)
@@ -99,7 +102,7 @@ def measure(options):
         action = tuning.sweep if bench == "sweep" else tuning.deadband
         return action(run, options.start, options.dwell, options.settle)
     if bench == "wake":
-        return clock.wake(run, options.reference_start)
+        return clock.wake(run, options.reference_start, options.reference_end)
     if bench == "startup":
         return supply.startup(run, options.times)
     return handover.handover(run)

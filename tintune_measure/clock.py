@@ -92,49 +92,98 @@ def push(run, start, end):
     return result
 
 
-def wake(run, reference_start):
-    result = Result()
+# wake inputs: file label and VIN, the top one below the supply
+WAKE_INPUTS = (("low", lambda vdd: 0.05), ("mid", lambda vdd: 0.6), ("top", lambda vdd: vdd - 0.15))
+INPUT_SLACK = 1e-3
+
+
+def check_input(trace, vin):
+    source = trace.vector("v(src)")
+    if np.max(np.abs(source - vin)) > INPUT_SLACK:
+        raise MeasureError(f"{trace.source}: v(src) runs from {source.min():.4f} V to {source.max():.4f} V, "
+                           f"not at {vin:.4f} V")
+
+
+def wake_input(run, label, vin, reference_start, reference_end):
+    """Figures of one input from a run that is released, enters power-down from the running ring
+    and is released again. The clock before the entry is the reference."""
     level = run.vdd / 2
-
-    # reference run
-    reference = run.transient("wake_ref.raw")
-    target, reference_edges, _ = clock_edges(run, reference, reference_start, run.stop)
-    if largest(reference.time, reference.vector("v(pd)"), reference_start, run.stop) >= level:
-        raise MeasureError("wake_ref.raw: pd rises after --ref-from, so the reference run "
-                           "enters power-down")
-    result.note(f"reference {target / 1e6:.4f} MHz over {len(reference_edges) - 1} cycles")
-
-    # release of the power-down run
-    trace = run.transient("wake_pd.raw")
+    trace = run.transient(f"wake_{label}.raw")
+    check_input(trace, vin)
     pd = trace.vector("v(pd)")
     clock = trace.vector("v(clk)")
     falls = crossings(trace.time, pd, level, rising=False)
-    if len(falls) < 2:
-        raise MeasureError(f"wake_pd.raw: pd falls {len(falls)} times, but the run must be released, "
-                           "enter power-down and leave it")
-    release = falls[-1]
-    if np.any(crossings(trace.time, pd, level) > release):
-        raise MeasureError("wake_pd.raw: the run ends in power-down")
+    rises = crossings(trace.time, pd, level)
+    if len(falls) != 2 or len(rises) != 1 or not falls[0] < rises[0] < falls[1]:
+        raise MeasureError(f"{trace.source}: pd falls {len(falls)} times and rises {len(rises)} times, "
+                           "but the run must be released, enter power-down and leave it")
+    entry, release = rises[0], falls[1]
+    if not falls[0] < reference_start < reference_end <= entry:
+        raise MeasureError(f"{trace.source}: the reference window {reference_start * 1e9:.3f} ns to "
+                           f"{reference_end * 1e9:.3f} ns must lie between the first release at "
+                           f"{falls[0] * 1e9:.3f} ns and the entry into power-down at {entry * 1e9:.3f} ns")
+
+    # reference, the ring before it ever enters power-down
+    target, reference_edges, _ = clock_edges(run, trace, reference_start, reference_end)
 
     # cycles after the release
     edges = crossings(trace.time, clock, level)
     edges = edges[edges > release]
     rates = 1 / np.diff(edges)
     if rates.size == 0:
-        raise MeasureError("wake_pd.raw: the ring does not restart after the release")
+        raise MeasureError(f"{trace.source}: the ring does not restart after the release")
     outside = np.nonzero(np.abs(rates - target) > SETTLE_BAND * target)[0]
     first = outside[-1] + 1 if outside.size else 0
     if first == rates.size:
-        raise MeasureError(f"wake_pd.raw: the last cycle is {rates[-1] / target * 100 - 100:+.2f} % "
+        raise MeasureError(f"{trace.source}: the last cycle is {rates[-1] / target * 100 - 100:+.2f} % "
                            "from the reference, so the ring never settles")
     if rates.size - first < LEAST_SETTLED_CYCLES:
-        raise MeasureError(f"wake_pd.raw: only {rates.size - first} cycles follow the settling point, "
+        raise MeasureError(f"{trace.source}: only {rates.size - first} cycles follow the settling point, "
                            f"fewer than {LEAST_SETTLED_CYCLES}")
 
+    # An ideal clock restarted at once at the final frequency rises at the release itself, so
+    # edge k after the release is cycle k - 1 of that clock.
+    phase = (edges.size - 1) - target * (edges[-1] - release)
+    peak = int(np.argmax(rates))
     worst = np.max(np.abs(rates[first:] / target - 1)) * 100
-    result.note(f"release at {release * 1e9:.3f} ns, first edge {(edges[0] - release) * 1e9:.3f} ns later")
-    result.note(f"settled from cycle {first} of {rates.size}, worst {worst:.3f} % after it")
-    result.figure("settle_ns", (edges[first] - release) * 1e9)
+    return {
+        "f_mhz": target / 1e6,
+        "reference_cycles": len(reference_edges) - 1,
+        "entry_ns": entry * 1e9,
+        "release_ns": release * 1e9,
+        "cycles": rates.size,
+        "settled_from": first,
+        "worst_pct": worst,
+        "first_edge_ns": (edges[0] - release) * 1e9,
+        "settle_ns": (edges[first] - release) * 1e9,
+        "peak": rates[peak] / target,
+        "peak_cycle": peak + 1,
+        "phase_cycles": phase,
+    }
+
+
+def wake(run, reference_start, reference_end):
+    result = Result()
+    inputs = {}
+    for label, input_level in WAKE_INPUTS:
+        vin = input_level(run.vdd)
+        found = wake_input(run, label, vin, reference_start, reference_end)
+        inputs[label] = found
+        result.note(f"{label} input {vin:.3f} V: reference {found['f_mhz']:.4f} MHz over "
+                    f"{found['reference_cycles']} cycles, power-down from {found['entry_ns']:.3f} ns "
+                    f"to {found['release_ns']:.3f} ns")
+        result.note(f"{label} input {vin:.3f} V: settled from cycle {found['settled_from']} of "
+                    f"{found['cycles']}, worst {found['worst_pct']:.3f} % after it")
+
+    for label, found in inputs.items():
+        for name in ("f_mhz", "first_edge_ns", "settle_ns", "peak", "peak_cycle", "phase_cycles"):
+            result.figure(f"{label}_{name}", found[name])
+
+    # the locked row keeps its figure at 0.6 V
+    result.figure("settle_ns", inputs["mid"]["settle_ns"])
+    worst = max(inputs, key=lambda label: abs(inputs[label]["phase_cycles"]))
+    result.note(f"largest phase at the {worst} input")
+    result.figure("phase_cycles", abs(inputs[worst]["phase_cycles"]))
     return result
 
 

@@ -50,15 +50,37 @@ DEADBAND = {
     "deadband_gap": {"base": 300e6, "gains": [20e6, 62.5e6, 20e6, 20e6] + [250e6] * 6},
 }
 
-WAKE = {"rate": 250e6, "high": 1e-9, "stop": 600e-9, "reference_start": 100e-9,
-        "first_release": 20e-9, "entry": 120.3e-9, "release": 200e-9, "delay": 2.5e-9}
+# One run for each input: released, a reference stretch, power-down from the running ring, released
+# again. Each input has its own final rate, a delay to the first edge and a list of cycle rates over
+# the final one before it runs at that rate.
+WAKE = {"high": 1e-9, "stop": 600e-9, "first_release": 20e-9, "reference_start": 100e-9,
+        "reference_end": 250e-9, "entry": 250.3e-9, "release": 300e-9,
+        "rates": {"low": 100e6, "mid": 250e6, "top": 400e6},
+        "inputs": {"low": 0.05, "mid": 0.6, "top": VDD - 0.15}}
+WAKE_RAMP = [2.0, 1.6, 1.2, 1.05, 1.004, 0.998, 1.001]
 WAKE_RUNS = {
-    "wake_ramp": {"ramp": [0.70, 0.85, 0.93, 0.97, 0.985, 0.995, 1.015, 1.004, 0.998, 1.001],
-                  "settled": 7},
-    "wake_inverted": {"ramp": [0.70, 0.85, 0.93, 0.97, 0.985, 0.995, 1.015, 1.004, 0.998, 1.001],
-                      "settled": 7, "inverted": True},
-    "wake_never": {"ramp": [0.70, 0.85, 0.93], "final": 0.97},
-    "wake_late": {"ramp": [0.90] * 80, "tail": 3},
+    # first edge 14 ns, 5 ns and 3 ns after the release, peak in the first or third cycle
+    "wake_ramp": {"low": {"delay": 14e-9, "ramp": WAKE_RAMP},
+                  "mid": {"delay": 5e-9, "ramp": [1.3, 1.45, 1.5, 1.2, 1.1, 0.995, 1.02, 1.0005]},
+                  "top": {"delay": 3e-9, "ramp": [1.2, 1.1, 1.0]}},
+    "wake_inverted": {"inverted": True,
+                      "low": {"delay": 14e-9, "ramp": WAKE_RAMP},
+                      "mid": {"delay": 5e-9, "ramp": [1.3, 1.45, 1.5, 1.2, 1.1, 0.995, 1.02, 1.0005]},
+                      "top": {"delay": 3e-9, "ramp": [1.2, 1.1, 1.0]}},
+    # the largest phase is a loss at the low input in one case and a gain at the top input in the other
+    "wake_lag": {"low": {"delay": 25e-9, "ramp": [1.5, 1.2]},
+                 "mid": {"delay": 4e-9, "ramp": [1.5, 1.4, 1.2]},
+                 "top": {"delay": 2e-9, "ramp": [1.8, 1.6, 1.4, 1.2]}},
+    "wake_lead": {"low": {"delay": 8e-9, "ramp": [1.5, 1.2]},
+                  "mid": {"delay": 6e-9, "ramp": [1.5, 1.4, 1.2]},
+                  "top": {"delay": 2e-9, "ramp": [2.2, 2.0, 1.8, 1.6, 1.4, 1.2]}},
+    "wake_never": {"low": {"delay": 14e-9, "ramp": WAKE_RAMP},
+                   "mid": {"delay": 5e-9, "ramp": [1.3, 1.2], "final": 0.97},
+                   "top": {"delay": 3e-9, "ramp": [1.2, 1.1]}},
+    # the run ends three cycles after the mid input settles
+    "wake_late": {"low": {"delay": 14e-9, "ramp": WAKE_RAMP},
+                  "mid": {"delay": 5e-9, "ramp": [0.9] * 60, "tail": 3},
+                  "top": {"delay": 3e-9, "ramp": [1.2, 1.1]}},
 }
 
 PD = {"stop": 300e-9, "start": 200e-9, "end": 300e-9, "spike_half": 1e-9}
@@ -219,19 +241,25 @@ def sweep_levels(truth, vdd, extras=True):
     return sorted(points)
 
 
-def wake_edges(run):
-    """Rising edges after the release of the power-down run."""
-    rate = WAKE["rate"]
-    first = WAKE["release"] + WAKE["delay"]
-    if "tail" in run:
-        periods = [1 / (rate * ratio) for ratio in run["ramp"]] + [1 / rate] * run["tail"]
+def wake_edges(run, label):
+    """Rising edges after the release of one input's run."""
+    wake = run[label]
+    rate = WAKE["rates"][label]
+    periods = [1 / (rate * ratio) for ratio in wake["ramp"]]
+    if "tail" in wake:
+        periods += [1 / rate] * wake["tail"]
     else:
-        ramp = run["ramp"]
-        final = run.get("final", 1.0)
-        count = int((WAKE["stop"] - first) * rate * 1.2)
-        periods = [1 / (rate * ratio) for ratio in ramp] + [1 / (rate * final)] * count
-    edges = first + np.concatenate(([0.0], np.cumsum(periods)))
-    return edges
+        count = int((WAKE["stop"] - WAKE["release"]) * rate * 1.2)
+        periods += [1 / (rate * wake.get("final", 1.0))] * count
+    return WAKE["release"] + wake["delay"] + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def wake_phase(run, label):
+    """Phase at the end against a clock that rises at the release: each ramp cycle gains
+    1 - 1/ratio of a cycle, and the delay to the first edge loses rate * delay."""
+    wake = run[label]
+    gained = sum(1 - 1 / ratio for ratio in wake["ramp"])
+    return gained - WAKE["rates"][label] * wake["delay"]
 
 
 def handover_truth(vin):
@@ -357,33 +385,25 @@ def pd_edge(points, when, rising):
 
 
 def wake_cases():
-    rate, high, stop = WAKE["rate"], WAKE["high"], WAKE["stop"]
-    variables = [("time", "time"), ("v(clk)", "voltage"), ("v(pd)", "voltage")]
-    running = WAKE["first_release"] + 2e-9 + np.arange(int(stop * rate)) / rate
-
+    high, stop = WAKE["high"], WAKE["stop"]
+    variables = [("time", "time"), ("v(clk)", "voltage"), ("v(pd)", "voltage"), ("v(src)", "voltage")]
     for case, run in WAKE_RUNS.items():
         flip = inverted if run.get("inverted") else (lambda wave: wave)
-
-        # reference run, released once
-        pd = [(0.0, VDD)]
-        pd_edge(pd, WAKE["first_release"], rising=False)
-        pd.append((stop, 0.0))
-        clock = clock_points(square_edges(running[running < stop - high], high), stop)
-        grid, (clk, enable) = merge(flip(clock), tuple(np.array(pd).T))
-        write_raw(target(case, "wake_ref.raw"), case, variables, [grid, clk, enable])
-
-        # power-down run: released, entered from the running ring, released again
-        pd = [(0.0, VDD)]
-        pd_edge(pd, WAKE["first_release"], rising=False)
-        pd_edge(pd, WAKE["entry"], rising=True)
-        pd_edge(pd, WAKE["release"], rising=False)
-        pd.append((stop, 0.0))
-        before = running[running < WAKE["entry"] - high]
-        after = wake_edges(run)
-        after = after[after < stop - high]
-        clock = clock_points(square_edges(np.concatenate((before, after)), high), stop)
-        grid, (clk, enable) = merge(flip(clock), tuple(np.array(pd).T))
-        write_raw(target(case, "wake_pd.raw"), case, variables, [grid, clk, enable])
+        for label, rate in WAKE["rates"].items():
+            # released, entered from the running ring, released again
+            pd = [(0.0, VDD)]
+            pd_edge(pd, WAKE["first_release"], rising=False)
+            pd_edge(pd, WAKE["entry"], rising=True)
+            pd_edge(pd, WAKE["release"], rising=False)
+            pd.append((stop, 0.0))
+            before = WAKE["first_release"] + 2e-9 + np.arange(int(stop * rate)) / rate
+            before = before[before < WAKE["entry"] - high]
+            after = wake_edges(run, label)
+            after = after[after < stop - high]
+            clock = clock_points(square_edges(np.concatenate((before, after)), high), stop)
+            grid, (clk, enable) = merge(flip(clock), tuple(np.array(pd).T))
+            source = np.full(grid.size, WAKE["inputs"][label])
+            write_raw(target(case, f"wake_{label}.raw"), case, variables, [grid, clk, enable, source])
 
 
 def pd_cases():
