@@ -76,22 +76,27 @@ FIT_SCRIPT = """
 import sys
 import numpy as np
 sys.path.insert(0, {root!r})
-from tintune_model import equations, fit
+from tintune_model import equations, fit, parameters
 vin = np.arange(0, 1.2001, 0.005)
 paths = {paths!r}
 r3 = equations.path_r3(vin, paths)
 r1 = equations.path_r1(vin, paths)
 fitted, _ = fit.converter(vin, r3 + r1, 1.8e-6, r1 / (r1 + r3))
 print(repr(fitted["i_r1_max"]), repr(fitted["c_r1"]))
+values = dict.fromkeys(parameters.NAMES, 1.0)
+values.update(fitted)
+parameters.write({path!r}, values)
+print(open({path!r}).read())
 """
 
 
-def test_clip_parameters_follow_no_numerical_library():
-    # the same data fitted under two OpenBLAS kernels gives the same R1 clip parameters to the last bit
+def test_clip_parameters_follow_no_numerical_library(tmp_path):
+    # the same data fitted under two OpenBLAS kernels gives the same R1 clip parameters to the last
+    # bit, and the same parameter file
     paths = dict(PATHS, **{key: value for key, value in BENT.items()})
-    script = FIT_SCRIPT.format(root=str(ROOT), paths=paths)
     printed = []
     for kernel in ("Haswell", "Prescott"):
+        script = FIT_SCRIPT.format(root=str(ROOT), paths=paths, path=str(tmp_path / f"{kernel}.params"))
         environment = dict(os.environ, OPENBLAS_CORETYPE=kernel)
         done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, env=environment)
         assert done.returncode == 0, done.stderr

@@ -140,9 +140,11 @@ def read_fitted(path, corner, vdd):
 
 
 def write(path, values, comment=()):
+    # Six digits, because the clipped paths' fits agree only to about eight between OpenBLAS kernels,
+    # and the same DC run must give the same file on every machine.
     lines = [f"# {line}" for line in comment]
     for name, unit, *_ in PARAMETERS:
-        lines.append(f"{name} = {values[name]:.9g}" + (f"  # {unit}" if unit else ""))
+        lines.append(f"{name} = {values[name]:.6g}" + (f"  # {unit}" if unit else ""))
     Path(path).write_text("\n".join(lines) + "\n")
 
 

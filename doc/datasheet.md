@@ -188,10 +188,13 @@ Fitted parameters of the same run (the `tintune.params` file that the agreement 
 The wake time constant is set so that the model settles to 1 % when the core does. The model does not
 show the overshoot. The R1 path does not clip inside 0 V to VDD at any corner (its slope at VDD is
 still 0.68 to 0.77 of its peak in the converter's DC run), so i_r1_max and c_r1 only shape the slow
-bend near the top and the fit does not pin them down: refitted from the same DC runs of this `.ci/run`
-with OpenBLAS forced to its Haswell kernels, they come out at 56.0 µA and 0.019 µA at tt (35.8 µA and
-0.39 µA at ss_hot, 33.2 µA and 0.43 µA at ff_hot) with the same fit error, and every other parameter
-is unchanged to four digits. Read them as one bend, not as a clip current. The split between k_ctl and c_sw is loosely set at every corner (c_sw
+bend near the top. In the fit of this `.ci/run` they were left free and followed the OpenBLAS kernel
+(56.0 µA and 0.019 µA at tt with the Haswell kernels, against the 44.6 µA and 0.949 µA in the table).
+The fit now sets the clip current and knee of a path from the bend of its data wherever the path's
+slope at VDD stays above half its peak, and fits the other three terms. From the DC run of
+`signoff sim signoff/tintune.toml agreement --corner tt` this gives i_r1_max = 19.77 µA and
+c_r1 = 0.894 µA under every kernel tried, with an agreement error of 0.79 %. Read them as one bend, not
+as a clip current. The split between k_ctl and c_sw is loosely set at every corner (c_sw
 falls to zero at ss_cold) because f follows I_ctl almost in proportion, so only the supply current that
 they give together is meaningful. Supply pushing and mismatch are not modelled.
 

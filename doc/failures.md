@@ -164,5 +164,15 @@ after the CI run gave the same error (0.77 %) but i_r1_max = 56.0 µA and c_r1 =
 last digit. The difference came from OpenBLAS: the shell set `OPENBLAS_CORETYPE=Haswell` and the CI's
 empty environment did not, and refitting the same data under each setting reproduces both results. The
 R1 path does not clip inside 0 V to VDD, so its clip current and clip knee lie in a flat valley of the
-fit. The fit is left as it is; the datasheet says that the two figures are not determined. A fit that
-fixes the clip where the path does not reach it would make them reproducible.
+fit. The fit now decides from the data whether a path reaches its clip. Where the path's slope at the top
+of the sweep is still above half its peak, the middle of the clip lies beyond the sweep, and the clip
+current and knee are set from the bend of the data instead of being fitted: the peak slope and the slope
+shares at the top and halfway down to it give the knee, and the top point on the curve gives the clip
+current. Only the gain, the turn-on and its knee are then fitted. Refitted from the converter's DC run of
+`signoff sim signoff/tintune.toml agreement --corner tt` under the Haswell, Prescott, Sandybridge and
+Nehalem kernels, the R1 slope at VDD is 0.70 of its peak, and every kernel gives i_r1_max = 19.77 µA and
+c_r1 = 0.894 µA, where the old fit gave 56.0 µA and 0.019 µA (Haswell) or 48.6 µA and 1.00 µA
+(Prescott) from the same data. The R3 path clips and is still fitted in full, and its clip terms agree
+only to about eight digits between kernels, so parameter files are written with six. The converter fit
+error is 0.83 % of the control current against 0.81 % before, and the agreement error of that run is
+0.79 % at tt (0.77 % in the `.ci/run` of commit 54b42eb).
