@@ -330,6 +330,11 @@ def test_wake_never_settles(capsys, tmp_path):
     assert "wake_mid.raw" in error and "never settles" in error
 
 
+def test_wake_entered_from_a_stopped_ring_fails(capsys, tmp_path):
+    error = fails(capsys, "wake", folder(tmp_path, "wake_stopped"), *WAKE_OPTIONS)
+    assert "wake_mid.raw" in error and "stopped" in error
+
+
 def test_wake_ends_before_settling(capsys, tmp_path):
     error = fails(capsys, "wake", folder(tmp_path, "wake_late"), *WAKE_OPTIONS)
     assert "fewer than 4" in error

@@ -126,8 +126,14 @@ def wake_input(run, label, vin, reference_start, reference_end):
     # reference, the ring before it ever enters power-down
     target, reference_edges, _ = clock_edges(run, trace, reference_start, reference_end)
 
-    # cycles after the release
+    # power-down entered from the running ring
     edges = crossings(trace.time, clock, level)
+    before = edges[edges < entry]
+    if entry - before[-1] > 2 / target:
+        raise MeasureError(f"{trace.source}: the last rising clk edge comes {(entry - before[-1]) * 1e9:.3f} ns "
+                           "before power-down is entered, so the ring has stopped by then")
+
+    # cycles after the release
     edges = edges[edges > release]
     rates = 1 / np.diff(edges)
     if rates.size == 0:

@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -24,6 +25,15 @@ STAGES = 5
 VIN_TOLERANCE = 1e-6
 CONTRIBUTION_SLACK = 0.01
 WHITE_SHARE = 0.5
+
+# record
+OFFSETS = (100e3, 1e6, 10e6)
+BAND = (1e6, 100e6)
+WHITE_AT = 20e6
+CONTRIBUTION_AT = 1e6
+CONTRIBUTORS = 3
+BLOCKS = {"xbias": "ring bias", "xconverter": "converter", "xreference": "reference",
+          "xsource": "VIN source"}
 
 # total noise of one device in ngspice's contribution names, e.g. onoise_n.xbias.xdiode.nsg13_lv_nmos
 DEVICE_TOTAL = re.compile(r"onoise_[a-z]\.(.+)\.(nsg13_lv_[np]mos|nr1|r1)")
@@ -204,15 +214,6 @@ def integrated_jitter(frequency, frequency_power, rate, low, high):
     return float(np.sqrt(power_law_integral(frequency, phase_power, low, high)) / (2 * np.pi * rate))
 
 
-OFFSETS = (100e3, 1e6, 10e6)
-BAND = (1e6, 100e6)
-WHITE_AT = 20e6
-CONTRIBUTION_AT = 1e6
-CONTRIBUTORS = 3
-BLOCKS = {"xbias": "ring bias", "xconverter": "converter", "xreference": "reference",
-          "xsource": "VIN source"}
-
-
 # bench copy of the ring bias
 def devices(path, subcircuit):
     """Model and sizes of every instance in one subcircuit, by instance name."""
@@ -257,9 +258,11 @@ def model_parameters(folder, corner):
 
 # runs
 def run_corner(corner, folder):
-    """The noise bench at one corner, on one thread, in its own folder."""
+    """The noise bench at one corner, on one thread, in its own folder, emptied first."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
     kit = spice.kit_folder()
     spiceinit = ["set num_threads=1"]
     spiceinit += [f"osdi {kit / 'osdi'}/{model}.osdi" for model in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]

@@ -77,6 +77,10 @@ WAKE_RUNS = {
     "wake_never": {"low": {"delay": 14e-9, "ramp": WAKE_RAMP},
                    "mid": {"delay": 5e-9, "ramp": [1.3, 1.2], "final": 0.97},
                    "top": {"delay": 3e-9, "ramp": [1.2, 1.1]}},
+    # the mid input's ring stops 50 ns before power-down is entered
+    "wake_stopped": {"low": {"delay": 14e-9, "ramp": WAKE_RAMP},
+                     "mid": {"delay": 5e-9, "ramp": [1.3, 1.2], "stops": 200e-9},
+                     "top": {"delay": 3e-9, "ramp": [1.2, 1.1]}},
     # the run ends three cycles after the mid input settles
     "wake_late": {"low": {"delay": 14e-9, "ramp": WAKE_RAMP},
                   "mid": {"delay": 5e-9, "ramp": [0.9] * 60, "tail": 3},
@@ -397,7 +401,7 @@ def wake_cases():
             pd_edge(pd, WAKE["release"], rising=False)
             pd.append((stop, 0.0))
             before = WAKE["first_release"] + 2e-9 + np.arange(int(stop * rate)) / rate
-            before = before[before < WAKE["entry"] - high]
+            before = before[before < run[label].get("stops", WAKE["entry"]) - high]
             after = wake_edges(run, label)
             after = after[after < stop - high]
             clock = clock_points(square_edges(np.concatenate((before, after)), high), stop)
