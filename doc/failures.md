@@ -174,5 +174,6 @@ Nehalem kernels, the R1 slope at VDD is 0.70 of its peak, and every kernel gives
 c_r1 = 0.894 µA, where the old fit gave 56.0 µA and 0.019 µA (Haswell) or 48.6 µA and 1.00 µA
 (Prescott) from the same data. The R3 path clips and is still fitted in full, and its clip terms agree
 only to about eight digits between kernels, so parameter files are written with six. The converter fit
-error is 0.83 % of the control current against 0.81 % before, and the agreement error of that run is
-0.79 % at tt (0.77 % in the `.ci/run` of commit 54b42eb).
+error is 0.83 % of the control current against 0.81 % before. The agreement error of that run is
+0.79 % at tt, and 1.20 % at ff_hot with i_r1_max = 27.3 µA and c_r1 = 1.13 µA (`--corner ff_hot`),
+against 0.77 % and 1.18 % in the `.ci/run` of commit 54b42eb.
