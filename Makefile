@@ -40,8 +40,8 @@ handover-worst:
 
 # ngspice analysis time of every run of the last signoff run, in seconds (the agreement bench's
 # runs sit one folder deeper, named converter, core, model and circuit)
-# A deck prints rusage time after each analysis, because a reset clears the count, so every line of
-# a run is added up.
+# A deck that resets between analyses prints rusage time after each one, because a reset clears the
+# count, and every line of a run is added up. A deck without a reset prints it once, at its end.
 cpu:
 	@logs=$$(find build/signoff -path '*/spec/*' -name run.log 2>/dev/null | sort); \
 	test -n "$$logs" || { echo "cpu: no run logs under build/signoff" >&2; exit 1; }; \
@@ -49,9 +49,14 @@ cpu:
 		END { for (file in total) printf "%s %.2f (%d analyses)\n", file, total[file], count[file] }' $$logs | \
 		sort | sed -E 's|build/signoff/([^/]*)/spec/(.*)/run.log |\1 \2 |'
 
-# typical tuning sweep, the main job
+# typical tuning sweep, the main job, with the frequency at each of its thirteen levels and the gain
+# between the even ones from the post's log
+SWEEP_RUN = build/signoff/tintune.sim.sweep/spec/sweep/$(CORNER)
 sweep: layout
 	$(SIGNOFF) sim signoff/tintune.toml sweep --corner $(CORNER)
+	@test -s $(SWEEP_RUN)/post.log || { echo "sweep: no $(SWEEP_RUN)/post.log" >&2; exit 1; }
+	@echo "Tuning at $(CORNER), extracted core ($(SWEEP_RUN)/post.log):"
+	@grep -E '^(point|gain) ' $(SWEEP_RUN)/post.log
 
 # one bench at one corner: make bench BENCH=wake CORNER=ss_cold
 bench: layout

@@ -195,6 +195,12 @@ Run the main job, the tuning sweep at the typical corner:
 
     make sweep
 
+It redraws the layout, runs the sweep bench on the extracted core and prints the frequency at each of
+the thirteen levels and the gain between the eleven even ones. The run takes about five minutes (290 s
+on the project machine with other runs beside it, 286 s of it ngspice analysis time). Its deck, raw
+file and logs stay in `build/signoff/tintune.sim.sweep/spec/sweep/tt/`, and signoff's table of its rows
+in `build/signoff/tintune.sim.sweep/spec/table.md`. `make sweep CORNER=ss_cold` runs another corner.
+
 Run the tests (the measurement, model and rule tests, the layout, our own rule script on it, then
 `signoff run` on every configuration in `signoff/`):
 
@@ -207,7 +213,7 @@ Run the tests (the measurement, model and rule tests, the layout, our own rule s
 | `make rules` | measures LU.b and the wide-metal spacing on the layout (SG13G2 Layout Rules, sections 7.2, 5.16, 5.17 and 5.25) |
 | `make bench BENCH=wake CORNER=ss_cold` | runs one bench at one corner |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
-| `make cpu` | lists the ngspice analysis time of every run of the last sign-off run |
+| `make cpu` | lists the ngspice analysis time of every run of the last sign-off run, with every analysis of a deck added up |
 | `make handover-worst` | prints the window edges of the worst handover mismatch sample of the last sign-off run |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (doc/crossings.md) |
 | `make tuning-record` | the model's tuning curve in 5 mV steps at each corner ([record](doc/tuning-record.md)) |
