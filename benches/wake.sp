@@ -6,9 +6,9 @@
 
 * pd falls at 20 ns, rises from the running ring and falls again at a fixed release time
 * The clock before the entry is the reference, a run that has never entered power-down.
-* The first edge after the release depends on the hold (at 0.05 V and tt, 32.1 ns after 40 ns,
-* 28.2 ns after 100 ns, 28.0 ns after 300 ns and 24.7 ns from the operating point), so wake figures
-* are only compared at the same hold.
+* The first edge after the release depends on the hold. signoff sim of this deck at tt, 0.05 V,
+* extracted core gave 32.1 ns after 40 ns, 28.2 ns after 100 ns, 28.0 ns after 300 ns and 24.7 ns
+* from the operating point, so wake figures are only compared at the same hold.
 .param vin=0.05 release=350n hold=100n
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
