@@ -21,25 +21,42 @@ signoff: layout model
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# window edges of the handover mismatch sample with the smallest slope ratio, from the last signoff run
+# window edges of the handover mismatch sample with the smallest slope ratio at each sampled corner,
+# from the last signoff run
 SAMPLES := build/signoff/tintune/spec/handover
 handover-worst:
-	@worst=$$(grep -H '^slope_ratio = ' $(SAMPLES)/tt_sample_*/post.log 2>/dev/null | \
-		sort -t= -k2 -g | head -n 1 | cut -d: -f1); \
-	test -n "$$worst" || { echo "handover-worst: no mismatch samples under $(SAMPLES)" >&2; exit 1; }; \
-	echo "Handover mismatch sample with the smallest slope ratio ($$(basename $$(dirname $$worst))):"; \
-	grep ' = ' $$worst
+	@corners=$$(ls -d $(SAMPLES)/*_sample_* 2>/dev/null | sed -E 's|.*/(.*)_sample_[^/]*$$|\1|' | sort -u); \
+	test -n "$$corners" || { echo "handover-worst: no mismatch samples under $(SAMPLES)" >&2; exit 1; }; \
+	for corner in $$corners; do \
+		samples=$$(ls -d $(SAMPLES)/$${corner}_sample_* | wc -l); \
+		found=$$(grep -l '^slope_ratio = ' $(SAMPLES)/$${corner}_sample_*/post.log 2>/dev/null | wc -l); \
+		test "$$found" -eq "$$samples" || \
+			{ echo "handover-worst: $$found of $$samples $$corner samples give a slope ratio" >&2; exit 1; }; \
+		worst=$$(grep -H '^slope_ratio = ' $(SAMPLES)/$${corner}_sample_*/post.log | \
+			sort -t= -k2 -g | head -n 1 | cut -d: -f1); \
+		echo "Handover mismatch sample with the smallest slope ratio at $$corner ($$(basename $$(dirname $$worst))):"; \
+		grep ' = ' $$worst; \
+	done
 
 # ngspice analysis time of every run of the last signoff run, in seconds (the agreement bench's
 # runs sit one folder deeper, named converter, core, model and circuit)
+# A deck that resets between analyses prints rusage time after each one, because a reset clears the
+# count, and every line of a run is added up. A deck without a reset prints it once, at its end.
 cpu:
 	@logs=$$(find build/signoff -path '*/spec/*' -name run.log 2>/dev/null | sort); \
 	test -n "$$logs" || { echo "cpu: no run logs under build/signoff" >&2; exit 1; }; \
-	grep -H 'Total analysis time' $$logs | sed -E 's|build/signoff/([^/]*)/spec/(.*)/run.log:.*= *|\1 \2 |'
+	awk '/Total analysis time/ { total[FILENAME] += $$NF; count[FILENAME]++ } \
+		END { for (file in total) printf "%s %.2f (%d analyses)\n", file, total[file], count[file] }' $$logs | \
+		sort | sed -E 's|build/signoff/([^/]*)/spec/(.*)/run.log |\1 \2 |'
 
-# typical tuning sweep, the main job
+# typical tuning sweep, the main job, with the frequency at each of its thirteen levels and the gain
+# between the even ones from the post's log
+SWEEP_RUN = build/signoff/tintune.sim.sweep/spec/sweep/$(CORNER)
 sweep: layout
 	$(SIGNOFF) sim signoff/tintune.toml sweep --corner $(CORNER)
+	@test -s $(SWEEP_RUN)/post.log || { echo "sweep: no $(SWEEP_RUN)/post.log" >&2; exit 1; }
+	@echo "Tuning at $(CORNER), extracted core ($(SWEEP_RUN)/post.log):"
+	@grep -E '^(point|gain) ' $(SWEEP_RUN)/post.log
 
 # one bench at one corner: make bench BENCH=wake CORNER=ss_cold
 bench: layout
@@ -59,7 +76,7 @@ PARAMS ?= build/signoff/tintune/spec/agreement
 
 # jitter estimate at VIN = 0.6 V from .noise of the ring's bias and the fitted ring law (doc/noise.md)
 noise:
-	$(PYTHON) doc/noise.py --params $(PARAMS)
+	$(PYTHON) -m tintune_model noise --params $(PARAMS) --record doc/noise.md --work build/noise
 
 # the drawn core, from the kit's Magic device generators
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
