@@ -147,9 +147,9 @@ def wake_input(run, label, vin, reference_start, reference_end):
         raise MeasureError(f"{trace.source}: only {rates.size - first} cycles follow the settling point, "
                            f"fewer than {LEAST_SETTLED_CYCLES}")
 
-    # An ideal clock restarted at once at the final frequency rises at the release itself, so
-    # edge k after the release is cycle k - 1 of that clock.
-    phase = (edges.size - 1) - target * (edges[-1] - release)
+    # An ideal clock restarted at once at the final frequency completes its first cycle one period
+    # after the release, so edge k after the release ends its cycle k.
+    phase = edges.size - target * (edges[-1] - release)
     peak = int(np.argmax(rates))
     worst = np.max(np.abs(rates[first:] / target - 1)) * 100
     return {

@@ -68,7 +68,7 @@ WAKE_RUNS = {
                       "mid": {"delay": 5e-9, "ramp": [1.3, 1.45, 1.5, 1.2, 1.1, 0.995, 1.02, 1.0005]},
                       "top": {"delay": 3e-9, "ramp": [1.2, 1.1, 1.0]}},
     # the largest phase is a loss at the low input in one case and a gain at the top input in the other
-    "wake_lag": {"low": {"delay": 25e-9, "ramp": [1.5, 1.2]},
+    "wake_lag": {"low": {"delay": 35e-9, "ramp": [1.5, 1.2]},
                  "mid": {"delay": 4e-9, "ramp": [1.5, 1.4, 1.2]},
                  "top": {"delay": 2e-9, "ramp": [1.8, 1.6, 1.4, 1.2]}},
     "wake_lead": {"low": {"delay": 8e-9, "ramp": [1.5, 1.2]},
@@ -259,11 +259,11 @@ def wake_edges(run, label):
 
 
 def wake_phase(run, label):
-    """Phase at the end against a clock that rises at the release: each ramp cycle gains
-    1 - 1/ratio of a cycle, and the delay to the first edge loses rate * delay."""
+    """Phase at the end against a clock that first rises one period after the release: each ramp
+    cycle gains 1 - 1/ratio of a cycle, and the delay to the first edge loses rate * delay - 1."""
     wake = run[label]
     gained = sum(1 - 1 / ratio for ratio in wake["ramp"])
-    return gained - WAKE["rates"][label] * wake["delay"]
+    return 1 + gained - WAKE["rates"][label] * wake["delay"]
 
 
 def handover_truth(vin):
