@@ -7,8 +7,9 @@ xinvn pd_b pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * summing diode and output copy
 * Wide with L = 0.5 um keeps Vsg below 0.47 V at 30 uA at ss, 0 C, so the clip level stays high.
-xmd ndio ndio vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8
-xmo nout ndio vdd vdd sg13_lv_pmos w=80u l=0.5u ng=8 ; ratio 1 to the diode
+* The copy is 11 to 9 against the diode in the same gate area, so the ndio load at wake is unchanged.
+xmd ndio ndio vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8
+xmo nout ndio vdd vdd sg13_lv_pmos w=88u l=0.5u ng=8 ; 1.22 times the diode, lifts the top above 250 MHz at ss, 0 C with the stronger ring switches
 xso iconv pd nout vdd sg13_lv_pmos w=4u l=0.13u ; narrow off switch in front of the wide copy, its drop is in the ictl headroom
 
 * diode gate to vdd in power-down
@@ -16,10 +17,9 @@ xso iconv pd nout vdd sg13_lv_pmos w=4u l=0.13u ; narrow off switch in front of 
 xmoff ndio pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, only holds the node
 
 * R1 follower
-xmn1 ndio vin n1 vss sg13_lv_nmos w=4u l=0.5u ; Vgs near 0.45 V at the top of the range, so R1 takes over after R3 and Vds_sat stays under 0.1 V
-xr1a n1 r1b vss rppd w=0.5u l=25u ; R1 = 3 x 50 squares, about 40 kOhm
-xr1b r1b r1c vss rppd w=0.5u l=25u
-xr1c r1c s1 vss rppd w=0.5u l=25u
+xmn1 ndio vin n1 vss sg13_lv_nmos w=1.5u l=2u ; long and narrow, so R1 turns on late and gradually and the sum of the paths has no gain peak
+xr1a n1 r1b vss rppd w=0.5u l=25u ; R1 = 2 x 50 squares, about 27 kOhm, steeper than R3 where it carries the top alone
+xr1b r1b s1 vss rppd w=0.5u l=25u
 xs1 s1 pd_b vss vss sg13_lv_nmos w=4u l=0.13u ; leg switch at the ground end, about 10 mV at 20 uA
 
 * R2 follower lifts VIN by Vsg2
@@ -33,8 +33,8 @@ xmp1 s2 vin n2 n2 sg13_lv_pmos w=20u l=1u ng=2 ; bulk on its source, long and at
 xs2 s2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; drain side of MP1, its drop is harmless
 
 * R3 follower on the lifted node
-xmn3 ndio n2 n3 vss sg13_lv_nmos w=2u l=1u ng=1 ; narrow, so its Vgs cancels most of the lift and R3 gives only 3 to 5 uA at VIN = 0.05 V
-xr3a n3 r3b vss rppd w=0.5u l=25u ; R3 equal to R1
+xmn3 ndio n2 n3 vss sg13_lv_nmos w=2.5u l=1u ng=1 ; narrow, so its Vgs cancels most of the lift, and wide enough that the bottom step keeps half the peak gain
+xr3a n3 r3b vss rppd w=0.5u l=25u ; R3 = 3 x 50 squares, about 40 kOhm
 xr3b r3b r3c vss rppd w=0.5u l=25u
 xr3c r3c s3 vss rppd w=0.5u l=25u
 xs3 s3 pd_b vss vss sg13_lv_nmos w=4u l=0.13u ; as xs1

@@ -32,17 +32,17 @@ set devices {
 
     converter xinvp  p {pd_b pd vdd vdd}                  0.3   0.13 1
     converter xinvn  n {pd_b pd vss vss}                  0.15  0.13 1
-    converter xmd    p {ndio ndio vdd vdd}                80    0.5  8
-    converter xmo    p {nout ndio vdd vdd}                80    0.5  8
+    converter xmd    p {ndio ndio vdd vdd}                72    0.5  8
+    converter xmo    p {nout ndio vdd vdd}                88    0.5  8
     converter xso    p {iconv pd nout vdd}                4     0.13 1
     converter xmoff  p {ndio pd_b vdd vdd}                0.3   0.13 1
-    converter xmn1   n {ndio vin n1 vss}                  4     0.5  1
-    converter xr1    r {n1 r1b r1c s1}                    0.5   25   3
+    converter xmn1   n {ndio vin n1 vss}                  1.5   2    1
+    converter xr1    r {n1 r1b s1}                        0.5   25   2
     converter xs1    n {s1 pd_b vss vss}                  4     0.13 1
     converter xr2    r {vdd r2b r2c r2d r2e r2f n2}       0.5   25   6
     converter xmp1   p {s2 vin n2 n2}                     20    1    2
     converter xs2    n {s2 pd_b vss vss}                  1     0.13 1
-    converter xmn3   n {ndio n2 n3 vss}                   2     1    1
+    converter xmn3   n {ndio n2 n3 vss}                   2.5   1    1
     converter xr3    r {n3 r3b r3c s3}                    0.5   25   3
     converter xs3    n {s3 pd_b vss vss}                  4     0.13 1
     converter rdummy r {vss vss vss}                      0.5   25   2
@@ -59,7 +59,7 @@ set devices {
     ring xtop1       p {top1 pbias vdd vdd}               6     0.36 2
     ring xup1        p {ring1 ring5 middle1 vdd}          2     0.13 1
     ring xgate1      p {middle1 pd top1 vdd}              2     0.13 1
-    ring xdown1      n {ring1 ring5 bottom1 vss}          1     0.13 1
+    ring xdown1      n {ring1 ring5 bottom1 vss}          2     0.13 1
     ring xbottom1    n {bottom1 ictl vss vss}             3     0.36 2
     ring xclamp1     n {ring1 pd vss vss}                 0.15  0.13 1
     ring xholdtop1   p {top1 pd_b vdd vdd}                0.15  0.13 1
@@ -67,25 +67,25 @@ set devices {
     ring xholdbottom1 n {bottom1 pd vss vss}              0.15  0.13 1
     ring xtop2       p {top2 pbias vdd vdd}               6     0.36 2
     ring xup2        p {ring2 ring1 top2 vdd}             2     0.13 1
-    ring xdown2      n {ring2 ring1 bottom2 vss}          1     0.13 1
+    ring xdown2      n {ring2 ring1 bottom2 vss}          2     0.13 1
     ring xbottom2    n {bottom2 ictl vss vss}             3     0.36 2
     ring xclamp2     p {ring2 pd_b vdd vdd}               0.15  0.13 1
     ring xholdbottom2 n {bottom2 pd vss vss}              0.15  0.13 1
     ring xtop3       p {top3 pbias vdd vdd}               6     0.36 2
     ring xup3        p {out ring2 top3 vdd}               2     0.13 1
-    ring xdown3      n {out ring2 bottom3 vss}            1     0.13 1
+    ring xdown3      n {out ring2 bottom3 vss}            2     0.13 1
     ring xbottom3    n {bottom3 ictl vss vss}             3     0.36 2
     ring xclamp3     n {out pd vss vss}                   0.15  0.13 1
     ring xholdtop3   p {top3 pd_b vdd vdd}                0.15  0.13 1
     ring xtop4       p {top4 pbias vdd vdd}               6     0.36 2
     ring xup4        p {ring4 out top4 vdd}               2     0.13 1
-    ring xdown4      n {ring4 out bottom4 vss}            1     0.13 1
+    ring xdown4      n {ring4 out bottom4 vss}            2     0.13 1
     ring xbottom4    n {bottom4 ictl vss vss}             3     0.36 2
     ring xclamp4     p {ring4 pd_b vdd vdd}               0.15  0.13 1
     ring xholdbottom4 n {bottom4 pd vss vss}              0.15  0.13 1
     ring xtop5       p {top5 pbias vdd vdd}               6     0.36 2
     ring xup5        p {ring5 ring4 top5 vdd}             2     0.13 1
-    ring xdown5      n {ring5 ring4 bottom5 vss}          1     0.13 1
+    ring xdown5      n {ring5 ring4 bottom5 vss}          2     0.13 1
     ring xbottom5    n {bottom5 ictl vss vss}             3     0.36 2
     ring xclamp5     n {ring5 pd vss vss}                 0.15  0.13 1
     ring xholdtop5   p {top5 pd_b vdd vdd}                0.15  0.13 1
@@ -113,9 +113,9 @@ set floorplan(reference) {
     row p {well=vdd XMIP XMPDP XMPS XMPU XMPB XMP1 XMP2 XMPO}
 }
 set floorplan(converter) {
-    channel {{r1b} {r3b} {r2b} {r2d} {r2f} {s1} {s3} {vss}}
-    row r {rdummy xr1 xr3 xr2 xr2 xr2 xr1 xr3 xr2 xr2 xr3 xr2 xr1 rdummy}
-    channel {{vss} {r1c} {r3c} {r2c} {r2e} {vdd} {n1} {n3} {n2}}
+    channel {{r1b} {r3b} {r2b} {r2d} {r2f} {s3} {vss}}
+    row r {rdummy xr3 xr2 xr2 xr1 xr2 xr3 xr2 xr1 xr2 xr2 xr3 rdummy}
+    channel {{vss} {s1} {r3c} {r2c} {r2e} {vdd} {n1} {n3} {n2}}
     row n {xinvn xs2 xs1 xmn1 xmn3 xs3}
     channel {{s1} {s3} {n1} {n3} {pd_b} {pd} {vin} {s2} {n2} {ndio} {nout} {iconv}}
     row p {well=vdd xinvp xmoff xso

@@ -30,6 +30,71 @@ first written with its source and bulk pins swapped (`d g s b` read as `d g b s`
 then showed a constant 364 µA out of `iconv` at every VIN. The switch is now written with its source on
 the copy's drain and its bulk on vdd, and the output follows VIN.
 
+## Stretch rows
+
+**The top step lost its gain where R3 clipped.** `signoff sim` of the sweep on the extracted core gave a
+gain ratio of 0.454 at tt, 0.477 at ss_hot, 0.479 at ss_cold and 0.593 at ff_hot. At tt the smallest
+step was the top one (176 MHz/V) and the largest lay between 0.35 V and 0.45 V (387 MHz/V). A DC sweep
+of the converter schematic into the ring's input device shows why. R3 alone gives about 15 µA/V at the
+bottom, both paths together 35 µA/V from 0.45 V to 0.65 V, and R1 alone 20 µA/V at the top, where the
+ring also gives the fewest MHz per µA. MN1 (4 µm by 0.5 µm) still had 0.2 V of drain headroom at the top
+at tt and kept its follower slope of 0.77, so R1 itself did not clip there. We judged each converter
+change from this DC sweep and a ring law f = f_unit·I^α/(1 + I/i_sat) fitted to the extracted sweep of
+the same corner, which gave back the thirteen tt points within 0.2 MHz.
+
+**The ring's switches set the supply pushing at ss_cold.** The push bench gave 1.04 %/% at ss_cold. In
+a deck of our own with the extracted core, `ictl` fed by a fixed 17.5 µA and the converter and reference
+outputs cut off, the ring alone gave 0.65 %/% at ss_cold. The converter's current at VIN = 0.6 V rose by
+0.53 %/% with the supply in its DC sweep at ss_cold. Of that, 0.15 %/% comes from the output copy's
+drain voltage and the rest from the R3 path, because MP1 runs at low current there with `n2` only
+0.13 V below vdd. A stronger pull-up made the ring's pushing worse (0.82 %/% with the bias copy at
+1 µm length, 0.81 %/% with the starving PMOS doubled), while wider switches made it better, so it is the
+switches that are not fully on at ss, 0 °C, and not the bias.
+
+**First attempt: the converter alone (not built).** MN1 of 2 µm by 2 µm and R1 of two segments give
+0.542 at tt, 0.574 at ss_hot and 0.555 at ss_cold, estimated from the DC sweep and the fitted ring law.
+The converter's share of the pushing stays at 0.39 %/% at ss_cold, so the pushing row would still have
+been missed.
+
+**Second attempt: wider ring switches with the old converter.** In the fixed-current deck at ss_cold,
+doubling both switches gave 0.29 %/% for 25 % less frequency, the PMOS switch alone 0.50 %/% for 18 %
+less, and the NMOS switch alone (1 µm to 2 µm) 0.47 %/% for 11.6 % less. With the NMOS switch at 2 µm
+drawn, `signoff sim` of the sweep on the extracted core gave a gain ratio of 0.483, 0.501, 0.491 and
+0.653 and a top of 334.6, 263.0, 236.1 and 441.7 MHz (tt, ss_hot, ss_cold, ff_hot). The band_high row
+would then have failed at ss_cold.
+
+**Third attempt: the ring switches and a reshaped converter.** This is the design now. MN1 turns on
+later and more gradually, so the sum of the paths has no gain peak, and R1 is steeper where it carries
+the top alone. The output copy runs 1.22 times the diode in the same gate area (so `ndio` carries the
+same load at wake), which brings the top back above 250 MHz at ss_cold.
+
+| device | before | now |
+| --- | --- | --- |
+| xdown1 to xdown5 | 1 µm by 0.13 µm | 2 µm by 0.13 µm |
+| xmn1 | 4 µm by 0.5 µm | 1.5 µm by 2 µm |
+| R1 | three segments, about 40 kΩ | two segments, about 27 kΩ |
+| xmn3 | 2 µm by 1 µm | 2.5 µm by 1 µm |
+| xmd, xmo | 80 µm and 80 µm by 0.5 µm | 72 µm and 88 µm by 0.5 µm |
+
+The single-follower baseline follows the new MN1, R1, diode and copy. Figures from `signoff sim` of each
+bench on the extracted core, except the handover rows (converter schematic) and the deadband (baseline
+schematic):
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| gain_ratio_stretch | at least 0.5 | 0.547 | 0.574 | 0.575 | 0.535 |
+| pushing | at most 1 %/% | 0.18 | 0.54 | 0.90 | 0.64 |
+| linearity | at most 10 % | 2.63 | 2.42 | 3.54 | 3.09 |
+| band_low (MHz) | at most 200 | 82.3 | 77.3 | 65.8 | 90.0 |
+| band_high (MHz) | at least 250 | 390.9 | 298.5 | 277.9 | 515.0 |
+| floor (MHz) | at least 20 | 72.0 | 68.5 | 56.9 | 80.1 |
+| handover_slope | at least 0.2 | 0.423 | 0.439 | 0.447 | 0.426 |
+| handover_mismatch, 30 samples | at least 0.2 | 0.419 | | 0.442 | |
+
+The core bench gives 298.5 MHz at ss_hot, idd is 0.182 mA at tt, and the deadband is 0.2 V at tt.
+Vgs1 at the top is now 0.64 V to 0.68 V, above the 0.40 V to 0.48 V of the headroom plan, because MN1
+is meant to turn on late. MN1 keeps 0.33 V of drain headroom at the top at ss_cold.
+
 ## Reference
 
 **Wide single-finger M2.** With M2 drawn as one 40 µm finger against a 5 µm M1, the narrow-width
