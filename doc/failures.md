@@ -45,7 +45,7 @@ the same corner, which gave back the thirteen tt points within 0.2 MHz.
 **The ring's switches set the supply pushing at ss_cold.** The push bench gave 1.04 %/% at ss_cold. In
 a deck of our own with the extracted core, `ictl` fed by a fixed 17.5 µA and the converter and reference
 outputs cut off, the ring alone gave 0.65 %/% at ss_cold. The converter's current at VIN = 0.6 V rose by
-0.53 %/% with the supply in its DC sweep at ss_cold. Of that, 0.15 %/% comes from the output copy's
+0.55 %/% with the supply in its DC sweep at ss_cold. Of that, 0.15 %/% comes from the output copy's
 drain voltage and the rest from the R3 path, because MP1 runs at low current there with `n2` only
 0.13 V below vdd. A stronger pull-up made the ring's pushing worse (0.82 %/% with the bias copy at
 1 µm length, 0.81 %/% with the starving PMOS doubled), while wider switches made it better, so it is the
@@ -82,7 +82,7 @@ schematic):
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| gain_ratio_stretch | at least 0.5 | 0.547 | 0.574 | 0.575 | 0.535 |
+| gain_ratio and gain_ratio_stretch | at least 0.2 and 0.5 | 0.547 | 0.574 | 0.575 | 0.535 |
 | pushing | at most 1 %/% | 0.18 | 0.54 | 0.90 | 0.64 |
 | linearity | at most 10 % | 2.63 | 2.42 | 3.54 | 3.09 |
 | band_low (MHz) | at most 200 | 82.3 | 77.3 | 65.8 | 90.0 |
@@ -91,7 +91,11 @@ schematic):
 | handover_slope | at least 0.2 | 0.423 | 0.439 | 0.447 | 0.426 |
 | handover_mismatch, 30 samples | at least 0.2 | 0.419 | | 0.442 | |
 
-The core bench gives 298.5 MHz at ss_hot, idd is 0.182 mA at tt, and the deadband is 0.2 V at tt.
+The core bench gives 298.5 MHz at ss_hot, idd is 0.182 mA at tt, and the deadband is 0.2 V at tt. The
+agreement bench gives 0.98 % at tt, and 26.4 % at tt on a copy with the MP1 bulk fault applied, so the
+fault is still caught. The wake bench gives 82.7 ns at tt, against 85.4 ns before, with the first edge
+11.6 ns after the release. The main bench's rail gap stays within 0.0004 % of VDD at every corner.
+
 Vgs1 at the top is now 0.64 V to 0.68 V, above the 0.40 V to 0.48 V of the headroom plan, because MN1
 is meant to turn on late. MN1 keeps 0.33 V of drain headroom at the top at ss_cold.
 
