@@ -7,10 +7,10 @@ XMIP pd_b pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum inverter, drives two 
 XMIN pd_b pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
 
 * PMOS mirror and output
-XMP1 vn vp vdd vdd sg13_lv_pmos w=4u l=2u ; mirror unit, long for matching
-XMP2 vp vp vdd vdd sg13_lv_pmos w=4u l=2u ; diode, same unit
-XMPO ioff vp vdd vdd sg13_lv_pmos w=4u l=2u ; same unit, so I1 equals the core current and moves 1 % over ioff 0.3 V to 0.6 V
-XMPB vc vp vdd vdd sg13_lv_pmos w=2u l=2u ; half current into the cascode bias
+XMP1 vn vp vdd vdd sg13_lv_pmos w=2u l=1u ; mirror unit, a quarter of the gate of 4u/2u at the same W/L, so that vp settles four times faster at the wake
+XMP2 vp vp vdd vdd sg13_lv_pmos w=2u l=1u ; diode, same unit
+XMPO ioff vp vdd vdd sg13_lv_pmos w=2u l=1u ; same unit, so I1 equals the core current
+XMPB vc vp vdd vdd sg13_lv_pmos w=1u l=1u ; half current into the cascode bias
 
 * cascode bias
 XMB1 vc vc vb vss sg13_lv_nmos w=2.5u l=1u ; half of XM1 at half current, so vc is about two vn at every corner
@@ -21,9 +21,9 @@ XMB2 vb vb vss vss sg13_lv_nmos w=2.5u l=1u ; same
 * the cascodes I1 rose by 6 % from 1.14 V to 1.32 V. XMC2 runs at an eighth of the density
 * of XMC1, which lifts d2 so that XM2 sees about the drain voltage of XM1.
 XMC1 vn vc d1 vss sg13_lv_nmos w=5u l=0.3u ; short, to keep the vc load small for the wake
-XM1 d1 vn vss vss sg13_lv_nmos w=5u l=1u ; unit finger 5u/1u, weak to moderate inversion at 3 uA
+XM1 d1 vn vss vss sg13_lv_nmos w=2.5u l=0.5u ; unit finger, W/L of 5, weak to moderate inversion at 3 uA, a quarter of the 5u/1u gate for the wake
 XMC2 vp vc d2 vss sg13_lv_nmos w=40u l=0.3u ng=8 ; eight fingers of the XMC1 size
-XM2 d2 vn s2 vss sg13_lv_nmos w=40u l=1u ng=8 ; K = 8 in fingers of the unit width, because one wide finger has another threshold
+XM2 d2 vn s2 vss sg13_lv_nmos w=20u l=0.5u ng=8 ; K = 8 in fingers of the unit width, because one wide finger has another threshold
 
 * resistor
 XR1 s2 r1 vss rppd w=1u l=24.5u b=0 ; 147 squares in all, about 38 kOhm, sets I1 near 1.8 uA at tt
@@ -39,13 +39,24 @@ XMPDN vn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
 XMPDC vc pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum
 XMPDP vp pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum
 
-* start-up
+* start-up sense
 * XMPU sits above its switch so that its channel stays charged in power-down. With the long
 * device switched at its gate instead, its channel charge pulled sense to -0.4 V at wake.
 XMPU pullup vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; weak pull-up, 0.3 uA at tt
+XMCP vss pullup vss vss sg13_lv_nmos w=2u l=1u ; gate charge shared onto sense at the release lifts it to 0.75 V at once, where 0.3 uA into its wiring took 25 ns
 XMPS sense pd pullup vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum switch
 XMNSC sense vc sense_tail vss sg13_lv_nmos w=2.5u l=1u ; half copy of the XMC1 and XM1 branch, so sense falls only once vn and vc are both up
-XMNS sense_tail vn vss vss sg13_lv_nmos w=2.5u l=1u ; half of XM1, sinks about I1/2 against the pull-up
+XMNS sense_tail vn vss vss sg13_lv_nmos w=1.25u l=0.5u ; half of XM1, sinks about I1/2 against the pull-up
 XMSC sense pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum clamp, no start-up current in power-down
-XMSU vp sense vss vss sg13_lv_nmos w=0.15u l=0.13u ; start-up device, minimum, pulls vp low with tens of uA and leaks under 1 nA when off
+* start-up kick
+* While sense is high, start_b is low and every node of the loop is pushed towards its working
+* level at once: vn and vc from vdd, vp down only to about start_b + |Vtp|. The old start-up
+* pulled vp to vss until vn and vc had followed, so XMPO gave nine times I1 into ictl.
+XMSU start_b sense vss vss sg13_lv_nmos w=0.15u l=0.13u ; start-up device, minimum, leaks under 1 nA when off
+XMKP start_b sense vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; weak, so XMSU wins as soon as sense leaves ground
+XMKA start_b start_b clamp vdd sg13_lv_pmos w=3u l=0.13u ; with XMKB, holds start_b near vdd - 2 |Vtp| at ff_hot and tt, which keeps XMKD from pulling vp past its working level
+XMKB clamp clamp vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMKD vss start_b vp vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, stops by itself near start_b + |Vtp|
+XMKV vn start_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; a few uA, brings vn up in about 4 ns
+XMKC vc start_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; same for vc
 .ends tintune_reference

@@ -8,12 +8,17 @@ xpdp pd_b pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1    $ balanced with xpdn
 
 * bias from the control current
 xdiode ictl ictl vss vss sg13_lv_nmos w=3u l=0.36u ng=2  $ unit NMOS, ictl 0.46 V at 60 uA ff_hot and 0.54 V at 40 uA ss_cold
-xcopy copy ictl vss vss sg13_lv_nmos w=3u l=0.36u ng=2   $ 1:1 copy into the PMOS diode
-xcopysw pbias pd_b copy vss sg13_lv_nmos w=2u l=0.13u ng=2  $ off switch stacked on the copy, under 0.1 V drop at 40 uA ss_cold
-xpdiode pbias pbias vdd vdd sg13_lv_pmos w=6u l=0.36u ng=2  $ unit PMOS, Vsg 0.45 V to 0.70 V over 2 to 60 uA at ss_cold
+xcopy copy ictl vss vss sg13_lv_nmos w=6u l=0.36u ng=4   $ 2:1 copy into the PMOS diode, so pbias follows ictl twice as fast at the wake
+xcopysw pbias pd_b copy vss sg13_lv_nmos w=4u l=0.13u ng=4  $ off switch stacked on the copy, under 0.1 V drop at 80 uA ss_cold
+xpdiode pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.36u ng=4  $ two units at twice the current, Vsg 0.45 V to 0.70 V over 2 to 60 uA a unit at ss_cold
 xictloff ictl pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     $ minimum, ictl to vss in power-down
 xpbiasoff pbias pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, pbias to vdd in power-down
 xcopyoff copy pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     $ minimum, keeps the stacked node from floating
+
+* pbias kick at the release
+xpkick pkick pd pbias vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpkickoff pkick pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    $ pkick held at vss in power-down
+xpkickcap vdd pkick vdd vdd sg13_lv_pmos w=3u l=2u ng=1         $ shares about a quarter of vdd off pbias, short of its working level at ff_hot
 
 * Every ring node is clamped to its resting rail in power-down, and so is every inner node behind
 * an off device. Left floating, the inner nodes are kicked past the rails when the bias lines switch,

@@ -7,16 +7,16 @@
 set devices {
     reference XMIP   p {pd_b pd vdd vdd}                  0.3   0.13 1
     reference XMIN   n {pd_b pd vss vss}                  0.15  0.13 1
-    reference XMP1   p {vn vp vdd vdd}                    4     2    1
-    reference XMP2   p {vp vp vdd vdd}                    4     2    1
-    reference XMPO   p {ioff vp vdd vdd}                  4     2    1
-    reference XMPB   p {vc vp vdd vdd}                    2     2    1
+    reference XMP1   p {vn vp vdd vdd}                    2     1    1
+    reference XMP2   p {vp vp vdd vdd}                    2     1    1
+    reference XMPO   p {ioff vp vdd vdd}                  2     1    1
+    reference XMPB   p {vc vp vdd vdd}                    1     1    1
     reference XMB1   n {vc vc vb vss}                     2.5   1    1
     reference XMB2   n {vb vb vss vss}                    2.5   1    1
     reference XMC1   n {vn vc d1 vss}                     5     0.3  1
-    reference XM1    n {d1 vn vss vss}                    5     1    1
+    reference XM1    n {d1 vn vss vss}                    2.5   0.5  1
     reference XMC2   n {vp vc d2 vss}                     40    0.3  8
-    reference XM2    n {d2 vn s2 vss}                     40    1    8
+    reference XM2    n {d2 vn s2 vss}                     20    0.5  8
     reference XR     r {s2 r1 r2 r3 r4 r5 r6}             1     24.5 6
     reference RDUMMY r {vss vss vss}                      1     24.5 2
     reference XMCUT  n {r6 pd_b vss vss}                  1     0.13 1
@@ -24,11 +24,18 @@ set devices {
     reference XMPDC  n {vc pd vss vss}                    0.15  0.13 1
     reference XMPDP  p {vp pd_b vdd vdd}                  0.15  0.13 1
     reference XMPU   p {pullup vss vdd vdd}               0.15  20   1
+    reference XMCP   n {vss pullup vss vss}               2     1    1
     reference XMPS   p {sense pd pullup vdd}              0.15  0.13 1
     reference XMNSC  n {sense vc sense_tail vss}          2.5   1    1
-    reference XMNS   n {sense_tail vn vss vss}            2.5   1    1
+    reference XMNS   n {sense_tail vn vss vss}            1.25  0.5  1
     reference XMSC   n {sense pd vss vss}                 0.15  0.13 1
-    reference XMSU   n {vp sense vss vss}                 0.15  0.13 1
+    reference XMSU   n {start_b sense vss vss}            0.15  0.13 1
+    reference XMKP   p {start_b sense vdd vdd}            0.15  0.5  1
+    reference XMKA   p {start_b start_b clamp vdd}        3     0.13 1
+    reference XMKB   p {clamp clamp vdd vdd}              3     0.13 1
+    reference XMKD   p {vss start_b vp vdd}               0.15  0.13 1
+    reference XMKV   p {vn start_b vdd vdd}               0.15  0.5  1
+    reference XMKC   p {vc start_b vdd vdd}               0.15  0.5  1
 
     converter xinvp  p {pd_b pd vdd vdd}                  0.3   0.13 1
     converter xinvn  n {pd_b pd vss vss}                  0.15  0.13 1
@@ -36,6 +43,10 @@ set devices {
     converter xmo    p {nout ndio vdd vdd}                80    0.5  8
     converter xso    p {iconv pd nout vdd}                4     0.13 1
     converter xmoff  p {ndio pd_b vdd vdd}                0.3   0.13 1
+    converter xnoutoff p {nout pd_b vdd vdd}              0.3   0.13 1
+    converter xkick  p {kick pd ndio vdd}                 0.3   0.13 1
+    converter xkickoff n {kick pd vss vss}                0.15  0.13 1
+    converter xkickcap p {vdd kick vdd vdd}              2     1.5  1
     converter xmn1   n {ndio vin n1 vss}                  4     0.5  1
     converter xr1    r {n1 r1b r1c s1}                    0.5   25   3
     converter xs1    n {s1 pd_b vss vss}                  4     0.13 1
@@ -50,12 +61,15 @@ set devices {
     ring xpdn        n {pd_b pd vss vss}                  0.3   0.13 1
     ring xpdp        p {pd_b pd vdd vdd}                  0.6   0.13 1
     ring xdiode      n {ictl ictl vss vss}                3     0.36 2
-    ring xcopy       n {copy ictl vss vss}                3     0.36 2
-    ring xcopysw     n {pbias pd_b copy vss}              2     0.13 2
-    ring xpdiode     p {pbias pbias vdd vdd}              6     0.36 2
+    ring xcopy       n {copy ictl vss vss}                6     0.36 4
+    ring xcopysw     n {pbias pd_b copy vss}              4     0.13 4
+    ring xpdiode     p {pbias pbias vdd vdd}              12    0.36 4
     ring xictloff    n {ictl pd vss vss}                  0.15  0.13 1
     ring xpbiasoff   p {pbias pd_b vdd vdd}               0.15  0.13 1
     ring xcopyoff    n {copy pd vss vss}                  0.15  0.13 1
+    ring xpkick      p {pkick pd pbias vdd}               0.3   0.13 1
+    ring xpkickoff   n {pkick pd vss vss}                 0.15  0.13 1
+    ring xpkickcap   p {vdd pkick vdd vdd}                3     2    1
     ring xtop1       p {top1 pbias vdd vdd}               6     0.36 2
     ring xup1        p {ring1 ring5 middle1 vdd}          2     0.13 1
     ring xgate1      p {middle1 pd top1 vdd}              2     0.13 1
@@ -104,28 +118,29 @@ set floorplan(reference) {
     channel {{r1 r3 r5} {vss}}
     row r {RDUMMY XR XR XR XR XR XR RDUMMY}
     channel {{s2} {r2 r4} {r6} {vss}}
-    row n {XMIN XMCUT XMSC XMSU XMPDN XMPDC XMB2 XMB1
+    row n {XMIN XMCUT XMSC XMSU XMCP XMPDN XMPDC XMB2 XMB1
            XM2 XM2 XM2 XM2 XM1 XM2 XM2 XM2 XM2
            XMC2 XMC2 XMC2 XMC2 XMC1 XMC2 XMC2 XMC2 XMC2
            XMNS XMNSC}
     channel {{r6} {s2} {pd_b} {pd} {vb} {d1} {d2} {sense_tail} {sense}
-             {pullup} {vss} {vc} {vn} {vp} {ioff}}
-    row p {well=vdd XMIP XMPDP XMPS XMPU XMPB XMP1 XMP2 XMPO}
+             {pullup} {clamp} {start_b} {vss} {vc} {vn} {vp} {ioff}}
+    row p {well=vdd XMIP XMPDP XMPS XMPU XMKP XMKB XMKA XMKD XMKV XMKC XMPB XMP1 XMP2 XMPO}
 }
 set floorplan(converter) {
     channel {{r1b} {r3b} {r2b} {r2d} {r2f} {s1} {s3} {vss}}
     row r {rdummy xr1 xr3 xr2 xr2 xr2 xr1 xr3 xr2 xr2 xr3 xr2 xr1 rdummy}
     channel {{vss} {r1c} {r3c} {r2c} {r2e} {vdd} {n1} {n3} {n2}}
-    row n {xinvn xs2 xs1 xmn1 xmn3 xs3}
-    channel {{s1} {s3} {n1} {n3} {pd_b} {pd} {vin} {s2} {n2} {ndio} {nout} {iconv}}
-    row p {well=vdd xinvp xmoff xso
+    row n {xinvn xkickoff xs2 xs1 xmn1 xmn3 xs3}
+    channel {{s1} {s3} {n1} {n3} {pd_b} {pd} {kick} {vin} {s2} {n2} {ndio} {nout} {iconv}}
+    row p {well=vdd xinvp xmoff xnoutoff xkick xkickcap xso
            xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd
            well=n2 xmp1 xmp1}
 }
 set floorplan(ring) {
-    channel {{pd} {pd_b} {ictl} {copy} {pbias}}
+    channel {{pd} {pd_b} {pkick} {ictl} {copy} {pbias}}
     row n {strip=down
-           xpdn:flip xictloff:flip xcopyoff:flip xcopysw:flip xcopysw:flip xcopy:flip xcopy:flip
+           xpdn:flip xictloff:flip xcopyoff:flip xpkickoff:flip xcopysw:flip xcopysw:flip xcopysw:flip xcopysw:flip
+           xcopy:flip xcopy:flip xcopy:flip xcopy:flip
            xdiode:flip xdiode:flip |
            xbottom1:gate xbottom1:gate xdown1:swap xclamp1:gate xholdbottom1:gate xholdmiddle1:gate |
            xbottom2:gate xbottom2:gate xdown2:swap xholdbottom2:gate |
@@ -135,13 +150,13 @@ set floorplan(ring) {
     channel {{vss} {bottom1 bottom2 bottom3 bottom4 bottom5} {ring1 out} {middle1 ring2 ring4}
              {top1 top2 top3 top4 top5} {ring5} {} {vdd}}
     row p {well=vdd strip=up
-           xpdp:flip xpbiasoff:flip xpdiode:flip xpdiode:flip |
+           xpdp:flip xpbiasoff:flip xpkick:flip xpkickcap:flip xpdiode:flip xpdiode:flip xpdiode:flip xpdiode:flip |
            xtop1:gate xtop1:gate xup1:swap xgate1:gate xholdtop1:gate |
            xtop2:gate xtop2:gate xup2:swap xclamp2:gate |
            xtop3:gate xtop3:gate xup3:swap xholdtop3:gate |
            xtop4:gate xtop4:gate xup4:swap xclamp4:gate |
            xtop5:gate xtop5:gate xup5:swap xholdtop5:gate |}
-    channel {{pbias} {pd} {pd_b}}
+    channel {{pbias} {pkick} {pd} {pd_b}}
 }
 
 # Substrate ties under the vss rail of each NMOS row, one line each (SG13G2 Layout Rules, LU.b)
@@ -160,7 +175,7 @@ set stage_pattern {^x(top|up|down|bottom)([1-5])$}
 set shared_trunks {vss vdd pd ictl}
 set local_trunks(reference) {s2 r6}
 set local_trunks(converter) {n1 s1 n3 s3 n2}
-set local_trunks(ring) {pd_b pbias}
+set local_trunks(ring) {pd_b pbias pkick}
 set ports(reference) {vdd vss pd ioff}
 set ports(converter) {vdd vss vin pd iconv}
 set ports(ring) {vdd vss pd ictl out}

@@ -87,8 +87,9 @@ def ring_law(current, rate):
 def wake(edges, release, final, current, law, band=0.01):
     """First-order time constant that settles to within band of the final frequency when the core does.
 
-    The core overshoots after pd falls, which a first-order wake cannot follow, so the time constant is
-    set by the settling time alone: the start of the first cycle after which every cycle stays in the band.
+    The core starts after a short delay and may overshoot a little, which a first-order wake cannot
+    follow, so the time constant is set by the settling time alone: the start of the first cycle after
+    which every cycle stays in the band.
     """
     edges = np.asarray(edges, dtype=float)
     edges = edges[edges > release]
