@@ -64,6 +64,95 @@ the largest gain, so the deadband bench read 0 V. MN1 is now 4 µm by 0.5 µm, w
 0.41 V to 0.48 V and gives the baseline its dead band, while the three-follower sweep still meets its
 gain ratio at every corner.
 
+## Wake
+
+The figures in this section come from scratch decks run with `signoff sim` on the extracted core (or, where
+marked, on the extracted reference alone). The core deck is the wake bench with a shorter reference run
+(the final frequency is read from 250 ns to 420 ns after a release at 20 ns) and the same release after
+300 ns of power-down. At tt it reproduces the bench's figures exactly: first edge 12.0 ns and 28.0 ns, peak
+1.43 and 2.32, settling 85.4 ns and 118.5 ns at VIN = 0.6 V and 0.05 V. The phase is counted as
+(N − 1) − f·(t_N − release) over the rising `clk` edges after the release, so an ideal clock with a rising
+edge at the release reads zero. Counted as N − f·(t_N − release) instead, every phase below is one cycle
+higher, and that count gives the −0.14 and +0.74 cycles of the first drawn core at tt.
+
+**The ring waited for the reference and for the converter's diode.** Probing the old core at tt showed
+`ictl` at 0 V for 15 ns after the release at VIN = 0.05 V. The reference's sense node rose to 0.5 V by
+charge sharing and then crawled on the 0.3 µA pull-up into 11 fF of wiring, so the minimum start-up
+device pulled `vp` down over 20 ns. Only then did XMPO conduct, and it went on pulling until `vn` and
+`vc` had followed, which took `vp` to 0.47 V against its final 0.72 V. XMPO then gave nine times I1 into
+`ictl` for about 10 ns (229 fC of excess charge, reference alone) and the loop took 100 ns to come back
+within 5 %. Meanwhile `ndio` fell from vdd at the follower current alone (30 ns to its working level at
+0.05 V, 8 ns at 0.6 V), and `pbias` moved only once `ictl` was up, because its copy is a mirror of
+`ictl`. At 0.6 V `ictl` reached 0.42 V after 12 ns and then rose to 0.47 V on the reference's overshoot.
+
+**A quarter of the gate in the reference (first attempt).** The mirror and the NMOS pair keep their
+W/L at a quarter of the gate area (PMOS 2 µm by 1 µm, NMOS 2.5 µm by 0.5 µm, XM2 eight such fingers).
+On the reference alone at tt, I1 came within 5 % after 63 ns instead of 107 ns, but the overshoot stayed
+at 7.6 times I1. A longer start-up device (0.15 µm by 1 µm) cut it to 3.7 times and delayed the start.
+
+**A start-up kick on every node of the loop (second attempt).** A shared charge on the pull-up side
+(XMCP) now lifts `sense` to 0.75 V at once, and while `sense` is high the start-up device pulls `start_b`
+low, which injects into `vn` and `vc` from vdd and pulls `vp` down with a PMOS that stops near
+`start_b` + |Vtp|. The termination no longer waits for slow nodes, because `vn` and `vc` are up within
+4 ns. At first XMSU kept pulling `vp` to vss beside the kicks, which gave a 2.1 times peak and 41 ns to
+5 %, but the kicks alone then started the reference in about 90 ns with XMSU's gate on vss, so the
+start-up fault would no longer have been caught. XMSU now drives `start_b` and everything hangs on it.
+The PMOS floor tracks the threshold rather than vdd: at ff_hot it took `vp` past its working level (3.1
+times I1) and at ss_cold it stopped short, and the last 40 % of I1 then came from the loop's own slow
+growth (60 ns). Two PMOS diodes that hold `start_b` near vdd − 2 |Vtp| cut the ff_hot peak to 1.6 times
+at 2 µm width and 1.4 times at 4 µm, and leave tt at 1.01 times with 28 ns and 34 ns to 5 %. The core
+uses 3 µm. An NMOS pull with a limited current gave eight
+times I1 at L = 1 µm and no start at L = 4 µm, and a termination on the PMOS current gave twice I1 at
+every corner, so both were dropped.
+
+**Removing the overshoot alone lost the phase (third attempt).** With only the reference changed, the
+core at tt settled in 29.5 ns at 0.6 V and 42.8 ns at 0.05 V with peaks of 1.03 and 1.00, but the first
+edges (11.5 ns and 27.6 ns) cost −3.00 and −2.76 cycles.
+
+**Charge kicks on the converter and the ring (fourth attempt).** `nout` is held at vdd in power-down, so
+its charge lifts `ictl` to about 0.3 V at the release. A gate charge precharged to vss is shared onto
+`ndio`, and another onto the copy node under `pbias`. At tt the first edge came about 4 ns after the release
+at both inputs, but across the corners the phase ran from −2.56 cycles (ss_cold, 0.6 V) to +1.90 cycles with a
+2.32 peak (ff_hot, 0.05 V). A charge behind an NMOS pass device and on an NMOS gate grows with vdd − Vtn,
+while the swing that the nodes need grows with the threshold, so the kicks were largest where the least was
+needed.
+
+**Mirror speed instead of charge (fifth to seventh attempts).** The `ndio` kick now sits behind a PMOS pass
+device on a PMOS gate, so its share follows vdd only, and the copy into `pbias` is 2:1 (two units of the
+PMOS diode at twice the current), which tracks the corner by itself. A small shared charge on `pbias`
+(PMOS gate, about a quarter of vdd) brings it towards its working level at once. The `ndio` share was
+then halved (2 µm by 1.5 µm) and the reference's diodes widened to 3 µm, which took the ff_hot peak at
+0.05 V from 1.89 to 1.21. The kicks and the new switches raise the power-down current at ff_hot from
+89.6 nA to 114.5 nA (pd bench).
+
+**Where it stands.** With these kicks the first edge comes 1.6 ns to 12.5 ns after the release (30.4 ns at
+ss_cold and 0.05 V, where the converter gives about 3 µA), the peak is at most 1.21, and the clock is
+within 1 % after 11 ns to 48 ns. Because the overshoot is gone, the cycles lost before the first edge are no
+longer won back, and the phase at the end is −0.90 to −2.79 cycles except at ff_hot and 0.05 V. The table
+comes from the scratch core deck above at each corner (extracted core, seventh attempt). The peak is the
+largest cycle frequency over the final one, the first edge and the wake are counted from the release.
+
+| corner | VIN | first edge | peak over final | wake to 1 % | phase at the end |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.05 V | 5.6 ns | 1.01 | 47.6 ns | −1.16 cycles |
+| ss_hot | 0.05 V | 9.3 ns | 1.01 | 45.6 ns | −1.66 cycles |
+| ss_cold | 0.05 V | 30.4 ns | 1.01 | 47.8 ns | −2.20 cycles |
+| ff_hot | 0.05 V | 1.6 ns | 1.21 | 46.6 ns | +0.33 cycles |
+| tt | 0.6 V | 5.8 ns | 1.01 | 26.1 ns | −2.07 cycles |
+| ss_hot | 0.6 V | 8.9 ns | 1.00 | 24.3 ns | −2.41 cycles |
+| ss_cold | 0.6 V | 12.5 ns | 1.00 | 33.6 ns | −2.66 cycles |
+| ff_hot | 0.6 V | 1.7 ns | 1.06 | 30.2 ns | −0.90 cycles |
+| tt | 1.05 V | 5.4 ns | 1.00 | 11.4 ns | −2.43 cycles |
+| ss_hot | 0.99 V | 7.6 ns | 1.00 | 22.1 ns | −2.68 cycles |
+| ss_cold | 0.99 V | 9.5 ns | 1.00 | 28.7 ns | −2.79 cycles |
+| ff_hot | 1.17 V | 1.7 ns | 1.01 | 18.3 ns | −1.82 cycles |
+
+Counted with an ideal edge at the release, eight of the twelve phases lie beyond −2 cycles. Counted as
+N − f·(t_N − release), the count of the first drawn core's figures, they run from −1.79 to +1.33 cycles.
+The spread of about 3.1 cycles between ff_hot at 0.05 V and the slow corners at high inputs is what is
+left to close. At high inputs the first edge waits for `ndio` to swing 0.4 V on the summing diode's
+160 µm by 0.5 µm of gate, and at ss_cold and 0.05 V for the reference and the 3 µA of the converter.
+
 ## Ring and buffer
 
 **Charge sharing made the ring nonlinear.** The first ring had large starving devices (8 µm by 0.5 µm
