@@ -17,9 +17,9 @@ xmoff ndio pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, only holds the no
 xnoutoff nout pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds nout at vdd, so its charge lifts ictl at the release
 
 * diode kick at the release
-xkick kick pd ndio vdd sg13_lv_pmos w=0.3u l=0.13u
+xkick kick pd ndio vdd sg13_lv_pmos w=0.3u l=0.13u ; PMOS pass, so the share follows vdd and not vdd - Vtn
 xkickoff kick pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; kick held at vss in power-down
-xkickcap vdd kick vdd vdd sg13_lv_pmos w=2u l=1.5u ; its gate charge takes ndio most of the way to its lowest working level
+xkickcap vdd kick vdd vdd sg13_lv_pmos w=2u l=1.5u ; shares 0.1 V to 0.2 V off ndio, which keeps it above its working level at ff_hot and VIN = 0.05 V
 
 * R1 follower
 xmn1 ndio vin n1 vss sg13_lv_nmos w=4u l=0.5u ; Vgs near 0.45 V at the top of the range, so R1 takes over after R3 and Vds_sat stays under 0.1 V

@@ -48,6 +48,7 @@ XMPS sense pd pullup vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum switch
 XMNSC sense vc sense_tail vss sg13_lv_nmos w=2.5u l=1u ; half copy of the XMC1 and XM1 branch, so sense falls only once vn and vc are both up
 XMNS sense_tail vn vss vss sg13_lv_nmos w=1.25u l=0.5u ; half of XM1, sinks about I1/2 against the pull-up
 XMSC sense pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum clamp, no start-up current in power-down
+
 * start-up kick
 * While sense is high, start_b is low and every node of the loop is pushed towards its working
 * level at once: vn and vc from vdd, vp down only to about start_b + |Vtp|. The old start-up
@@ -55,7 +56,7 @@ XMSC sense pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum clamp, no start-up 
 XMSU start_b sense vss vss sg13_lv_nmos w=0.15u l=0.13u ; start-up device, minimum, leaks under 1 nA when off
 XMKP start_b sense vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; weak, so XMSU wins as soon as sense leaves ground
 XMKA start_b start_b clamp vdd sg13_lv_pmos w=3u l=0.13u ; with XMKB, holds start_b near vdd - 2 |Vtp| at ff_hot and tt, which keeps XMKD from pulling vp past its working level
-XMKB clamp clamp vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMKB clamp clamp vdd vdd sg13_lv_pmos w=3u l=0.13u ; same
 XMKD vss start_b vp vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, stops by itself near start_b + |Vtp|
 XMKV vn start_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; a few uA, brings vn up in about 4 ns
 XMKC vc start_b vdd vdd sg13_lv_pmos w=0.15u l=0.5u ; same for vc

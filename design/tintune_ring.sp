@@ -16,9 +16,9 @@ xpbiasoff pbias pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, pbias 
 xcopyoff copy pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1     $ minimum, keeps the stacked node from floating
 
 * pbias kick at the release
-xpkick pkick pd pbias vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpkick pkick pd pbias vdd sg13_lv_pmos w=0.3u l=0.13u ng=1      $ PMOS pass, so the share follows vdd
 xpkickoff pkick pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1    $ pkick held at vss in power-down
-xpkickcap vdd pkick vdd vdd sg13_lv_pmos w=3u l=2u ng=1         $ shares about a quarter of vdd off pbias, short of its working level at ff_hot
+xpkickcap vdd pkick vdd vdd sg13_lv_pmos w=3u l=2u ng=1         $ shares about a quarter of vdd off pbias, short of its working level at ff_hot and VIN = 0.05 V
 
 * Every ring node is clamped to its resting rail in power-down, and so is every inner node behind
 * an off device. Left floating, the inner nodes are kicked past the rails when the bias lines switch,
