@@ -12,12 +12,15 @@ xpdn pd_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpdp pd_b pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xdiode diode ictl vss vss sg13_lv_nmos w=3u l=0.36u ng=2
 vdiode ictl diode 0 $ reads the control current inside the diode connection
-xcopy copy ictl vss vss sg13_lv_nmos w=3u l=0.36u ng=2
-xcopysw pbias pd_b copy vss sg13_lv_nmos w=2u l=0.13u ng=2
-xpdiode pbias pbias vdd vdd sg13_lv_pmos w=6u l=0.36u ng=2
+xcopy copy ictl vss vss sg13_lv_nmos w=6u l=0.36u ng=4
+xcopysw pbias pd_b copy vss sg13_lv_nmos w=4u l=0.13u ng=4
+xpdiode pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.36u ng=4
 xictloff ictl pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xpbiasoff pbias pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 xcopyoff copy pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xpkick pkick pd pbias vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xpkickoff pkick pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xpkickcap vdd pkick vdd vdd sg13_lv_pmos w=3u l=2u ng=1
 
 * starving devices
 xbottom1 bottom1 ictl vss vss sg13_lv_nmos w=3u l=0.36u ng=2
