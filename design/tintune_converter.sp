@@ -15,6 +15,12 @@ xso iconv pd nout vdd sg13_lv_pmos w=4u l=0.13u ; narrow off switch in front of 
 * diode gate to vdd in power-down
 * No switch may sit in series with the diode, because its drop comes off the clip level.
 xmoff ndio pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, only holds the node
+xnoutoff nout pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds nout at vdd, so its charge lifts ictl at the release
+
+* diode kick at the release
+xkick kick pd ndio vdd sg13_lv_pmos w=0.3u l=0.13u ; PMOS pass, so the share follows vdd and not vdd - Vtn
+xkickoff kick pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; kick held at vss in power-down
+xkickcap vdd kick vdd vdd sg13_lv_pmos w=2u l=1.5u ; shares 0.1 V to 0.2 V off ndio, which keeps it above its working level at ff_hot and VIN = 0.05 V
 
 * R1 follower
 xmn1 ndio vin n1 vss sg13_lv_nmos w=1.5u l=2u ; long and narrow, so R1 turns on late and gradually and the sum of the paths has no gain peak
