@@ -63,10 +63,10 @@ def converter_run(folder, header, netlist, vdd, result):
     i_off = float(np.mean(offset))
     if i_off <= 0 or np.ptp(offset) > 0.05 * i_off:
         raise MeasureError(f"{raw}: I1 runs from {np.min(offset) * 1e6:.3f} to {np.max(offset) * 1e6:.3f} uA")
-    sources = plot.vector("v1") + plot.vector("v3")
-    if np.any(sources <= 0):
+    legs = plot.vector("leg1") + plot.vector("leg3")
+    if np.any(legs <= 0):
         raise MeasureError(f"{raw}: neither follower conducts at some input")
-    follower, worst = fit.converter(vin, current, i_off, plot.vector("v1") / sources)
+    follower, worst = fit.converter(vin, current, i_off, plot.vector("leg1") / legs)
     result.note(f"converter fit: largest error {worst * 100:.2f} % of the control current")
 
     # the ring's input device alone: its voltage against its current

@@ -81,8 +81,8 @@ def _path(vin, current, weight, label):
 def converter(vin, current, offset, share_r1):
     """R3 and R1 follower terms from the converter's DC sweep, each path fitted to its own current.
 
-    R1 and R3 are equal resistors with equal leg switches, so share_r1, the R1 source voltage over the
-    sum of the R1 and R3 source voltages, splits the summed current between the two paths.
+    share_r1, the R1 leg's current over the sum of both legs' currents, splits the summed current
+    between the two paths.
     """
     vin = np.asarray(vin, dtype=float)
     current = np.asarray(current, dtype=float) / MICRO

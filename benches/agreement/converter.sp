@@ -25,9 +25,11 @@ let vin = v(vin)
 let ioff = i(vreference)
 let iconv = i(vconverter)
 settype current ioff iconv
-let v1 = v(xconverter.n1)
-let v3 = v(xconverter.n3)
-write converter.raw vin ioff iconv v1 v3
+* R1 is two rppd segments and R3 three of the same size, so each leg's drop per segment stands for
+* its current
+let leg1 = (v(xconverter.n1) - v(xconverter.s1)) / 2
+let leg3 = (v(xconverter.n3) - v(xconverter.s3)) / 3
+write converter.raw vin ioff iconv leg1 leg3
 dc iforce 0.2u 100u 0.1u
 let idevice = i(vforced)
 settype current idevice
