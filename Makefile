@@ -5,7 +5,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings noise layout rules model clean \
+.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings noise layout layout-picture rules \
+	model clean \
 	tuning-record loop-record
 
 all: test
@@ -89,6 +90,10 @@ layout:
 		|| { tail -5 $(LAYOUT_DIR)/magic.log; exit 1; }
 	test -s $(LAYOUT_DIR)/tintune_core.gds
 	$(PYTHON) layout/extblock.py $(LAYOUT_DIR)/tintune_core.gds
+
+# the datasheet's layout picture, in the kit's layer colours
+layout-picture: layout
+	$(PYTHON) doc/layout_picture.py $(LAYOUT_DIR)/tintune_core.gds doc/layout.png
 
 # own LU.b and wide-metal spacing measurement on the drawn core
 rules: layout

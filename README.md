@@ -213,6 +213,7 @@ Run the tests (the measurement, model and rule tests, the layout, our own rule s
 | `make rules` | measures LU.b and the wide-metal spacing on the layout (SG13G2 Layout Rules, sections 7.2, 5.16, 5.17 and 5.25) |
 | `make bench BENCH=wake CORNER=ss_cold` | runs one bench at one corner |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
+| `make layout-picture` | redraws the layout picture (doc/layout.png) from the drawn core |
 | `make cpu` | lists the ngspice analysis time of every run of the last sign-off run, with every analysis of a deck added up |
 | `make handover-worst` | prints the window edges of the worst handover mismatch sample of the last sign-off run |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (doc/crossings.md) |
