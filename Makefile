@@ -40,7 +40,8 @@ handover-worst:
 	done
 
 # ngspice analysis time of every run of the last signoff run, in seconds (the agreement bench's
-# runs sit one folder deeper, named converter, core, model and circuit)
+# runs sit one folder deeper, named converter, core, model and circuit; a planted fault's runs are
+# named after the fault)
 # A deck that resets between analyses prints rusage time after each one, because a reset clears the
 # count, and every line of a run is added up. A deck without a reset prints it once, at its end.
 cpu:
@@ -48,7 +49,7 @@ cpu:
 	test -n "$$logs" || { echo "cpu: no run logs under build/signoff" >&2; exit 1; }; \
 	awk '/Total analysis time/ { total[FILENAME] += $$NF; count[FILENAME]++ } \
 		END { for (file in total) printf "%s %.2f (%d analyses)\n", file, total[file], count[file] }' $$logs | \
-		sort | sed -E 's|build/signoff/([^/]*)/spec/(.*)/run.log |\1 \2 |'
+		sort | sed -E 's|build/signoff/([^/]*)/(faults/([^/]*)/run/)?spec/(.*)/run.log |\1 \3 \4 |; s|  | |'
 
 # typical tuning sweep, the main job, with the frequency at each of its thirteen levels and the gain
 # between the even ones from the post's log
