@@ -15,18 +15,18 @@ the band table in the README).
 
 | figure | tt | ss_hot | ss_cold | ff_hot | source |
 | --- | --- | --- | --- | --- | --- |
-| f0 at VIN = 0.6 V (MHz) | 271.6 | 223.9 | 198.0 | 327.1 | model (extracted core) |
-| control current I_ctl (µA) | 21.38 | 18.43 | 17.53 | 26.43 | schematic |
-| mean starving current I_mean (µA) | 23.23 | 19.28 | 17.83 | 30.90 | schematic |
-| mirror ratio m | 1.086 | 1.046 | 1.017 | 1.169 | schematic |
-| df/dI_ctl (MHz/µA) | 10.17 | 9.19 | 8.86 | 11.00 | model (extracted core) |
-| L(100 kHz) (dBc/Hz) | -57.5 | -59.1 | -59.4 | -56.1 | both |
-| L(1 MHz) (dBc/Hz) | -85.3 | -86.7 | -87.1 | -83.9 | both |
-| L(10 MHz) (dBc/Hz) | -108.4 | -109.6 | -110.2 | -107.0 | both |
-| white S_f at 20 MHz (Hz²/Hz) | 2455 | 1880 | 1635 | 3379 | both |
-| rms period jitter, white part (ps) | 7.83 | 9.15 | 10.26 | 6.95 | both |
-| rms jitter from 1 MHz to 100 MHz (ps) | 38.2 | 39.8 | 42.4 | 37.3 | both |
-| own noise of the starving devices at 1 MHz (%) | 28 | 28 | 28 | 28 | schematic |
+| f0 at VIN = 0.6 V (MHz) | 256.8 | 211.8 | 194.9 | 288.2 | model (extracted core) |
+| control current I_ctl (µA) | 24.85 | 20.95 | 20.72 | 29.66 | schematic |
+| mean starving current I_mean (µA) | 26.59 | 21.65 | 20.81 | 34.17 | schematic |
+| mirror ratio m | 1.070 | 1.033 | 1.004 | 1.152 | schematic |
+| df/dI_ctl (MHz/µA) | 8.56 | 7.94 | 7.53 | 8.89 | model (extracted core) |
+| L(100 kHz) (dBc/Hz) | -58.3 | -59.8 | -60.1 | -57.5 | both |
+| L(1 MHz) (dBc/Hz) | -86.1 | -87.4 | -87.8 | -85.2 | both |
+| L(10 MHz) (dBc/Hz) | -109.1 | -110.1 | -110.8 | -108.2 | both |
+| white S_f at 20 MHz (Hz²/Hz) | 2115 | 1667 | 1449 | 2638 | both |
+| rms period jitter, white part (ps) | 7.90 | 9.37 | 9.89 | 7.42 | both |
+| rms jitter from 1 MHz to 100 MHz (ps) | 36.9 | 39.0 | 40.0 | 36.5 | both |
+| own noise of the starving devices at 1 MHz (%) | 29 | 29 | 29 | 29 | schematic |
 
 The source column says where each figure comes from: the `.noise` bench on the schematic, the model fitted to the extracted core, or both.
 
@@ -34,10 +34,10 @@ The three devices with the largest share at 1 MHz in the noise power of the mean
 
 | corner | 1. | 2. | 3. |
 | --- | --- | --- | --- |
-| tt | xdiode (ring bias) 30 % | xmd (converter) 21 % | xmo (converter) 21 % |
-| ss_hot | xdiode (ring bias) 29 % | xmo (converter) 21 % | xmd (converter) 21 % |
-| ss_cold | xdiode (ring bias) 30 % | xmo (converter) 21 % | xmd (converter) 21 % |
-| ff_hot | xdiode (ring bias) 28 % | xmd (converter) 22 % | xmo (converter) 21 % |
+| tt | xdiode (ring bias) 31 % | xmd (converter) 26 % | xmo (converter) 21 % |
+| ss_hot | xdiode (ring bias) 30 % | xmd (converter) 26 % | xmo (converter) 21 % |
+| ss_cold | xdiode (ring bias) 32 % | xmd (converter) 26 % | xmo (converter) 22 % |
+| ff_hot | xdiode (ring bias) 30 % | xmd (converter) 27 % | xmo (converter) 21 % |
 
 ## Model parameters
 
