@@ -23,8 +23,10 @@ item stands in ``signoff/pending``.
      - At ss, 1.14 V, 0 °C a short MP1 at high density gives a lift of about −0.3 V, so R3 clips before
        R1 turns on and one sweep step has almost no gain.
      - high
-     - MP1 and MN3 are long (1 µm) and wide, which puts the lift at −0.14 V to −0.16 V at all four corners
-       (handover bench, schematic). MN1 turns on well before R3 clips.
+     - MP1 is long (1 µm) and wide at low density and MN3 is 2.5 µm by 1 µm, which puts the lift
+       at −0.01 V to +0.04 V. R3 still conducts from −0.18 V to −0.21 V of VIN, and MN1 turns on at
+       0.24 V to 0.34 V, well before R3 clips at 0.71 V to 1.03 V (handover bench at the four corners,
+       schematic, ``.ci/run`` of commit 8cf16e5).
      - ``handover`` bench at every corner (window edges printed), ``handover_slope`` project row,
        ``gain_ratio`` row at every corner
    * - DR2
@@ -160,7 +162,9 @@ item stands in ``signoff/pending``.
      - high
      - The wake bench runs at VIN = 0.05 V, 0.6 V and VDD − 0.15 V, and prints for each input the
        time to 1 %, the time to the first edge and the fastest cycle over the final frequency.
-     - ``wake`` bench at every corner, extracted core
+     - ``wake`` bench at every corner, extracted core. In the ``.ci/run`` of commit 8cf16e5 the
+       fastest cycle after the release is at most 1.104 times the final frequency and the clock is
+       within 1 % after 12 ns to 64 ns at every corner and input.
    * - DR18
      - Removing the overshoot alone makes the wake worse for a loop. The ring loses 1.4 to 3.7 cycles
        before its first edge and the overshoot wins most of them back, while a first-order rise that
@@ -170,7 +174,8 @@ item stands in ``signoff/pending``.
        at once at the final frequency. A project row holds it to 2 cycles either way at every corner
        and input, and the wake is made faster by shortening the time to the first edge.
      - ``wake_phase`` project row (``wake.phase_cycles``, the largest magnitude over the three
-       inputs), measurement tests with known phases of either sign
+       inputs), measurement tests with known phases of either sign. The ``.ci/run`` of commit 8cf16e5
+       gives 1.07 to 1.84 cycles, with the first edge 1.8 ns to 31.4 ns after the release.
    * - DR19
      - The top's own wiring escapes every frequency check. The models configuration lists leaves, so
        the ring-to-buffer wire, the buffer and the clock run to the edge of the drawn macro are never
