@@ -280,7 +280,7 @@ last sign-off run (`PARAMS=build/signoff/tintune/spec/agreement` by default), so
 | model | the Verilog-A model |
 | benches | the ngspice benches, their fixture, the single-follower baseline, the agreement bench's decks and the records' decks |
 | tintune_measure | the frequency and settling measurement that each bench runs as its post step |
-| tintune_model | the model's equations, parameter files, fit, agreement bench and records |
+| tintune_model | the model's equations, parameter files, fit, agreement bench, records and jitter estimate |
 | tests | measurement, model, fit, record and rule tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff | the two sign-off configurations, the locked limits and the pending list |
-| doc | datasheet, design review findings, design failures, records, plots |
+| signoff | the two sign-off configurations, the locked limits (the macro's too, for a configuration not built yet) and the pending list |
+| doc | datasheet, design review findings, design failures, crossings, records, plots and the scripts that draw the plots and the layout picture |
