@@ -318,6 +318,15 @@ MP1 fault now guards the same row and each fault run of the agreement bench cost
 failed in the noise deck, yet ngspice exited 0 with part of its output written. Every run that the fit
 and the records make is now also failed on an error line in its log.
 
+**The fit split the converter current as if R1 and R3 were equal.** The agreement bench divided the
+summed current between the two follower paths by the ratio of their source voltages, which holds only for
+equal resistors. The stretch-row resize made R1 two rppd segments and R3 three, so the split gave R1 too
+little current. The row stayed met (0.98 % at tt in `signoff sim` of the agreement bench), because the
+two terms still summed to the measured current, but the follower parameters no longer meant what their
+names say. The converter deck now writes each leg's drop per segment, and the fit splits the current by
+those, which gives 1.32 % at tt in the same bench and 0.96 % to 1.59 % at the four corners in the
+`.ci/run` of commit 8cf16e5.
+
 **The R1 clip parameters depend on the numerical library.** `signoff sim` of the agreement bench at tt
 after the CI run gave the same error (0.77 %) but i_r1_max = 56.0 µA and c_r1 = 0.019 µA, against
 44.6 µA and 0.95 µA in the `.ci/run` of commit 54b42eb. The converter's DC run was identical to the
