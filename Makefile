@@ -5,7 +5,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings noise layout layout-picture rules \
+.PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings noise layout core buffer macro \
+	layout-picture rules \
 	model clean \
 	tuning-record loop-record
 
@@ -80,17 +81,38 @@ PARAMS ?= build/signoff/tintune/spec/agreement
 noise:
 	$(PYTHON) -m tintune_model noise --params $(PARAMS) --record doc/noise.md --work build/noise
 
-# the drawn core, from the kit's Magic device generators
+# the drawn core, buffer and macro, from the kit's Magic device generators
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
 
-layout:
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+
+layout: core buffer macro
+
+core:
 	mkdir -p $(LAYOUT_DIR)
 	rm -f $(LAYOUT_DIR)/tintune_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tintune_core.tcl </dev/null >$(LAYOUT_DIR)/magic.log 2>&1 \
+	$(MAGIC) layout/tintune_core.tcl </dev/null >$(LAYOUT_DIR)/magic.log 2>&1 \
 		|| { tail -5 $(LAYOUT_DIR)/magic.log; exit 1; }
 	test -s $(LAYOUT_DIR)/tintune_core.gds
 	$(PYTHON) layout/extblock.py $(LAYOUT_DIR)/tintune_core.gds
+
+buffer:
+	mkdir -p $(LAYOUT_DIR)
+	rm -f $(LAYOUT_DIR)/tintune_buffer.gds
+	$(MAGIC) layout/tintune_buffer.tcl </dev/null >$(LAYOUT_DIR)/buffer.log 2>&1 \
+		|| { tail -5 $(LAYOUT_DIR)/buffer.log; exit 1; }
+	test -s $(LAYOUT_DIR)/tintune_buffer.gds
+
+# the whole macro and its LEF abstract, from the drawn core and buffer and their port labels
+macro: core buffer
+	rm -f $(LAYOUT_DIR)/tintune.gds $(LAYOUT_DIR)/tintune.lef
+	$(PYTHON) layout/pins.py $(LAYOUT_DIR)/tintune_core.gds tintune_core vdd vss vin pd out >$(LAYOUT_DIR)/pins.tcl
+	$(PYTHON) layout/pins.py $(LAYOUT_DIR)/tintune_buffer.gds tintune_buffer vdd vss pd in out >>$(LAYOUT_DIR)/pins.tcl
+	$(MAGIC) layout/tintune.tcl </dev/null >$(LAYOUT_DIR)/macro.log 2>&1 \
+		|| { tail -5 $(LAYOUT_DIR)/macro.log; exit 1; }
+	test -s $(LAYOUT_DIR)/tintune.gds
+	test -s $(LAYOUT_DIR)/tintune.lef
 
 # the datasheet's layout picture, in the kit's layer colours
 layout-picture: layout
@@ -99,6 +121,7 @@ layout-picture: layout
 # own LU.b and wide-metal spacing measurement on the drawn core
 rules: layout
 	$(PYTHON) layout/rules.py $(LAYOUT_DIR)/tintune_core.gds --cell tintune_core
+	$(PYTHON) layout/rules.py $(LAYOUT_DIR)/tintune.gds --cell tintune
 
 # the behavioural model, compiled by OpenVAF
 MODEL_DIR := build/model

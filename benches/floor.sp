@@ -1,7 +1,6 @@
 * floor: Tintune at VIN = 0 V
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
-.include design/tintune_core.sp
 .include design/tintune.sp
 
 vdd vdd 0 {vdd}

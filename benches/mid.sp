@@ -1,7 +1,6 @@
 * mid: Tintune at VIN = 0.6 V, one mismatch sample a run
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
-.include design/tintune_core.sp
 .include design/tintune.sp
 
 vdd vdd 0 {vdd}

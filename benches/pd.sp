@@ -1,7 +1,6 @@
 * pd: Tintune power-down current, entered from the running ring at VIN = 0, VDD/2 and VDD
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
-.include design/tintune_core.sp
 .include design/tintune.sp
 
 .param fraction=0 tenter=150n

@@ -1,7 +1,6 @@
 * push: Tintune at VIN = 0.6 V with the supply at 0.98, 1.00 and 1.02 x VDD
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
-.include design/tintune_core.sp
 .include design/tintune.sp
 
 .param scale=0.98

@@ -1,7 +1,6 @@
 * ramp: Tintune at VIN = 0 with pd low, supply ramped from 0 V against a DC supply
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
-.include design/tintune_core.sp
 .include design/tintune.sp
 
 * supply start as a fraction of vdd, 1 for the DC run and 0 for the ramp

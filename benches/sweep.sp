@@ -1,7 +1,6 @@
 * sweep: Tintune tuning curve, eleven even steps plus 0.1 V and VDD - 0.2 V
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
-.include design/tintune_core.sp
 .include design/tintune.sp
 
 * levels in ascending order, each held 130 ns from 100 ns on

@@ -1,7 +1,6 @@
 * wake: Tintune leaving power-down at VIN = 0.05 V, 0.6 V and VDD - 0.15 V
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
-.include design/tintune_core.sp
 .include design/tintune.sp
 
 * pd falls at 20 ns, rises from the running ring and falls again at a fixed release time

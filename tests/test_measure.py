@@ -115,6 +115,18 @@ def test_core_without_output_fails(capsys, tmp_path):
     assert "v(out)" in error
 
 
+def test_macro_reads_its_clock(capsys, tmp_path):
+    directory = folder(tmp_path, "core_ok", {"core.raw": "macro.raw"})
+    figures = passes(capsys, "macro", directory, "--stop", "400n", "--from", "150n")
+    assert figures["f_mhz"] == pytest.approx(truth.CORE["clk_rate"] / 1e6, rel=1e-3)
+    fails(capsys, "core", directory, "--stop", "400n", "--from", "150n")
+
+
+def test_macro_without_its_file_fails(capsys, tmp_path):
+    error = fails(capsys, "macro", folder(tmp_path, "core_ok"), "--stop", "400n", "--from", "150n")
+    assert "macro.raw" in error
+
+
 def test_stopped_ring_fails(capsys, tmp_path):
     error = fails(capsys, "floor", folder(tmp_path, "stopped"), "--stop", "100n", "--from", "1n")
     assert "four whole cycles" in error

@@ -1,4 +1,4 @@
-"""Clock figures: floor, mid, core, main, push, wake and ramp."""
+"""Clock figures: floor, mid, core, macro, main, push, wake and ramp."""
 
 import numpy as np
 
@@ -40,6 +40,9 @@ mid = single("mid.raw")
 
 # the drawn core alone, read on its own output before the buffer
 core = single("core.raw", "v(out)")
+
+# the drawn macro, read on its clock into the divider
+macro = single("macro.raw")
 
 
 def main(run, start, end):

@@ -1,0 +1,17 @@
+* macro: the drawn macro at VIN = VDD - 0.15 V
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include benches/fixture.sp
+.include design/tintune.sp
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vsrc src 0 {vdd-0.15}
+vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+xbed src pdin clk pd vdd vbench 0 tintune_testbed
+
+.control
+tran 50p 400n
+write macro.raw v(clk)
+rusage time
+.endc
+.end
