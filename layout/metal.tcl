@@ -60,10 +60,11 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
 }
 
-proc label_port {name layer x y index} {
+proc label_port {name layer x y index {class ""}} {
     box values [on_grid $x]um [on_grid $y]um [on_grid $x]um [on_grid $y]um
     label $name c $layer
     select area label
     port make $index
+    if {$class ne ""} {port class $class}
     select clear
 }

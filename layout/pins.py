@@ -6,12 +6,14 @@ import sys
 
 import klayout.db as db
 
-# label layer (GDS datatype 25) of each metal, and the metals and cuts above it
+# Magic's name of each metal by GDS layer (labels on datatype 25), and the cut under each metal
 METALS = {8: "m1", 10: "m2", 30: "m3", 50: "m4", 67: "m5"}
 ORDER = [8, 10, 30, 50, 67]
 CUTS = {10: 19, 30: 29, 50: 49, 67: 66}
+
+# in um
 CLEARANCE = 0.25  # pad edge to foreign metal, above the 0.21 um minimum
-PAD = 0.15
+PAD = 0.15  # half length of a via pad on the port's own metal
 STACK_PAD = 0.2  # pads between the cuts are 0.4 um squares, for the minimum area
 STEP = 0.05
 SEARCH = 6.0

@@ -3,6 +3,7 @@
 source layout/metal.tcl
 drc off
 set out_dir build/layout
+if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
 source $out_dir/pins.tcl
 
 set buffer_gap 2.0      ;# core to buffer
@@ -12,21 +13,21 @@ set ring_gap 1.0
 set tie_width 0.6
 
 # Fields of a port found by layout/pins.py: layer, label point and the point where a stack rises
-proc pin {cell port field} {
+proc port_field {cell port field} {
     global pin
     lassign $pin($cell,$port) layer x y rise_x rise_y
     return [set $field]
 }
 
-# Stack from a port's own metal to Metal5 at its rise point, moved by an offset
-proc rise {cell port dx dy} {
-    set x [expr {[pin $cell $port rise_x] + $dx}]
-    set y [expr {[pin $cell $port rise_y] + $dy}]
-    stack [pin $cell $port layer] m5 $x $y
+# Stack from a port's own metal to Metal5 at its rise point
+proc rise {cell port} {
+    set x [port_field $cell $port rise_x]
+    set y [port_field $cell $port rise_y]
+    stack [port_field $cell $port layer] m5 $x $y
     return [list $x $y]
 }
 
-# Metal5 path through the given corners
+# Wire through the given corners
 proc path {layer points {w 0.2}} {
     for {set i 1} {$i < [llength $points]} {incr i} {
         lassign [lindex $points [expr {$i - 1}]] x1 y1
@@ -47,30 +48,30 @@ proc build_macro {} {
     # buffer beside the core's out port, its in port level with it
     lassign $bbox(tintune_core) core_left core_bottom core_right core_top
     lassign $bbox(tintune_buffer) - - buffer_width buffer_height
-    set out_y [pin tintune_core out y]
+    set out_y [port_field tintune_core out y]
     set bx [expr {$core_right + $buffer_gap}]
-    set by [expr {$out_y - [pin tintune_buffer in y]}]
+    set by [expr {$out_y - [port_field tintune_buffer in y]}]
     place tintune_buffer $bx $by
-    set in_x [expr {$bx + [pin tintune_buffer in x]}]
+    set in_x [expr {$bx + [port_field tintune_buffer in x]}]
 
     # ring to buffer: along its own metal from a port at the core's edge, else over the core on Metal5
-    set out_layer [pin tintune_core out layer]
-    if {$out_layer in {m2 m3} && [pin tintune_core out x] > $core_right - 1.0} {
-        wire $out_layer [pin tintune_core out x] $out_y $in_x $out_y
+    set out_layer [port_field tintune_core out layer]
+    if {$out_layer in {m2 m3} && [port_field tintune_core out x] > $core_right - 1.0} {
+        wire $out_layer [port_field tintune_core out x] $out_y $in_x $out_y
         if {$out_layer eq "m2"} {via m2 $in_x $out_y}
     } else {
-        lassign [rise tintune_core out 0 0] x y
-        set in_rise_x [expr {$bx + [pin tintune_buffer in rise_x]}]
-        set in_rise_y [expr {$by + [pin tintune_buffer in rise_y]}]
+        lassign [rise tintune_core out] x y
+        set in_rise_x [expr {$bx + [port_field tintune_buffer in rise_x]}]
+        set in_rise_y [expr {$by + [port_field tintune_buffer in rise_y]}]
         stack m3 m5 $in_rise_x $in_rise_y
         path m5 [list [list $x $y] [list $in_rise_x $y] [list $in_rise_x $in_rise_y]]
     }
 
     # pd: up from the core's port, over the core and down into the buffer
     set top_y [expr {$core_top + 1.0}]
-    lassign [rise tintune_core pd 0 0] pd_x pd_y
-    set buffer_pd_x [expr {$bx + [pin tintune_buffer pd rise_x]}]
-    set buffer_pd_y [expr {$by + [pin tintune_buffer pd rise_y]}]
+    lassign [rise tintune_core pd] pd_x pd_y
+    set buffer_pd_x [expr {$bx + [port_field tintune_buffer pd rise_x]}]
+    set buffer_pd_y [expr {$by + [port_field tintune_buffer pd rise_y]}]
     stack m3 m5 $buffer_pd_x $buffer_pd_y
     path m5 [list [list $pd_x $pd_y] [list $pd_x $top_y] [list $buffer_pd_x $top_y] [list $buffer_pd_x $buffer_pd_y]]
 
@@ -119,11 +120,13 @@ proc build_macro {} {
 
     # Core supplies run left to the rings, each port one track higher than the port left of it,
     # and vdd passes under the vss ring on Metal4.
-    set order [lsort -real -index 1 [list [list vss [pin tintune_core vss rise_x]] [list vdd [pin tintune_core vdd rise_x]]]]
+    set order {}
+    foreach net {vss vdd} {lappend order [list $net [port_field tintune_core $net rise_x]]}
+    set order [lsort -real -index 1 $order]
     set jog 0.0
     foreach entry $order {
         set net [lindex $entry 0]
-        lassign [rise tintune_core $net 0 0] x y
+        lassign [rise tintune_core $net] x y
         set y2 [expr {$y + $jog}]
         if {$net eq "vss"} {
             path m5 [list [list $x $y] [list $x $y2] [list $left $y2]]
@@ -140,10 +143,10 @@ proc build_macro {} {
 
     # buffer supplies from the right end of its rails to the right-hand rings
     set rail_x [expr {$bx + $buffer_width - 0.3}]
-    set vss_y [expr {$by + [pin tintune_buffer vss y]}]
+    set vss_y [expr {$by + [port_field tintune_buffer vss y]}]
     stack m1 m5 $rail_x $vss_y
     wire m5 $rail_x $vss_y $right $vss_y
-    set vdd_y [expr {$by + [pin tintune_buffer vdd y]}]
+    set vdd_y [expr {$by + [port_field tintune_buffer vdd y]}]
     stack m1 m5 $rail_x $vdd_y
     set hop [expr {$right - 0.6 - 0.15}]
     wire m5 $rail_x $vdd_y $hop $vdd_y
@@ -153,7 +156,7 @@ proc build_macro {} {
     via m4 $land $vdd_y
 
     # signal pins on Metal4 at the edge: vin left, pd at the top, clk right
-    lassign [rise tintune_core vin 0 0] x y
+    lassign [rise tintune_core vin] x y
     set drop [expr {$core_left - 1.0}]
     path m5 [list [list $x $y] [list $drop $y]]
     via m4 $drop $y
@@ -165,8 +168,8 @@ proc build_macro {} {
     wire m4 $drop $top_y $drop [expr {$edge_top - 0.1}]
     set pd_pin [list $drop [expr {$edge_top - 0.1}]]
 
-    set out_x [expr {$bx + [pin tintune_buffer out x]}]
-    set clk_y [expr {$by + [pin tintune_buffer out y]}]
+    set out_x [expr {$bx + [port_field tintune_buffer out x]}]
+    set clk_y [expr {$by + [port_field tintune_buffer out y]}]
     stack m2 m4 $out_x $clk_y
     wire m4 $out_x $clk_y [expr {$edge_right - 0.1}] $clk_y
     set clk_pin [list [expr {$edge_right - 0.1}] $clk_y]
@@ -184,32 +187,27 @@ proc build_macro {} {
             select area label
             port make $index
             port use $use
-            port class inout
+            port class bidirectional
             select clear
         }
     }
-    label_port vin m4 {*}$vin_pin 3
-    label_port pd m4 {*}$pd_pin 4
-    label_port clk m4 {*}$clk_pin 5
-    foreach port {vin pd} {
-        findlabel $port
-        select area label
-        port class input
-        select clear
-    }
-    findlabel clk
-    select area label
-    port class output
-    select clear
+    label_port vin m4 {*}$vin_pin 3 input
+    label_port pd m4 {*}$pd_pin 4 input
+    label_port clk m4 {*}$clk_pin 5 output
 
     set width [expr {$edge_right - $edge_left}]
     set height [expr {$edge_top - $edge_bottom}]
-    puts "tintune: [format %.2f $width] um x [format %.2f $height] um, origin [format {%.2f %.2f} $edge_left $edge_bottom]"
+    puts "tintune: [format %.2f $width] um x [format %.2f $height] um"
     foreach port {vin pd clk} {
-        puts "pin $port: [set ${port}_pin]"
+        lassign [set ${port}_pin] x y
+        puts "pin $port: [format {%.2f %.2f} [expr {$x - $edge_left}] [expr {$y - $edge_bottom}]]"
     }
-    select top cell
-    property FIXED_BBOX "[on_grid $edge_left]um [on_grid $edge_bottom]um [on_grid $edge_right]um [on_grid $edge_top]um"
+    # lower-left corner to the origin
+    box values [on_grid $edge_left]um [on_grid $edge_bottom]um [on_grid $edge_right]um [on_grid $edge_top]um
+    select area
+    move to 0 0
+    select clear
+    property FIXED_BBOX "0 0 [on_grid $width]um [on_grid $height]um"
     gds write $out_dir/tintune.gds
     lef write $out_dir/tintune.lef -hide
 }

@@ -3,6 +3,7 @@
 source layout/metal.tcl
 drc off
 set out_dir build/layout
+if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
 
 # Device cell from the generator, with its contact columns and gate pads read from its labels
 proc device_cell {type w fingers} {
@@ -55,8 +56,7 @@ proc device {type w fingers x y} {
     set gates {}
     foreach gate [dict get $geometry gates] {lappend gates [expr {$x + $gate}]}
     return [dict create columns $columns gates $gates mid [expr {$y + $w / 2.0}] w $w \
-        outward [expr {$type eq "n" ? -1 : 1}] \
-        gate [expr {$shift + [dict get $geometry gate]}] top [expr {$y + $w}]]
+        outward [expr {$type eq "n" ? -1 : 1}] gate [expr {$shift + [dict get $geometry gate]}]]
 }
 
 proc column {device index} {
