@@ -118,7 +118,7 @@ macro: core buffer
 layout-picture: layout
 	$(PYTHON) doc/layout_picture.py $(LAYOUT_DIR)/tintune_core.gds doc/layout.png
 
-# own LU.b and wide-metal spacing measurement on the drawn core
+# own LU.b and wide-metal spacing measurement on the drawn core and macro
 rules: layout
 	$(PYTHON) layout/rules.py $(LAYOUT_DIR)/tintune_core.gds --cell tintune_core
 	$(PYTHON) layout/rules.py $(LAYOUT_DIR)/tintune.gds --cell tintune
