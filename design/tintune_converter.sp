@@ -35,7 +35,7 @@ xr2c r2c r2d vss rppd w=0.5u l=25u
 xr2d r2d r2e vss rppd w=0.5u l=25u
 xr2e r2e r2f vss rppd w=0.5u l=25u
 xr2f r2f n2 vss rppd w=0.5u l=25u
-xmp1 s2 vin n2 n2 sg13_lv_pmos w=20u l=1u ng=2 ; bulk on its source, long and at low density so that Vsg2 stays small; with MN3 the lift is -0.01 V to +0.04 V
+xmp1 s2 vin n2 n2 sg13_lv_pmos w=40u l=1u ng=4 ; bulk on its source, long and at low density so that Vsg2 stays small; with MN3 the lift is +0.03 V to +0.08 V, which trims R3 at the bottom and leaves the clipped top alone
 xs2 s2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; drain side of MP1, its drop is harmless
 
 * R3 follower on the lifted node

@@ -26,12 +26,12 @@ XMC2 vp vc d2 vss sg13_lv_nmos w=40u l=0.3u ng=8 ; eight fingers of the XMC1 siz
 XM2 d2 vn s2 vss sg13_lv_nmos w=20u l=0.5u ng=8 ; K = 8 in fingers of the unit width, because one wide finger has another threshold
 
 * resistor
-XR1 s2 r1 vss rppd w=1u l=24.5u b=0 ; 147 squares in all, about 38 kOhm, sets I1 near 1.8 uA at tt
-XR2 r1 r2 vss rppd w=1u l=24.5u b=0 ; segment
-XR3 r2 r3 vss rppd w=1u l=24.5u b=0 ; segment
-XR4 r3 r4 vss rppd w=1u l=24.5u b=0 ; segment
-XR5 r4 r5 vss rppd w=1u l=24.5u b=0 ; segment
-XR6 r5 r6 vss rppd w=1u l=24.5u b=0 ; segment
+XR1 s2 r1 vss rppd w=1u l=29u b=0 ; 174 squares in all, about 45 kOhm, sets I1 near 1.55 uA at tt and 1.25 uA at ss_cold, above the 1 uA of the start-up row
+XR2 r1 r2 vss rppd w=1u l=29u b=0 ; segment
+XR3 r2 r3 vss rppd w=1u l=29u b=0 ; segment
+XR4 r3 r4 vss rppd w=1u l=29u b=0 ; segment
+XR5 r4 r5 vss rppd w=1u l=29u b=0 ; segment
+XR6 r5 r6 vss rppd w=1u l=29u b=0 ; segment
 XMCUT r6 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; 1 mV at 1.8 uA, counted in R, stops the XMC2 and XM2 leakage in power-down
 
 * power-down clamps

@@ -17,8 +17,8 @@ set devices {
     reference XM1    n {d1 vn vss vss}                    2.5   0.5  1
     reference XMC2   n {vp vc d2 vss}                     40    0.3  8
     reference XM2    n {d2 vn s2 vss}                     20    0.5  8
-    reference XR     r {s2 r1 r2 r3 r4 r5 r6}             1     24.5 6
-    reference RDUMMY r {vss vss vss}                      1     24.5 2
+    reference XR     r {s2 r1 r2 r3 r4 r5 r6}             1     29   6
+    reference RDUMMY r {vss vss vss}                      1     29   2
     reference XMCUT  n {r6 pd_b vss vss}                  1     0.13 1
     reference XMPDN  n {vn pd vss vss}                    0.15  0.13 1
     reference XMPDC  n {vc pd vss vss}                    0.15  0.13 1
@@ -51,7 +51,7 @@ set devices {
     converter xr1    r {n1 r1b s1}                        0.5   25   2
     converter xs1    n {s1 pd_b vss vss}                  4     0.13 1
     converter xr2    r {vdd r2b r2c r2d r2e r2f n2}       0.5   25   6
-    converter xmp1   p {s2 vin n2 n2}                     20    1    2
+    converter xmp1   p {s2 vin n2 n2}                     40    1    4
     converter xs2    n {s2 pd_b vss vss}                  1     0.13 1
     converter xmn3   n {ndio n2 n3 vss}                   2.5   1    1
     converter xr3    r {n3 r3b r3c s3}                    0.5   25   3
@@ -134,7 +134,7 @@ set floorplan(converter) {
     channel {{s1} {s3} {n1} {n3} {pd_b} {pd} {kick} {vin} {s2} {n2} {ndio} {nout} {iconv}}
     row p {well=vdd xinvp xmoff xnoutoff xkick xkickcap xso
            xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd
-           well=n2 xmp1 xmp1}
+           well=n2 xmp1 xmp1 xmp1 xmp1}
 }
 set floorplan(ring) {
     channel {{pd} {pd_b} {pkick} {ictl} {copy} {pbias}}
