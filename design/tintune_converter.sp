@@ -6,10 +6,11 @@ xinvp pd_b pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xinvn pd_b pd vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * summing diode and output copy
-* Wide with L = 0.5 um keeps Vsg below 0.47 V at 30 uA at ss, 0 C, so the clip level stays high.
-* The copy is 11 to 9 against the diode in the same gate area, so the ndio load at wake is unchanged.
-xmd ndio ndio vdd vdd sg13_lv_pmos w=72u l=0.5u ng=8
-xmo nout ndio vdd vdd sg13_lv_pmos w=88u l=0.5u ng=8 ; 1.22 times the diode, lifts the top above 250 MHz at ss, 0 C with the stronger ring switches
+* Wide with L = 0.5 um keeps Vsg below 0.48 V at 31 uA at ss, 0 C, so the clip level stays high.
+* Six fingers each, not eight: ndio then carries a quarter less gate charge, which it must lose
+* before the ring runs at speed after a release, for 14 mV more Vsg and 0.7 % less current at the top.
+xmd ndio ndio vdd vdd sg13_lv_pmos w=54u l=0.5u ng=6
+xmo nout ndio vdd vdd sg13_lv_pmos w=66u l=0.5u ng=6 ; 1.22 times the diode, lifts the top above 250 MHz at ss, 0 C with the stronger ring switches
 xso iconv pd nout vdd sg13_lv_pmos w=4u l=0.13u ; narrow off switch in front of the wide copy, its drop is in the ictl headroom
 
 * diode gate to vdd in power-down
@@ -20,7 +21,7 @@ xnoutoff nout pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds nout at vdd, so i
 * diode kick at the release
 xkick kick pd ndio vdd sg13_lv_pmos w=0.3u l=0.13u ; PMOS pass, so the share follows vdd and not vdd - Vtn
 xkickoff kick pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; kick held at vss in power-down
-xkickcap vdd kick vdd vdd sg13_lv_pmos w=2u l=1.5u ; shares 0.1 V to 0.2 V off ndio, which keeps it above its working level at ff_hot and VIN = 0.05 V
+xkickcap vdd kick vdd vdd sg13_lv_pmos w=2.5u l=1.5u ; shares about 0.13 V off ndio at ss_cold; larger kicks overshoot at ff_hot and VIN = 0.05 V (peak 1.41 at 3u)
 
 * R1 follower
 xmn1 ndio vin n1 vss sg13_lv_nmos w=1.5u l=2u ; long and narrow, so R1 turns on late and gradually and the sum of the paths has no gain peak

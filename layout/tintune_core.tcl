@@ -39,14 +39,14 @@ set devices {
 
     converter xinvp  p {pd_b pd vdd vdd}                  0.3   0.13 1
     converter xinvn  n {pd_b pd vss vss}                  0.15  0.13 1
-    converter xmd    p {ndio ndio vdd vdd}                72    0.5  8
-    converter xmo    p {nout ndio vdd vdd}                88    0.5  8
+    converter xmd    p {ndio ndio vdd vdd}                54    0.5  6
+    converter xmo    p {nout ndio vdd vdd}                66    0.5  6
     converter xso    p {iconv pd nout vdd}                4     0.13 1
     converter xmoff  p {ndio pd_b vdd vdd}                0.3   0.13 1
     converter xnoutoff p {nout pd_b vdd vdd}              0.3   0.13 1
     converter xkick  p {kick pd ndio vdd}                 0.3   0.13 1
     converter xkickoff n {kick pd vss vss}                0.15  0.13 1
-    converter xkickcap p {vdd kick vdd vdd}              2     1.5  1
+    converter xkickcap p {vdd kick vdd vdd}              2.5   1.5  1
     converter xmn1   n {ndio vin n1 vss}                  1.5   2    1
     converter xr1    r {n1 r1b s1}                        0.5   25   2
     converter xs1    n {s1 pd_b vss vss}                  4     0.13 1
@@ -133,7 +133,7 @@ set floorplan(converter) {
     row n {xinvn xkickoff xs2 xs1 xmn1 xmn3 xs3}
     channel {{s1} {s3} {n1} {n3} {pd_b} {pd} {kick} {vin} {s2} {n2} {ndio} {nout} {iconv}}
     row p {well=vdd xinvp xmoff xnoutoff xkick xkickcap xso
-           xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd
+           xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd
            well=n2 xmp1 xmp1 xmp1 xmp1}
 }
 set floorplan(ring) {
