@@ -58,59 +58,12 @@ set devices {
     converter xs3    n {s3 pd_b vss vss}                  4     0.13 1
     converter rdummy r {vss vss vss}                      0.5   25   2
 
-    ring xpdn        n {pd_b pd vss vss}                  0.3   0.13 1
-    ring xpdp        p {pd_b pd vdd vdd}                  0.6   0.13 1
-    ring xdiode      n {ictl ictl vss vss}                3     0.36 2
-    ring xcopy       n {copy ictl vss vss}                6     0.36 4
-    ring xcopysw     n {pbias pd_b copy vss}              4     0.13 4
-    ring xpdiode     p {pbias pbias vdd vdd}              12    0.36 4
-    ring xictloff    n {ictl pd vss vss}                  0.15  0.13 1
-    ring xpbiasoff   p {pbias pd_b vdd vdd}               0.15  0.13 1
-    ring xcopyoff    n {copy pd vss vss}                  0.15  0.13 1
-    ring xpkick      p {pkick pd pbias vdd}               0.3   0.13 1
-    ring xpkickoff   n {pkick pd vss vss}                 0.15  0.13 1
-    ring xpkickcap   p {vdd pkick vdd vdd}                3     2    1
-    ring xtop1       p {top1 pbias vdd vdd}               6     0.36 2
-    ring xup1        p {ring1 ring5 middle1 vdd}          2     0.13 1
-    ring xgate1      p {middle1 pd top1 vdd}              2     0.13 1
-    ring xdown1      n {ring1 ring5 bottom1 vss}          2     0.13 1
-    ring xbottom1    n {bottom1 ictl vss vss}             3     0.36 2
-    ring xclamp1     n {ring1 pd vss vss}                 0.15  0.13 1
-    ring xholdtop1   p {top1 pd_b vdd vdd}                0.15  0.13 1
-    ring xholdmiddle1 n {middle1 pd vss vss}              0.15  0.13 1
-    ring xholdbottom1 n {bottom1 pd vss vss}              0.15  0.13 1
-    ring xtop2       p {top2 pbias vdd vdd}               6     0.36 2
-    ring xup2        p {ring2 ring1 top2 vdd}             2     0.13 1
-    ring xdown2      n {ring2 ring1 bottom2 vss}          2     0.13 1
-    ring xbottom2    n {bottom2 ictl vss vss}             3     0.36 2
-    ring xclamp2     p {ring2 pd_b vdd vdd}               0.15  0.13 1
-    ring xholdbottom2 n {bottom2 pd vss vss}              0.15  0.13 1
-    ring xtop3       p {top3 pbias vdd vdd}               6     0.36 2
-    ring xup3        p {out ring2 top3 vdd}               2     0.13 1
-    ring xdown3      n {out ring2 bottom3 vss}            2     0.13 1
-    ring xbottom3    n {bottom3 ictl vss vss}             3     0.36 2
-    ring xclamp3     n {out pd vss vss}                   0.15  0.13 1
-    ring xholdtop3   p {top3 pd_b vdd vdd}                0.15  0.13 1
-    ring xtop4       p {top4 pbias vdd vdd}               6     0.36 2
-    ring xup4        p {ring4 out top4 vdd}               2     0.13 1
-    ring xdown4      n {ring4 out bottom4 vss}            2     0.13 1
-    ring xbottom4    n {bottom4 ictl vss vss}             3     0.36 2
-    ring xclamp4     p {ring4 pd_b vdd vdd}               0.15  0.13 1
-    ring xholdbottom4 n {bottom4 pd vss vss}              0.15  0.13 1
-    ring xtop5       p {top5 pbias vdd vdd}               6     0.36 2
-    ring xup5        p {ring5 ring4 top5 vdd}             2     0.13 1
-    ring xdown5      n {ring5 ring4 bottom5 vss}          2     0.13 1
-    ring xbottom5    n {bottom5 ictl vss vss}             3     0.36 2
-    ring xclamp5     n {ring5 pd vss vss}                 0.15  0.13 1
-    ring xholdtop5   p {top5 pd_b vdd vdd}                0.15  0.13 1
 }
 
 # Floorplans, bottom to top
 # A row lists its fingers left to right, and each name takes the next finger or segment of
-# that device. An NMOS row faces the channel above it and a PMOS row the channel below, with
-# its rail (vss or the well's net) on that side unless "strip=up" or "strip=down" moves it.
-# NAME:flip turns a finger to the other channel, NAME:gate only its gate, and NAME:swap puts
-# the source beside the gate line, which keeps an inverter's input away from its output.
+# that device. An NMOS row faces the channel above it, with its vss rail beyond its tracks,
+# and a PMOS row the channel below, with its well's rail on that side.
 # "|" lines the rows of a block up at that point, and "well=NET" starts a new NWell.
 # A channel lists its tracks bottom to top, and nets on one track must not overlap.
 # The vdd rail runs left to its trunk, so a well on another net must come last.
@@ -136,29 +89,6 @@ set floorplan(converter) {
            xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd
            well=n2 xmp1 xmp1}
 }
-set floorplan(ring) {
-    channel {{pd} {pd_b} {pkick} {ictl} {copy} {pbias}}
-    row n {strip=down
-           xpdn:flip xictloff:flip xcopyoff:flip xpkickoff:flip xcopysw:flip xcopysw:flip xcopysw:flip xcopysw:flip
-           xcopy:flip xcopy:flip xcopy:flip xcopy:flip
-           xdiode:flip xdiode:flip |
-           xbottom1:gate xbottom1:gate xdown1:swap xclamp1:gate xholdbottom1:gate xholdmiddle1:gate |
-           xbottom2:gate xbottom2:gate xdown2:swap xholdbottom2:gate |
-           xbottom3:gate xbottom3:gate xdown3:swap xclamp3:gate |
-           xbottom4:gate xbottom4:gate xdown4:swap xholdbottom4:gate |
-           xbottom5:gate xbottom5:gate xdown5:swap xclamp5:gate |}
-    channel {{vss} {bottom1 bottom2 bottom3 bottom4 bottom5} {ring1 out} {middle1 ring2 ring4}
-             {top1 top2 top3 top4 top5} {ring5} {} {vdd}}
-    row p {well=vdd strip=up
-           xpdp:flip xpbiasoff:flip xpkick:flip xpkickcap:flip xpdiode:flip xpdiode:flip xpdiode:flip xpdiode:flip |
-           xtop1:gate xtop1:gate xup1:swap xgate1:gate xholdtop1:gate |
-           xtop2:gate xtop2:gate xup2:swap xclamp2:gate |
-           xtop3:gate xtop3:gate xup3:swap xholdtop3:gate |
-           xtop4:gate xtop4:gate xup4:swap xclamp4:gate |
-           xtop5:gate xtop5:gate xup5:swap xholdtop5:gate |}
-    channel {{pbias} {pkick} {pd} {pd_b}}
-}
-
 # Substrate ties under the vss rail of each NMOS row, one line each (SG13G2 Layout Rules, LU.b)
 set substrate_ties {
     reference
@@ -166,23 +96,18 @@ set substrate_ties {
     ring
 }
 
-# The four devices of each starved inverter are one cell, placed five times
-set stage_cell tintune_ring_stage
-set stage_pattern {^x(top|up|down|bottom)([1-5])$}
-
 # Trunks on Metal4 at the left edge: the nets that the blocks share first, at the same place
-# in every block, then each block's nets that run between channels
-set shared_trunks {vss vdd pd ictl}
+# in every block, then each block's nets that run between channels. A supply trunk runs
+# between pd and ictl, because pd falling at the release would pull ictl down with it.
+set shared_trunks {pd vss ictl vdd}
 set local_trunks(reference) {s2 r6}
 set local_trunks(converter) {n1 s1 n3 s3 n2}
-set local_trunks(ring) {pd_b pbias pkick}
 set ports(reference) {vdd vss pd ioff}
 set ports(converter) {vdd vss vin pd iconv}
-set ports(ring) {vdd vss pd ictl out}
 set core_net(ioff) ictl
 set core_net(iconv) ictl
 set core_ports {vdd vss vin pd out}
-set blocks {reference converter ring}
+set blocks {reference converter}
 
 # Rules and pitches, in um
 set grid 0.005
@@ -198,6 +123,7 @@ set well_gap 3.0        ;# NWells on different nets
 set margin 0.6
 
 set out_dir build/layout
+source layout/tintune_ring.tcl
 drc off
 if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
 
@@ -348,10 +274,6 @@ proc row_facing {type} {
     return [expr {$type eq "n" ? "up" : ($type eq "p" ? "down" : "both")}]
 }
 
-proc opposite {facing} {
-    return [expr {$facing eq "up" ? "down" : "up"}]
-}
-
 proc active_half {w} {
     return [expr {max($w / 2.0, 0.15)}]
 }
@@ -385,19 +307,16 @@ proc floorplan_items {block} {
 
 # Device cells and vertical extents of one row. Fingers facing up have their active top on
 # the row's line and fingers facing down their active bottom at the line less the row's
-# height, so both sets of vias clear every finger.
+# height, so the vias clear every finger.
 proc build_row {block type tokens} {
-    global device via_rise
+    global device
     set facing [row_facing $type]
-    set strip_side $facing
     set fingers {}
     set rise 0.0
     set fall 0.0
-    set sides {}
     foreach token $tokens {
         if {$token eq "|" || [string match well=* $token]} {lappend fingers $token; continue}
-        if {[string match strip=* $token]} {set strip_side [string range $token 6 end]; continue}
-        set options [lassign [split $token :] name]
+        set name $token
         set number [finger_of $name]
         set record $device($name)
         if {[dict get $record block] ne $block} {error "$name is not in $block"}
@@ -411,33 +330,24 @@ proc build_row {block type tokens} {
             lappend fingers [dict create name $name number $number geometry $geometry]
             continue
         }
-        foreach option $options {
-            if {$option ni {flip gate swap}} {error "$token: unknown option $option"}
-        }
-        set device_facing [expr {"flip" in $options ? [opposite $facing] : $facing}]
-        set gate_facing [expr {"gate" in $options ? [opposite $device_facing] : $device_facing}]
-        set geometry [device_cell $type $w [dict get $record l] \
-            [expr {$device_facing eq "up" ? "bottom" : "top"}]]
+        set geometry [device_cell $type $w [dict get $record l] [expr {$facing eq "up" ? "bottom" : "top"}]]
         lassign [dict get $geometry box] llx lly urx ury
         set centre [dict get $geometry centre]
-        if {$device_facing eq "up"} {
+        if {$facing eq "up"} {
             set rise [expr {max($rise, $centre + [active_half $w] - $lly)}]
         } else {
             set fall [expr {max($fall, $ury - $centre + [active_half $w])}]
         }
-        lappend sides $device_facing $gate_facing
-        lappend fingers [dict create name $name number $number geometry $geometry \
-            facing $device_facing gate_facing $gate_facing swap [expr {"swap" in $options}]]
+        lappend fingers [dict create name $name number $number geometry $geometry]
     }
     if {$type eq "r"} {
-        return [dict create type r fingers $fingers above $rise below $fall up 1 down 1 strip ""]
+        return [dict create type r fingers $fingers above $rise below $fall]
     }
-    return [dict create type $type fingers $fingers height [expr {max($rise, $fall)}] \
-        up [expr {"up" in $sides}] down [expr {"down" in $sides}] strip $strip_side]
+    return [dict create type $type fingers $fingers height [expr {max($rise, $fall)}]]
 }
 
 proc draw_block {block} {
-    global device shared_trunks local_trunks ports core_net stage_cell stage_pattern
+    global device shared_trunks local_trunks ports core_net
     global track_pitch trunk_pitch via_rise strip_rise clearance side mos_gap res_gap well_gap margin
     global substrate_ties
     set cell tintune_$block
@@ -479,27 +389,20 @@ proc draw_block {block} {
             set line [expr {$y - [dict get $row below]}]
             dict set row line $line
             set y [expr {$line + [dict get $row above]}]
-        } else {
-            if {[dict get $row strip] eq "down"} {
-                dict set row strip_y [expr {$y + 0.14}]
-                set low [expr {$y + 0.14 + $strip_rise}]
-            } elseif {[dict get $row down]} {
-                set low [expr {$y + 0.15}]
-            } else {
-                set low [expr {$y - 0.1}]
-            }
-            dict set row via_down $low
-            set top [expr {$low + $via_rise + [dict get $row height]}]
+        } elseif {[dict get $row type] eq "p"} {
+            dict set row strip_y [expr {$y + 0.14}]
+            dict set row via_down [expr {$y + 0.14 + $strip_rise}]
+            set top [expr {$y + 0.14 + $strip_rise + $via_rise + [dict get $row height]}]
             dict set row line $top
             dict set row via_up [expr {$top + $via_rise}]
-            if {[dict get $row strip] eq "up"} {
-                dict set row strip_y [expr {$top + $via_rise + $strip_rise}]
-                set y [expr {$top + $via_rise + $strip_rise + 0.14}]
-            } elseif {[dict get $row up]} {
-                set y [expr {$top + $via_rise + 0.15}]
-            } else {
-                set y [expr {$top + 0.3}]
-            }
+            set y [expr {$top + 0.3}]
+        } else {
+            dict set row via_down [expr {$y - 0.1}]
+            set top [expr {$y - 0.1 + $via_rise + [dict get $row height]}]
+            dict set row line $top
+            dict set row via_up [expr {$top + $via_rise}]
+            dict set row strip_y [expr {$top + $via_rise + $strip_rise}]
+            set y [expr {$top + $via_rise + $strip_rise + 0.14}]
         }
         lset rows $r $row
         incr r
@@ -578,9 +481,8 @@ proc draw_block {block} {
     set width [expr {[tcl::mathfunc::max {*}$row_end] + $margin}]
 
     # devices and their terminal metal
+    edit_cell $cell
     set terminals {}
-    set stages [dict create]
-    set stage_layout [dict create]
     for {set r 0} {$r < $count} {incr r} {
         set row [lindex $rows $r]
         set type [dict get $row type]
@@ -598,27 +500,8 @@ proc draw_block {block} {
             lset extent 0 [expr {min([lindex $extent 0], $origin + $left)}]
             lset extent 1 [expr {max([lindex $extent 1], $origin + $right)}]
 
-            # a stage device goes into the stage cell, relative to the stage's first finger
-            set target $cell
-            set shift 0.0
-            set draw 1
-            if {[regexp $stage_pattern $token -> part stage]} {
-                if {![dict exists $stages $stage]} {dict set stages $stage $origin}
-                set shift [dict get $stages $stage]
-                set target $stage_cell
-                set relative [on_grid [expr {$origin - $shift}]]
-                set key "$part $number"
-                if {[dict exists $stage_layout $key] && [dict get $stage_layout $key] != $relative} {
-                    error "stage $stage differs from the others at $part"
-                }
-                dict set stage_layout $key $relative
-                set draw [expr {$stage == 1}]
-            }
-            set local_x [expr {$origin - $shift}]
-
             if {$type eq "r"} {
                 set y $line
-                edit_cell $cell
                 place [dict get $geometry cell] $origin $y
                 if {$number % 2 == 0} {
                     lassign [lrange $nets $number end] top_net bottom_net
@@ -632,65 +515,45 @@ proc draw_block {block} {
                     rect m1 [expr {$origin - $half}] [expr {$end - 0.145}] [expr {$origin + $half}] [expr {$end + 0.145}]
                     via1 $origin $end horizontal
                 }
-                lappend terminals [list $origin $top $top_net up [dict get $row channel_above] $cell 0.0 1 {}]
-                lappend terminals [list $origin $bottom $bottom_net down [dict get $row channel_below] $cell 0.0 1 {}]
+                lappend terminals [list $origin $top $top_net up [dict get $row channel_above]]
+                lappend terminals [list $origin $bottom $bottom_net down [dict get $row channel_below]]
                 continue
             }
 
-            set facing [dict get $finger facing]
-            set gate_facing [dict get $finger gate_facing]
+            set facing [row_facing $type]
             if {$facing eq "up"} {
                 set y [expr {$line - [dict get $geometry centre] - [active_half $w]}]
             } else {
                 set y [expr {$line - [dict get $row height] - [dict get $geometry centre] + [active_half $w]}]
             }
-            if {$draw} {
-                edit_cell $target
-                place [dict get $geometry cell] $local_x $y
-            }
+            place [dict get $geometry cell] $origin $y
             lassign $nets drain_net gate_net source_net bulk_net
-            if {[dict get $finger swap]} {
-                lassign [list $source_net $drain_net] drain_net source_net
-            }
             set centre [expr {$y + [dict get $geometry centre]}]
             set gate [expr {$y + [dict get $geometry gate]}]
             set drain [dict get $geometry drain]
             set source [dict get $geometry source]
             set gate_line [expr {$drain - $side}]
-            foreach which {sd gate} way [list $facing $gate_facing] {
-                set via_of($which) [dict get $row via_$way]
-                set reach_of($which) [expr {$via_of($which) + ($way eq "up" ? 0.15 : -0.15)}]
-                set faces($which) [dict get $row [expr {$way eq "up" ? "channel_above" : "channel_below"}]]
+            set via [dict get $row via_$facing]
+            set reach [expr {$via + ($facing eq "up" ? 0.15 : -0.15)}]
+            set channel [dict get $row [expr {$facing eq "up" ? "channel_above" : "channel_below"}]]
+            foreach column [list $drain $source] {
+                set cx [expr {$origin + $column}]
+                rect m1 [expr {$cx - 0.13}] [expr {min($centre, $reach)}] [expr {$cx + 0.13}] [expr {max($centre, $reach)}]
             }
-            if {$draw} {
-                foreach column [list $drain $source] {
-                    set cx [expr {$local_x + $column}]
-                    rect m1 [expr {$cx - 0.13}] [expr {min($centre, $reach_of(sd))}] \
-                        [expr {$cx + 0.13}] [expr {max($centre, $reach_of(sd))}]
-                }
 
-                # The gate joins its side line beyond the pad, clear of the drain metal, because
-                # a long gate over a narrow finger brings its pad within 0.18 um of the drain.
-                set outward [expr {$gate > $centre ? 1 : -1}]
-                set edge [expr {$centre + $outward * max($w / 2.0 - 0.07, 0.08)}]
-                set inner [expr {$outward * max($outward * ($gate - $outward * 0.08), $outward * ($edge + $outward * 0.18))}]
-                set outer [expr {$outward * max($outward * ($gate + $outward * 0.08), $outward * ($inner + $outward * 0.16))}]
-                set gx [expr {$local_x + $gate_line}]
-                rect m1 [expr {$gx - 0.105}] [expr {min($inner, $outer)}] $local_x [expr {max($inner, $outer)}]
-                rect m1 [expr {$gx - 0.105}] [expr {min($inner, $outer, $reach_of(gate))}] \
-                    [expr {$gx + 0.105}] [expr {max($inner, $outer, $reach_of(gate))}]
-                via1 $gx $via_of(gate)
-                foreach column [list $drain $source] {
-                    via1 [expr {$local_x + $column}] $via_of(sd)
-                }
-            }
-            foreach column [list $gate_line $drain $source] net [list $gate_net $drain_net $source_net] \
-                    part [list gate drain source] {
-                set which [expr {$part eq "gate" ? "gate" : "sd"}]
-                set way [expr {$which eq "gate" ? $gate_facing : $facing}]
-                set key [expr {$target eq $cell ? "" : "$part $number $column"}]
-                lappend terminals [list [expr {$origin + $column}] $via_of($which) $net $way $faces($which) \
-                    $target $shift $draw $key]
+            # The gate joins its side line beyond the pad, clear of the drain metal, because
+            # a long gate over a narrow finger brings its pad within 0.18 um of the drain.
+            set outward [expr {$gate > $centre ? 1 : -1}]
+            set edge [expr {$centre + $outward * max($w / 2.0 - 0.07, 0.08)}]
+            set inner [expr {$outward * max($outward * ($gate - $outward * 0.08), $outward * ($edge + $outward * 0.18))}]
+            set outer [expr {$outward * max($outward * ($gate + $outward * 0.08), $outward * ($inner + $outward * 0.16))}]
+            set gx [expr {$origin + $gate_line}]
+            rect m1 [expr {$gx - 0.105}] [expr {min($inner, $outer)}] $origin [expr {max($inner, $outer)}]
+            rect m1 [expr {$gx - 0.105}] [expr {min($inner, $outer, $reach)}] \
+                [expr {$gx + 0.105}] [expr {max($inner, $outer, $reach)}]
+            foreach column [list $gate_line $drain $source] net [list $gate_net $drain_net $source_net] {
+                via1 [expr {$origin + $column}] $via
+                lappend terminals [list [expr {$origin + $column}] $via $net $facing $channel]
             }
 
             # bulk
@@ -708,11 +571,6 @@ proc draw_block {block} {
         lset rows $r $row
     }
 
-    edit_cell $cell
-    dict for {stage origin} $stages {
-        place $stage_cell $origin 0
-    }
-
     # tie strips and wells
     set strips {}
     for {set r 0} {$r < $count} {incr r} {
@@ -720,19 +578,19 @@ proc draw_block {block} {
         set type [dict get $row type]
         if {$type eq "r"} continue
         lassign [dict get $row extent] x1 x2
-        set side_of_strip [dict get $row strip]
+        set facing [row_facing $type]
         set strip [dict get $row strip_y]
-        set channel [dict get $row [expr {$side_of_strip eq "up" ? "channel_above" : "channel_below"}]]
+        set channel [dict get $row [expr {$facing eq "up" ? "channel_above" : "channel_below"}]]
         if {$type eq "n"} {
             set tie [expr {$block in $substrate_ties}]
-            lappend strips [list $channel $side_of_strip vss $x1 $x2 $strip \
+            lappend strips [list $channel $facing vss $x1 $x2 $strip \
                 [expr {$tie ? "psc" : ""}] [expr {$tie ? "psd" : ""}]]
         } else {
             set low [expr {min($strip, [dict get $row via_down]) - 0.55}]
             set high [expr {max($strip, [dict get $row via_up]) + 0.55}]
             foreach segment [lindex $wells $r] {
                 lassign $segment net w1 w2
-                lappend strips [list $channel $side_of_strip $net $w1 $w2 $strip nsc nsd]
+                lappend strips [list $channel $facing $net $w1 $w2 $strip nsc nsd]
                 rect nwell [expr {$w1 - 0.4}] $low [expr {$w2 + 0.4}] $high
             }
         }
@@ -761,9 +619,8 @@ proc draw_block {block} {
     # strip of its own on the way. Upward stubs are Metal2 and downward ones Metal4, so the
     # two rows of a channel never meet outside their tracks.
     set spans [dict create]
-    set hardware [dict create]
     foreach terminal $terminals {
-        lassign $terminal x via net facing channel target shift draw key
+        lassign $terminal x via net facing channel
         if {$channel < 0 || $channel >= [llength $channels]} {error "$block: $net faces no channel"}
         set track ""
         foreach line [dict get [lindex $channels $channel] lines] {
@@ -787,29 +644,15 @@ proc draw_block {block} {
         } else {
             # Downward terminals reach their strip on Metal2 and their track on Metal4. The
             # stack's own pads reach into the row for their area.
-            if {$key ne ""} {
-                set signature [list [expr {$track ne ""}] [expr {$strip ne ""}]]
-                if {[dict exists $hardware $key] && [dict get $hardware $key] ne $signature} {
-                    error "$block: the stages differ in the wiring of $key"
-                }
-                dict set hardware $key $signature
-            }
-            if {$draw} {
-                edit_cell $target
-                set lx [expr {$x - $shift}]
-                if {$strip ne ""} {
-                    rect m2 [expr {$lx - 0.1}] [expr {$strip - 0.145}] [expr {$lx + 0.1}] $via
-                    via1 $lx $strip horizontal
-                }
-                if {$track ne ""} {
-                    via2 $lx $via vertical
-                    via3 $lx $via vertical
-                    rect m2 [expr {$lx - 0.1}] [expr {$via - 0.145}] [expr {$lx + 0.1}] [expr {$via + 0.575}]
-                    rect m3 [expr {$lx - 0.1}] [expr {$via - 0.145}] [expr {$lx + 0.1}] [expr {$via + 0.575}]
-                }
-                edit_cell $cell
+            if {$strip ne ""} {
+                rect m2 [expr {$x - 0.1}] [expr {$strip - 0.145}] [expr {$x + 0.1}] $via
+                via1 $x $strip horizontal
             }
             if {$track ne ""} {
+                via2 $x $via vertical
+                via3 $x $via vertical
+                rect m2 [expr {$x - 0.1}] [expr {$via - 0.145}] [expr {$x + 0.1}] [expr {$via + 0.575}]
+                rect m3 [expr {$x - 0.1}] [expr {$via - 0.145}] [expr {$x + 0.1}] [expr {$via + 0.575}]
                 rect m4 [expr {$x - 0.1}] [expr {$track - 0.145}] [expr {$x + 0.1}] [expr {$via + 0.145}]
                 via3 $x $track
             }
@@ -877,7 +720,7 @@ proc draw_block {block} {
 # ---------------------------------------------------------------- core
 
 proc build_core {} {
-    global blocks ports core_net core_ports scratch out_dir
+    global blocks ports core_net core_ports scratch out_dir ring
     read_devices
 
     file mkdir $out_dir
@@ -903,16 +746,35 @@ proc build_core {} {
         set top_width [expr {max($top_width, [dict get $result width])}]
     }
 
+    # The ring sits on top at the right edge, so that its output stage is near the buffer.
+    # Its supplies, pd and ictl come along Metal3 from the shared trunks.
+    set ring_size [draw_ring]
+    set ring_x [expr {$top_width - [dict get $ring_size width]}]
+    edit_cell tintune_core
+    place tintune_ring $ring_x $offset
+    foreach net {pd vss ictl vdd} {
+        set x [lindex $pin_of($net) 0]
+        set y [expr {$offset + $ring($net)}]
+        rect m4 [expr {$x - 0.1}] [expr {$offset - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+        via3 $x $y
+        rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$ring_x + 0.1}] [expr {$y + 0.1}]
+    }
+    set pin_of(out) [list [expr {$top_width - 0.2}] [expr {$offset + $ring(out)}]]
+    set offset [expr {$offset + [dict get $ring_size height]}]
+
     # The shared trunks abut from block to block. Ports used by one block only are
     # labelled on their own track.
-    edit_cell tintune_core
     foreach block $blocks {
         place tintune_$block 0 $origin($block)
     }
     set index 1
     foreach port $core_ports {
         lassign $pin_of($port) x y
-        if {$port in {vdd vss pd}} {
+        if {$port eq "out"} {
+            rect m2 [expr {$top_width - 0.6}] [expr {$y - 0.145}] $top_width [expr {$y + 0.145}]
+            label_port $port m2 $x $y $index
+            puts "out: Metal2 at ([format %.2f $x], [format %.2f $y]) um"
+        } elseif {$port in {vdd vss pd}} {
             rect m4 [expr {$x - 0.1}] [expr {$y - 0.5}] [expr {$x + 0.1}] [expr {$y + 0.5}]
             label_port $port m4 $x $y $index
         } else {
