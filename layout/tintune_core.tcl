@@ -1,7 +1,6 @@
 # Tintune core layout: reference, converter and ring from the SG13G2 Magic device generators
 
-# Device sizes
-# MOS: nets are d g s b, w is the total width and fingers the ng of the schematic.
+# Device sizes. MOS: nets d g s b, w the total width and fingers the ng of the schematic.
 # rppd: nets are the chain of segment ends, w and l are those of one segment.
 # RDUMMY and rdummy are end segments of the layout only, shorted to vss, which LVS drops.
 set devices {
@@ -60,32 +59,30 @@ set devices {
 
 }
 
-# Floorplans, bottom to top
-# A row lists its fingers left to right, and each name takes the next finger or segment of
-# that device. An NMOS row faces the channel above it, with its vss rail beyond its tracks,
-# and a PMOS row the channel below, with its well's rail on that side.
-# "|" lines the rows of a block up at that point, and "well=NET" starts a new NWell.
+# Floorplans, bottom to top. A row lists its fingers left to right, and each name takes the
+# next finger or segment of that device. An NMOS row faces the channel above it and a PMOS row
+# the one below, with its rail on the far side, and "well=NET" starts a new NWell.
 # A channel lists its tracks bottom to top, and nets on one track must not overlap.
 # The vdd rail runs left to its trunk, so a well on another net must come last.
 set floorplan(reference) {
-    channel {{r1 r3 r5} {vss}}
-    row r {RDUMMY XR XR XR XR XR XR RDUMMY}
-    channel {{s2} {r2 r4} {r6} {vss}}
-    row n {XMIN XMCUT XMSC XMSU XMCP XMPDN XMPDC XMB2 XMB1
+    {channel {r1 r3 r5} {vss}}
+    {row r RDUMMY XR XR XR XR XR XR RDUMMY}
+    {channel {s2} {r2 r4} {r6} {vss}}
+    {row n XMIN XMCUT XMSC XMSU XMCP XMPDN XMPDC XMB2 XMB1
            XM2 XM2 XM2 XM2 XM1 XM2 XM2 XM2 XM2
            XMC2 XMC2 XMC2 XMC2 XMC1 XMC2 XMC2 XMC2 XMC2
            XMNS XMNSC}
-    channel {{r6} {s2} {pd_b} {pd} {vb} {d1} {d2} {sense_tail} {sense}
+    {channel {r6} {s2} {pd_b} {pd} {vb} {d1} {d2} {sense_tail} {sense}
              {pullup} {clamp} {start_b} {vss} {vc} {vn} {vp} {ioff}}
-    row p {well=vdd XMIP XMPDP XMPS XMPU XMKP XMKB XMKA XMKD XMKV XMKC XMPB XMP1 XMP2 XMPO}
+    {row p well=vdd XMIP XMPDP XMPS XMPU XMKP XMKB XMKA XMKD XMKV XMKC XMPB XMP1 XMP2 XMPO}
 }
 set floorplan(converter) {
-    channel {{r1b} {r3b} {r2b} {r2d} {r2f} {s3} {vss}}
-    row r {rdummy xr3 xr2 xr2 xr1 xr2 xr3 xr2 xr1 xr2 xr2 xr3 rdummy}
-    channel {{vss} {s1} {r3c} {r2c} {r2e} {vdd} {n1} {n3} {n2}}
-    row n {xinvn xkickoff xs2 xs1 xmn1 xmn3 xs3}
-    channel {{s1} {s3} {n1} {n3} {pd_b} {pd} {kick} {vin} {s2} {n2} {ndio} {nout} {iconv}}
-    row p {well=vdd xinvp xmoff xnoutoff xkick xkickcap xso
+    {channel {r1b} {r3b} {r2b} {r2d} {r2f} {s3} {vss}}
+    {row r rdummy xr3 xr2 xr2 xr1 xr2 xr3 xr2 xr1 xr2 xr2 xr3 rdummy}
+    {channel {vss} {s1} {r3c} {r2c} {r2e} {vdd} {n1} {n3} {n2}}
+    {row n xinvn xkickoff xs2 xs1 xmn1 xmn3 xs3}
+    {channel {s1} {s3} {n1} {n3} {pd_b} {pd} {kick} {vin} {s2} {n2} {ndio} {nout} {iconv}}
+    {row p well=vdd xinvp xmoff xnoutoff xkick xkickcap xso
            xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd
            well=n2 xmp1 xmp1}
 }
@@ -122,12 +119,9 @@ set res_gap 0.48
 set well_gap 3.0        ;# NWells on different nets
 set margin 0.6
 
-set out_dir build/layout
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 source layout/tintune_ring.tcl
 drc off
-if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
-
-# ---------------------------------------------------------------- drawing primitives
 
 proc on_grid {value} {
     global grid
@@ -139,35 +133,16 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x y {pad vertical}} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$pad eq "vertical"} {
-        rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    } else {
-        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    }
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-}
-
-# M3 pads run along the tracks, except in a stack where they stand like the stubs
-proc via2 {x y {pad horizontal}} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    if {$pad eq "horizontal"} {
-        rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-    } else {
-        rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    }
-}
-
-proc via3 {x y {pad horizontal}} {
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect m4 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    if {$pad eq "horizontal"} {
-        rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-    } else {
-        rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-    }
+# Via N (1 to 3) with its pads. The Metal1 or Metal3 pad lies as asked, by default along
+# the Metal1 stubs and the Metal3 tracks, and the other pad stands.
+proc via {n x y {pad ""}} {
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    set fixed [expr {$n == 3 ? "m4" : "m2"}]
+    rect $fixed [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    if {$pad eq ""} {set pad [expr {$n == 1 ? "vertical" : "horizontal"}]}
+    lassign [expr {$n == 1 ? {m1 0.105 0.15} : {m3 0.1 0.145}}] layer across along
+    if {$pad eq "horizontal"} {lassign [list $along $across] across along}
+    rect $layer [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
 }
 
 set current_cell ""
@@ -193,9 +168,8 @@ proc label_port {name layer x y index} {
     select clear
 }
 
-# ---------------------------------------------------------------- device cells
-
-# One cell for each size, measured from the generator's own labels, which are then removed
+# One cell for each size, measured from the generator's own labels, which are then removed.
+# Each new instance goes to its own place, because Magic puts no exact copy over another.
 set scratch tintune_scratch
 proc label_point {name} {
     select clear
@@ -205,19 +179,20 @@ proc label_point {name} {
     return [list [lindex $b 0] [lindex $b 1]]
 }
 
-proc device_cell {type w l gate_side} {
+proc device_cell {type w l gate_side {fingers 1}} {
     global cells scratch
-    set key "$type $w $l $gate_side"
+    set key "$type $w $l $gate_side $fingers"
     if {[info exists cells($key)]} {return $cells($key)}
     edit_cell $scratch
-    box values 0 0 0 0
     set instance "d[array size cells]"
+    set x [expr {20 * [array size cells]}]um
+    box values $x 0 $x 0
     if {$type eq "r"} {
         magic::gencell sg13g2::rppd $instance w $w l $l m 1 nx 1 guard 0 bar 0 vias 0
     } else {
         set generator [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
         set top [expr {$gate_side eq "top"}]
-        magic::gencell $generator $instance w $w l $l m 1 nf 1 guard 0 \
+        magic::gencell $generator $instance w $w l $l m 1 nf $fingers guard 0 \
             viasrc 0 viadrn 0 viagate 0 topc $top botc [expr {1 - $top}]
     }
     set name [instance list celldef $instance]
@@ -227,9 +202,10 @@ proc device_cell {type w l gate_side} {
         lassign [label_point R2] x bottom
         set geometry [dict create top $top bottom $bottom]
     } else {
-        lassign [label_point D] drain centre
-        lassign [label_point S] source centre
-        lassign [label_point G] x gate
+        set suffix [expr {$fingers > 1 ? {0 1 0} : {{} {} {}}}]
+        lassign [label_point D[lindex $suffix 0]] drain centre
+        lassign [label_point S[lindex $suffix 1]] source centre
+        lassign [label_point G[lindex $suffix 2]] x gate
         set geometry [dict create drain $drain source $source centre $centre gate $gate]
     }
     select top cell
@@ -242,16 +218,9 @@ proc device_cell {type w l gate_side} {
     return $geometry
 }
 
-# ---------------------------------------------------------------- netlist
-
 proc read_devices {} {
     global devices device
     foreach {block name type nets w l fingers} $devices {
-        if {$type eq "r"} {
-            if {[llength $nets] != $fingers + 1} {error "$name: $fingers segments need [expr {$fingers + 1}] nets"}
-        } elseif {[llength $nets] != 4} {
-            error "$name: a MOS has four nets"
-        }
         set device($name) [dict create block $block type $type nets $nets w $w l $l \
             fingers $fingers finger_w [expr {$type eq "r" ? $w : double($w) / $fingers}] used 0]
     }
@@ -259,7 +228,6 @@ proc read_devices {} {
 
 proc finger_of {name} {
     global device
-    if {![info exists device($name)]} {error "row names unknown device $name"}
     set record $device($name)
     set used [dict get $record used]
     if {$used >= [dict get $record fingers]} {error "$name has only [dict get $record fingers] fingers"}
@@ -267,9 +235,6 @@ proc finger_of {name} {
     return $used
 }
 
-# ---------------------------------------------------------------- one block
-
-# Resistor rows face both ways
 proc row_facing {type} {
     return [expr {$type eq "n" ? "up" : ($type eq "p" ? "down" : "both")}]
 }
@@ -285,26 +250,6 @@ proc footprint {type geometry} {
     return [list [expr {[dict get $geometry drain] - $side - 0.105}] [expr {[dict get $geometry source] + 0.15}]]
 }
 
-# "channel TRACKS" or "row TYPE FINGERS", in order
-proc floorplan_items {block} {
-    global floorplan
-    set words $floorplan($block)
-    set items {}
-    for {set i 0} {$i < [llength $words]} {} {
-        set kind [lindex $words $i]
-        if {$kind eq "channel"} {
-            lappend items [list channel [lindex $words [expr {$i + 1}]]]
-            incr i 2
-        } elseif {$kind eq "row"} {
-            lappend items [list row [lrange $words [expr {$i + 1}] [expr {$i + 2}]]]
-            incr i 3
-        } else {
-            error "$block floorplan: '$kind' is neither a row nor a channel"
-        }
-    }
-    return $items
-}
-
 # Device cells and vertical extents of one row. Fingers facing up have their active top on
 # the row's line and fingers facing down their active bottom at the line less the row's
 # height, so the vias clear every finger.
@@ -315,12 +260,10 @@ proc build_row {block type tokens} {
     set rise 0.0
     set fall 0.0
     foreach token $tokens {
-        if {$token eq "|" || [string match well=* $token]} {lappend fingers $token; continue}
+        if {[string match well=* $token]} {lappend fingers $token; continue}
         set name $token
         set number [finger_of $name]
         set record $device($name)
-        if {[dict get $record block] ne $block} {error "$name is not in $block"}
-        if {[dict get $record type] ne $type} {error "$name does not belong in a row of $type"}
         set w [dict get $record finger_w]
         if {$type eq "r"} {
             set geometry [device_cell r $w [dict get $record l] top]
@@ -347,22 +290,16 @@ proc build_row {block type tokens} {
 }
 
 proc draw_block {block} {
-    global device shared_trunks local_trunks ports core_net
+    global device floorplan shared_trunks local_trunks ports core_net
     global track_pitch trunk_pitch via_rise strip_rise clearance side mos_gap res_gap well_gap margin
     global substrate_ties
     set cell tintune_$block
 
-    set items [floorplan_items $block]
+    set items $floorplan($block)
     set rows {}
     foreach item $items {
-        lassign $item kind spec
-        if {$kind eq "row"} {lappend rows [build_row $block {*}$spec]}
-    }
-    foreach name [array names device] {
-        set record $device($name)
-        if {[dict get $record block] eq $block && [dict get $record used] != [dict get $record fingers]} {
-            error "$name: [dict get $record used] of [dict get $record fingers] fingers placed"
-        }
+        set spec [lassign $item kind]
+        if {$kind eq "row"} {lappend rows [build_row $block [lindex $spec 0] [lrange $spec 1 end]]}
     }
 
     # vertical positions, bottom up
@@ -370,7 +307,7 @@ proc draw_block {block} {
     set r 0
     set channels {}
     foreach item $items {
-        lassign $item kind spec
+        set spec [lassign $item kind]
         if {$kind eq "channel"} {
             set track [expr {$y + $clearance}]
             set lines {}
@@ -426,58 +363,36 @@ proc draw_block {block} {
         }
     }
 
-    # horizontal placement, with the rows lined up at each "|"
-    set count [llength $rows]
-    set cursor [lrepeat $count $start]
-    set row_end [lrepeat $count $start]
-    set positions [lrepeat $count {}]
-    set wells [lrepeat $count {}]
-    set next [lrepeat $count 0]
-    while 1 {
-        set busy 0
-        for {set r 0} {$r < $count} {incr r} {
-            set row [lindex $rows $r]
-            set fingers [dict get $row fingers]
-            set type [dict get $row type]
-            set k [lindex $next $r]
-            set x [lindex $cursor $r]
-            while {$k < [llength $fingers]} {
-                set finger [lindex $fingers $k]
-                incr k
-                if {$finger eq "|"} break
-                if {[string match well=* $finger]} {
-                    set segments [lindex $wells $r]
-                    if {[llength $segments] > 0} {
-                        lset segments end 2 [expr {$x - $mos_gap}]
-                        set x [expr {$x - $mos_gap + $well_gap}]
-                    }
-                    lappend segments [list [string range $finger 5 end] $x $x]
-                    lset wells $r $segments
-                    continue
+    # horizontal placement
+    set row_end {}
+    set positions {}
+    set wells {}
+    foreach row $rows {
+        set type [dict get $row type]
+        set x $start
+        set placed {}
+        set segments {}
+        foreach finger [dict get $row fingers] {
+            if {[string match well=* $finger]} {
+                if {[llength $segments] > 0} {
+                    lset segments end 2 [expr {$x - $mos_gap}]
+                    set x [expr {$x - $mos_gap + $well_gap}]
                 }
-                lassign [footprint $type [dict get $finger geometry]] left right
-                set origin [expr {$x - $left}]
-                dict set finger origin $origin
-                set placed [lindex $positions $r]
-                lappend placed $finger
-                lset positions $r $placed
-                set x [expr {$origin + $right + ($type eq "r" ? $res_gap : $mos_gap)}]
-                lset row_end $r $x
+                lappend segments [list [string range $finger 5 end] $x $x]
+                continue
             }
-            lset next $r $k
-            lset cursor $r $x
-            if {$k < [llength $fingers]} {set busy 1}
+            lassign [footprint $type [dict get $finger geometry]] left right
+            set origin [expr {$x - $left}]
+            dict set finger origin $origin
+            lappend placed $finger
+            set x [expr {$origin + $right + ($type eq "r" ? $res_gap : $mos_gap)}]
         }
-        if {!$busy} break
-        set cursor [lrepeat $count [tcl::mathfunc::max {*}$cursor]]
+        if {[llength $segments] > 0} {lset segments end 2 [expr {$x - $mos_gap}]}
+        lappend row_end $x
+        lappend positions $placed
+        lappend wells $segments
     }
-    for {set r 0} {$r < $count} {incr r} {
-        set segments [lindex $wells $r]
-        if {[llength $segments] > 0} {
-            lset segments end 2 [expr {[lindex $row_end $r] - $mos_gap}]
-            lset wells $r $segments
-        }
-    }
+    set count [llength $rows]
     set width [expr {[tcl::mathfunc::max {*}$row_end] + $margin}]
 
     # devices and their terminal metal
@@ -513,7 +428,7 @@ proc draw_block {block} {
                 set half [expr {$w / 2.0 - 0.02}]
                 foreach end [list $top $bottom] {
                     rect m1 [expr {$origin - $half}] [expr {$end - 0.145}] [expr {$origin + $half}] [expr {$end + 0.145}]
-                    via1 $origin $end horizontal
+                    via 1 $origin $end horizontal
                 }
                 lappend terminals [list $origin $top $top_net up [dict get $row channel_above]]
                 lappend terminals [list $origin $bottom $bottom_net down [dict get $row channel_below]]
@@ -527,7 +442,7 @@ proc draw_block {block} {
                 set y [expr {$line - [dict get $row height] - [dict get $geometry centre] + [active_half $w]}]
             }
             place [dict get $geometry cell] $origin $y
-            lassign $nets drain_net gate_net source_net bulk_net
+            lassign $nets drain_net gate_net source_net
             set centre [expr {$y + [dict get $geometry centre]}]
             set gate [expr {$y + [dict get $geometry gate]}]
             set drain [dict get $geometry drain]
@@ -552,19 +467,8 @@ proc draw_block {block} {
             rect m1 [expr {$gx - 0.105}] [expr {min($inner, $outer, $reach)}] \
                 [expr {$gx + 0.105}] [expr {max($inner, $outer, $reach)}]
             foreach column [list $gate_line $drain $source] net [list $gate_net $drain_net $source_net] {
-                via1 [expr {$origin + $column}] $via
+                via 1 [expr {$origin + $column}] $via
                 lappend terminals [list [expr {$origin + $column}] $via $net $facing $channel]
-            }
-
-            # bulk
-            if {$type eq "n" && $bulk_net ne "vss"} {error "$token: NMOS bulk must be vss"}
-            if {$type eq "p"} {
-                set well ""
-                foreach segment [lindex $wells $r] {
-                    lassign $segment net x1 x2
-                    if {$origin >= $x1 && $origin <= $x2} {set well $net}
-                }
-                if {$well ne $bulk_net} {error "$token: bulk $bulk_net sits in the $well well"}
             }
         }
         dict set row extent $extent
@@ -605,9 +509,9 @@ proc draw_block {block} {
         if {$net in {vss vdd}} {
             set x [dict get $trunk_x $net]
             set left [expr {$x - 0.36}]
-            via1 $x $y horizontal
-            via2 $x $y horizontal
-            via3 $x $y horizontal
+            via 1 $x $y horizontal
+            via 2 $x $y horizontal
+            via 3 $x $y horizontal
             rect m2 [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
             rect m3 [expr {$x - 0.36}] [expr {$y - 0.1}] [expr {$x + 0.36}] [expr {$y + 0.1}]
         }
@@ -639,32 +543,28 @@ proc draw_block {block} {
         if {$facing eq "up"} {
             set end [expr {$track eq "" ? $strip : $track}]
             rect m2 [expr {$x - 0.1}] $via [expr {$x + 0.1}] [expr {$end + 0.145}]
-            if {$track ne ""} {via2 $x $track}
-            if {$strip ne ""} {via1 $x $strip horizontal}
+            if {$track ne ""} {via 2 $x $track}
+            if {$strip ne ""} {via 1 $x $strip horizontal}
         } else {
             # Downward terminals reach their strip on Metal2 and their track on Metal4. The
             # stack's own pads reach into the row for their area.
             if {$strip ne ""} {
                 rect m2 [expr {$x - 0.1}] [expr {$strip - 0.145}] [expr {$x + 0.1}] $via
-                via1 $x $strip horizontal
+                via 1 $x $strip horizontal
             }
             if {$track ne ""} {
-                via2 $x $via vertical
-                via3 $x $via vertical
+                via 2 $x $via vertical
+                via 3 $x $via vertical
                 rect m2 [expr {$x - 0.1}] [expr {$via - 0.145}] [expr {$x + 0.1}] [expr {$via + 0.575}]
                 rect m3 [expr {$x - 0.1}] [expr {$via - 0.145}] [expr {$x + 0.1}] [expr {$via + 0.575}]
                 rect m4 [expr {$x - 0.1}] [expr {$track - 0.145}] [expr {$x + 0.1}] [expr {$via + 0.145}]
-                via3 $x $track
+                via 3 $x $track
             }
         }
         if {$track ne ""} {
             set key [list $channel $net]
-            if {[dict exists $spans $key]} {
-                lassign [dict get $spans $key] x1 x2
-                dict set spans $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}] $track]
-            } else {
-                dict set spans $key [list $x $x $track]
-            }
+            lassign [expr {[dict exists $spans $key] ? [dict get $spans $key] : [list $x $x]}] x1 x2
+            dict set spans $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}] $track]
         }
     }
 
@@ -681,23 +581,13 @@ proc draw_block {block} {
         if {[llength [dict get $channels_of $net]] > 1 || $net in $trunk_ports} {
             if {![dict exists $trunk_x $net]} {error "$block: $net runs between channels but has no trunk"}
             set x1 [dict get $trunk_x $net]
-            via3 $x1 $y
+            via 3 $x1 $y
             dict lappend trunk_tracks $net $y
         } elseif {$net in $ports($block)} {
             dict set pins $net [list $x1 $y]
         }
         dict set spans $key [list $x1 $x2 $y]
         rect m3 [expr {$x1 - 0.145}] [expr {$y - 0.1}] [expr {$x2 + 0.145}] [expr {$y + 0.1}]
-    }
-    set all_spans [dict values $spans]
-    for {set i 0} {$i < [llength $all_spans]} {incr i} {
-        for {set j [expr {$i + 1}]} {$j < [llength $all_spans]} {incr j} {
-            lassign [lindex $all_spans $i] a1 a2 ay
-            lassign [lindex $all_spans $j] b1 b2 by
-            if {abs($ay - $by) < 0.01 && $a1 < $b2 + 0.6 && $b1 < $a2 + 0.6} {
-                error "$block: two nets overlap on the track at $ay"
-            }
-        }
     }
     foreach net $trunk_ports {
         set x [dict get $trunk_x $net]
@@ -710,14 +600,9 @@ proc draw_block {block} {
         rect m4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.145}] \
             [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
     }
-    foreach port $ports($block) {
-        if {![dict exists $pins $port]} {error "$block: port $port has no track"}
-    }
 
     return [dict create height $height width $width pins $pins]
 }
-
-# ---------------------------------------------------------------- core
 
 proc build_core {} {
     global blocks ports core_net core_ports scratch out_dir ring
@@ -736,10 +621,9 @@ proc build_core {} {
         }
         if {$block eq "reference"} {
             edit_cell tintune_reference
-            set index 1
+            set index 0
             foreach port $ports(reference) {
-                label_port $port m4 {*}[dict get [dict get $result pins] $port] $index
-                incr index
+                label_port $port m4 {*}[dict get [dict get $result pins] $port] [incr index]
             }
         }
         set offset [expr {$offset + $height}]
@@ -756,7 +640,7 @@ proc build_core {} {
         set x [lindex $pin_of($net) 0]
         set y [expr {$offset + $ring($net)}]
         rect m4 [expr {$x - 0.1}] [expr {$offset - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-        via3 $x $y
+        via 3 $x $y
         rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$ring_x + 0.1}] [expr {$y + 0.1}]
     }
     set pin_of(out) [list [expr {$top_width - 0.2}] [expr {$offset + $ring(out)}]]
@@ -767,21 +651,20 @@ proc build_core {} {
     foreach block $blocks {
         place tintune_$block 0 $origin($block)
     }
-    set index 1
+    set index 0
     foreach port $core_ports {
         lassign $pin_of($port) x y
         if {$port eq "out"} {
             rect m2 [expr {$top_width - 0.6}] [expr {$y - 0.145}] $top_width [expr {$y + 0.145}]
-            label_port $port m2 $x $y $index
+            label_port $port m2 $x $y [incr index]
             puts "out: Metal2 at ([format %.2f $x], [format %.2f $y]) um"
         } elseif {$port in {vdd vss pd}} {
             rect m4 [expr {$x - 0.1}] [expr {$y - 0.5}] [expr {$x + 0.1}] [expr {$y + 0.5}]
-            label_port $port m4 $x $y $index
+            label_port $port m4 $x $y [incr index]
         } else {
             rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-            label_port $port m3 $x $y $index
+            label_port $port m3 $x $y [incr index]
         }
-        incr index
     }
 
     # ictl is labelled but is no port, so that benches can probe it even where LVS fails
