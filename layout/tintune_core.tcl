@@ -175,8 +175,7 @@ proc label_point {name} {
     select clear
     box values 0 0 0 0
     findlabel $name
-    set b [box values]
-    return [list [lindex $b 0] [lindex $b 1]]
+    return [lrange [box values] 0 1]
 }
 
 proc device_cell {type w l gate_side {fingers 1}} {
@@ -657,7 +656,6 @@ proc build_core {} {
         if {$port eq "out"} {
             rect m2 [expr {$top_width - 0.6}] [expr {$y - 0.145}] $top_width [expr {$y + 0.145}]
             label_port $port m2 $x $y [incr index]
-            puts "out: Metal2 at ([format %.2f $x], [format %.2f $y]) um"
         } elseif {$port in {vdd vss pd}} {
             rect m4 [expr {$x - 0.1}] [expr {$y - 0.5}] [expr {$x + 0.1}] [expr {$y + 0.5}]
             label_port $port m4 $x $y [incr index]
