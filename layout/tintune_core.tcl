@@ -86,6 +86,7 @@ set floorplan(converter) {
            xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd
            well=n2 xmp1 xmp1}
 }
+
 # Substrate ties under the vss rail of each NMOS row, one line each (SG13G2 Layout Rules, LU.b)
 set substrate_ties {
     reference
