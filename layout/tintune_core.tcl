@@ -644,6 +644,10 @@ proc build_core {} {
         rect m3 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$ring_x + 0.1}] [expr {$y + 0.1}]
     }
     set pin_of(out) [list [expr {$top_width - 0.2}] [expr {$offset + $ring(out)}]]
+
+    # pd is labelled where its trunk ends at the ring, above the supplies' labels, so that the
+    # macro's pd and supply runs on Metal5 never cross
+    set pin_of(pd) [list [lindex $pin_of(pd) 0] [expr {$offset + $ring(pd) - 0.5}]]
     set offset [expr {$offset + [dict get $ring_size height]}]
 
     # The shared trunks abut from block to block. Ports used by one block only are
