@@ -19,7 +19,7 @@ xdivider clk reset_b vbench 0 tintune_divider
 xcout out 0 cparasitic c=2f
 
 .control
-tran 50p 400n
+tran 50p 400n 0 $&maxstep
 write core.raw v(out)
 rusage time
 .endc

@@ -1,5 +1,12 @@
 * Tintune bench fixture: input network, power-down driver and divider load
 
+* Largest internal time step of every transient that measures a frequency. The ring's frequency
+* falls as the step grows, and 12.5 ps is the largest step that reads within 0.1 % of a run at half
+* of it (main bench, extracted core, VIN = 0.6 V and VDD - 0.15 V at tt and ff_hot). At 25 ps the
+* top at ff_hot reads 0.27 % low.
+.param maxstep=12.5p
+.csparam maxstep={maxstep}
+
 * loop-filter source impedance at the vin pin
 .subckt tintune_vin_source src vin vss
 xrsrc src vin vss rppd w=2u l=15.2u ; 2 kOhm

@@ -11,7 +11,7 @@ vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
-tran 50p 600n
+tran 50p 280n 0 $&maxstep
 write floor.raw v(clk)
 rusage time
 .endc

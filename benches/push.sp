@@ -12,17 +12,17 @@ vpdin pdin 0 pwl(0 {scale*vdd} 20n {scale*vdd} 20.1n 0)
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
-tran 50p 300n
+tran 50p 180n 0 $&maxstep
 write push_low.raw v(clk)
 rusage time
 alterparam scale=1
 reset
-tran 50p 300n
+tran 50p 180n 0 $&maxstep
 write push_nom.raw v(clk)
 rusage time
 alterparam scale=1.02
 reset
-tran 50p 300n
+tran 50p 180n 0 $&maxstep
 write push_high.raw v(clk)
 rusage time
 .endc

@@ -13,12 +13,12 @@ vpdin pdin 0 0
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
-tran 50p 1.1u
+tran 50p 1.1u 0 $&maxstep
 write ramp_dc.raw v(clk)
 rusage time
 alterparam start=0
 reset
-tran 50p 1.1u
+tran 50p 1.1u 0 $&maxstep
 write ramp_up.raw v(clk)
 rusage time
 .endc

@@ -9,7 +9,10 @@
 * The first edge after the release depends on the hold. signoff sim of this deck at tt, 0.05 V,
 * extracted core gave 32.1 ns after 40 ns, 28.2 ns after 100 ns, 28.0 ns after 300 ns and 24.7 ns
 * from the operating point, so wake figures are only compared at the same hold.
-.param vin=0.05 release=350n hold=100n
+* The reference from 100 ns to 195 ns holds six cycles of the ss_cold bottom, and the run ends
+* 150 ns after the release, which covers the slowest wake (64 ns at ss_cold, 0.05 V) and four
+* settled cycles after it.
+.param vin=0.05 release=295n hold=100n
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vsrc src 0 {vin}
@@ -17,23 +20,21 @@ vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 {release-hold} 0 {release-hold+0.1n} 
 + {release+0.1n} 0)
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
-* The internal step is held to 100 ps (50 ps would follow from the output step), because most
-* steps of the hold and of the slow inputs sit at that bound.
 .control
-tran 50p 620n 0 100p
+tran 50p 445n 0 $&maxstep
 write wake_low.raw v(clk) v(pd) v(src)
 rusage time
 
 alterparam vin=0.6
 reset
-tran 50p 620n 0 100p
+tran 50p 445n 0 $&maxstep
 write wake_mid.raw v(clk) v(pd) v(src)
 rusage time
 
 let top = v(vdd)[0] - 0.15
 alterparam vin=$&top
 reset
-tran 50p 620n 0 100p
+tran 50p 445n 0 $&maxstep
 write wake_top.raw v(clk) v(pd) v(src)
 rusage time
 .endc

@@ -258,6 +258,44 @@ def test_sweep_stop_before_last_level_fails(capsys, tmp_path):
     fails(capsys, "sweep", folder(tmp_path, "sweep_early"), "--stop", "400n", *SWEEP_OPTIONS)
 
 
+def uneven_options(dwells):
+    stop = truth.LEVELS["start"] + sum(truth.UNEVEN["dwells"])
+    return ["--stop", f"{stop * 1e9:.3f}n", "--start", "20n", "--dwell",
+            *[f"{dwell * 1e9:g}n" for dwell in dwells], "--settle", "10n"]
+
+
+def test_sweep_holds_each_level_its_own_time(capsys, tmp_path):
+    dwells = truth.UNEVEN["dwells"]
+    figures = passes(capsys, "sweep", folder(tmp_path, "sweep_uneven"), *uneven_options(dwells))
+    assert figures["gain_ratio"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["f_low_mhz"] == pytest.approx(300, rel=1e-9)
+    expected = inner_linearity(truth.sweep_levels(truth.SWEEP["sweep_uneven"], 1.2), 1.2)
+    assert figures["linearity_pct"] == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("dwells, error", [
+    ([30e-9] * 13, "level 0 (0.050 V): v(src) stays on the level past the end of its hold"),
+    (truth.UNEVEN["dwells"][::-1], "level 0 (0.050 V): v(src) stays on the level past the end"),
+    (truth.UNEVEN["dwells"][:2][::-1] + truth.UNEVEN["dwells"][2:], "level 0 (0.050 V): v(src) stays"),
+    ([70e-9] + truth.UNEVEN["dwells"][1:-1] + [16e-9], "level 0 (0.050 V): v(src) runs from 0.0500 V to 0.1000 V"),
+])
+def test_sweep_holds_off_the_deck_fail(capsys, tmp_path, dwells, error):
+    assert error in fails(capsys, "sweep", folder(tmp_path, "sweep_uneven"), *uneven_options(dwells))
+
+
+def test_sweep_dwell_count_must_match(capsys, tmp_path):
+    dwells = truth.UNEVEN["dwells"][:12]
+    error = fails(capsys, "sweep", folder(tmp_path, "sweep_uneven"), *uneven_options(dwells))
+    assert "12 dwell times for 13 levels" in error
+
+
+def test_sweep_without_source_fails(capsys, tmp_path):
+    directory = folder(tmp_path, "sine_binary", {"floor.raw": "sweep.raw"})
+    error = fails(capsys, "sweep", directory, "--stop", "200n", "--start", "20n", "--dwell", "13n",
+                  "--settle", "2n")
+    assert "v(src)" in error
+
+
 # deadband
 @pytest.mark.parametrize("case, width", [
     ("deadband_three", 0.3),

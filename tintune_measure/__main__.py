@@ -61,7 +61,8 @@ def build_parser():
     for name in ("sweep", "deadband"):
         bench = benches.add_parser(name, parents=[common], help=f"{name} bench")
         bench.add_argument("--start", type=spice_number, required=True, help="start of the first level")
-        bench.add_argument("--dwell", type=spice_number, required=True, help="time on each level")
+        bench.add_argument("--dwell", type=spice_number, nargs="+", required=True,
+                           help="time on each level, one value for all or one for each level")
         bench.add_argument("--settle", type=spice_number, required=True,
                            help="time skipped at the start of each level")
 

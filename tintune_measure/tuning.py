@@ -4,11 +4,13 @@ import numpy as np
 
 from .raw import MeasureError
 from .run import TIME_SLACK, Result
-from .waveform import crossings, frequency, within
+from .waveform import at, crossings, frequency, within
 
 LINEAR_LOW = 0.1
 LINEAR_MARGIN = 0.2
 LEVEL_SLACK = 1e-3
+# the decks step their source from one level to the next in 1 ns
+SOURCE_STEP = 1e-9
 DEAD_GAIN = 0.2
 
 # Steps under 1 ppm of the top frequency are taken as flat, so that round-off in a
@@ -24,21 +26,44 @@ def sweep_points(vdd):
     return sorted(even_points(vdd) + [LINEAR_LOW, vdd - LINEAR_MARGIN])
 
 
+def level_spans(levels, start, dwell, settle):
+    """Measured span of each level: the levels follow each other from start, level k held for
+    dwell[k] (one value holds every level alike), and the first settle of each is skipped."""
+    holds = np.atleast_1d(np.asarray(dwell, dtype=float))
+    if holds.size == 1:
+        holds = np.full(len(levels), holds[0])
+    if holds.size != len(levels):
+        raise MeasureError(f"{holds.size} dwell times for {len(levels)} levels")
+    if np.any(holds <= settle) or settle < 0:
+        raise MeasureError("--settle must lie between 0 and every --dwell")
+    ends = start + np.cumsum(holds)
+    return [(end - hold + settle, end) for hold, end in zip(holds, ends)]
+
+
 def level_frequencies(run, trace, levels, start, dwell, settle):
-    if dwell <= 0 or not 0 <= settle < dwell:
-        raise MeasureError("--settle must lie between 0 and --dwell")
-    finish = start + len(levels) * dwell
+    spans = level_spans(levels, start, dwell, settle)
+    finish = spans[-1][1]
     if finish > run.stop + TIME_SLACK:
         raise MeasureError(f"the {len(levels)} levels end at {finish * 1e9:.3f} ns, after the stop time")
 
     clock = trace.vector("v(clk)")
+    source = trace.vector("v(src)")
     edges = crossings(trace.time, clock, run.vdd / 2)
     rates = []
-    for index, vin in enumerate(levels):
-        begin = start + index * dwell + settle
-        end = start + (index + 1) * dwell
+    for index, (vin, (begin, end)) in enumerate(zip(levels, spans)):
         run.window(trace, begin, end)
         label = f"{trace.source} level {index} ({vin:.3f} V)"
+
+        # the deck's source must sit on this level over the whole window
+        inside = (trace.time >= begin) & (trace.time <= end)
+        held = source[inside]
+        if held.size == 0 or np.max(np.abs(held - vin)) > LEVEL_SLACK:
+            low, high = (held.min(), held.max()) if held.size else (np.nan, np.nan)
+            raise MeasureError(f"{label}: v(src) runs from {low:.4f} V to {high:.4f} V over "
+                               f"{begin * 1e9:.3f} ns to {end * 1e9:.3f} ns, off the level")
+        if index + 1 < len(levels) and abs(at(trace.time, source, end + SOURCE_STEP) - vin) <= LEVEL_SLACK:
+            raise MeasureError(f"{label}: v(src) stays on the level past the end of its hold at "
+                               f"{end * 1e9:.3f} ns")
         rates.append(frequency(within(edges, begin, end), label))
     return np.array(rates)
 

@@ -15,17 +15,18 @@ from . import fit, parameters, spice
 
 BENCHES = spice.ROOT / "benches" / "agreement"
 
-# core run: the first input entered from power-down and held 320 ns, then 150 ns each
-CORE_STOP = 920e-9
-CORE_FIRST = 320e-9
-CORE_DWELL = 150e-9
-CORE_SETTLE = 50e-9
+# core run: the first input entered from power-down and held to 200 ns, then each for the cycles
+# that ss_cold needs at it (benches/agreement/core.sp)
+CORE_STOP = 500e-9
+CORE_FIRST = 200e-9
+CORE_HOLDS = (125e-9, 80e-9, 50e-9, 45e-9)
+CORE_SETTLE = 20e-9
 
-# agreement runs: eleven inputs held 150 ns from 150 ns on
-START = 150e-9
-DWELL = 150e-9
-SETTLE = 50e-9
-STOP = 1.8e-6
+# agreement runs: eleven inputs from 100 ns on, held as in benches/agreement/levels.sp
+START = 100e-9
+HOLDS = tuple(value * 1e-9 for value in (115, 95, 85, 75, 70, 65, 60, 55, 50, 45, 45))
+SETTLE = 20e-9
+STOP = 860e-9
 
 
 def ring_law_inputs(vdd):
@@ -36,9 +37,10 @@ def ring_law_inputs(vdd):
 
 def core_windows():
     yield CORE_FIRST - 100e-9, CORE_FIRST
-    for index in range(1, 5):
-        end = CORE_FIRST + index * CORE_DWELL
-        yield end - CORE_DWELL + CORE_SETTLE, end
+    end = CORE_FIRST
+    for hold in CORE_HOLDS:
+        end += hold
+        yield end - hold + CORE_SETTLE, end
 
 
 def environment_file(name):
@@ -156,7 +158,7 @@ def agreement(directory, vdd):
     rates = {}
     for name, raw in (("model", model_raw), ("circuit", circuit_raw)):
         run = Run(raw.parent, vdd, STOP)
-        rates[name] = level_frequencies(run, run.transient(raw.name), levels, START, DWELL, SETTLE)
+        rates[name] = level_frequencies(run, run.transient(raw.name), levels, START, HOLDS, SETTLE)
     errors = (rates["model"] / rates["circuit"] - 1) * 100
     for value, model_rate, circuit_rate, error in zip(levels, rates["model"], rates["circuit"], errors):
         result.note(f"{value:.3f} V: model {model_rate / 1e6:.3f} MHz, circuit {circuit_rate / 1e6:.3f} MHz, "

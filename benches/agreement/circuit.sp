@@ -1,4 +1,4 @@
-* agreement: Tintune at the eleven even inputs, each held 150 ns
+* agreement: Tintune at the eleven even inputs
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
 .include design/tintune.sp
@@ -10,8 +10,8 @@ vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
-tran 50p 1.8u
-write circuit.raw v(clk)
+tran 50p 860n 0 $&maxstep
+write circuit.raw v(clk) v(src)
 rusage time
 .endc
 .end

@@ -2,11 +2,13 @@
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/fixture.sp
 
-* law0 to law4 come from the fit script, each held 150 ns after the first 320 ns
+* law0 to law4 come from the fit script. The first is held to 200 ns, 180 ns after the release, the
+* others for 20 ns of settling plus six cycles at the extracted ss_cold frequency at those inputs
+* (the holds are listed again in tintune_model/agreement.py).
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vsrc src 0 pwl(0 {law0} 320n {law0} 321n {law1} 470n {law1} 471n {law2} 620n {law2} 621n {law3}
-+ 770n {law3} 771n {law4})
+vsrc src 0 pwl(0 {law0} 200n {law0} 201n {law1} 325n {law1} 326n {law2} 405n {law2} 406n {law3}
++ 455n {law3} 456n {law4})
 vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 
 xsource src vin 0 tintune_vin_source
@@ -17,7 +19,7 @@ xdivider clk reset_b vbench 0 tintune_divider
 xcout out 0 cparasitic c=2f
 
 .control
-tran 50p 920n
+tran 50p 500n 0 $&maxstep
 write core.raw v(out) v(pd) i(vdd) v(xcore.ictl)
 rusage time
 .endc

@@ -32,6 +32,8 @@ RAIL = {
 }
 
 LEVELS = {"start": 20e-9, "dwell": 30e-9, "settle": 10e-9}
+# each level held its own time, longest at the bottom, as the benches size them from the cycles
+UNEVEN = {"case": "sweep_uneven", "dwells": [e * 1e-9 for e in (60, 52, 47, 43, 40, 37, 35, 33, 31, 30, 28, 27, 26)]}
 SWEEP = {
     "sweep_early": {"base": 300e6, "gains": [50e6] + [250e6] * 9},
     "sweep_late": {"base": 300e6, "gains": [250e6] * 9 + [100e6]},
@@ -42,6 +44,7 @@ SWEEP = {
     "sweep_flat": {"base": 400e6, "gains": [0.0] * 10},
     "sweep_vdd114": {"base": 300e6, "gains": [150e6 + 20e6 * index for index in range(10)],
                      "vdd": 1.14},
+    "sweep_uneven": {"base": 300e6, "gains": [50e6] + [250e6] * 9},
 }
 DEADBAND = {
     # 37.5 MHz/V is 15 % of the largest gain and counts as low, 62.5 MHz/V is 25 % and does not
@@ -357,30 +360,51 @@ def main_cases():
                   [grid, clk, -current])
 
 
-def level_clock(levels, vdd, stop):
-    start, dwell, settle = LEVELS["start"], LEVELS["dwell"], LEVELS["settle"]
-    segments = [(0.0, start, levels[0][1] * 0.5)]
-    for index, (_, rate) in enumerate(levels):
-        begin = start + index * dwell
+def level_holds(levels, dwells=None):
+    holds = [LEVELS["dwell"]] * len(levels) if dwells is None else dwells
+    assert len(holds) == len(levels)
+    ends = LEVELS["start"] + np.cumsum(holds)
+    return ends - np.array(holds), ends
+
+
+def level_clock(levels, vdd, stop, dwells=None):
+    settle = LEVELS["settle"]
+    begins, ends = level_holds(levels, dwells)
+    segments = [(0.0, LEVELS["start"], levels[0][1] * 0.5)]
+    for (_, rate), begin, end in zip(levels, begins, ends):
         # a fast start on every level, which the settle time must skip
-        segments += [(begin, begin + settle, rate * 1.3), (begin + settle, begin + dwell, rate)]
-    segments.append((start + len(levels) * dwell, stop, levels[-1][1]))
+        segments += [(begin, begin + settle, rate * 1.3), (begin + settle, end, rate)]
+    segments.append((ends[-1], stop, levels[-1][1]))
     rises, falls = phase_edges(segments)
     return clock_points(rise_fall_edges(rises, falls, high=vdd), stop, vdd=vdd)
 
 
+def level_source(levels, stop, dwells=None):
+    """The deck's source: each level up to the end of its hold, then a 1 ns step to the next."""
+    _, ends = level_holds(levels, dwells)
+    times, values = [0.0], [levels[0][0]]
+    for (vin, _), (after, _), end in zip(levels[:-1], levels[1:], ends[:-1]):
+        times += [end, end + 1e-9]
+        values += [vin, after]
+    times.append(stop)
+    values.append(levels[-1][0])
+    return np.array(times), np.array(values)
+
+
 def tuning_cases():
-    variables = [("time", "time"), ("v(clk)", "voltage")]
+    variables = [("time", "time"), ("v(clk)", "voltage"), ("v(src)", "voltage")]
     for case, truth in SWEEP.items():
         vdd = truth.get("vdd", VDD)
         levels = sweep_levels(truth, vdd)
-        stop = LEVELS["start"] + len(levels) * LEVELS["dwell"]
-        write_raw(target(case, "sweep.raw"), case, variables, list(level_clock(levels, vdd, stop)))
+        dwells = UNEVEN["dwells"] if case == UNEVEN["case"] else None
+        stop = level_holds(levels, dwells)[1][-1]
+        grid, (clk, src) = merge(level_clock(levels, vdd, stop, dwells), level_source(levels, stop, dwells))
+        write_raw(target(case, "sweep.raw"), case, variables, [grid, clk, src])
     for case, truth in DEADBAND.items():
         levels = sweep_levels(truth, VDD, extras=False)
-        stop = LEVELS["start"] + len(levels) * LEVELS["dwell"]
-        write_raw(target(case, "deadband.raw"), case, variables, list(level_clock(levels, VDD,
-                  stop)))
+        stop = level_holds(levels)[1][-1]
+        grid, (clk, src) = merge(level_clock(levels, VDD, stop), level_source(levels, stop))
+        write_raw(target(case, "deadband.raw"), case, variables, [grid, clk, src])
 
 
 def pd_edge(points, when, rising):
