@@ -391,6 +391,27 @@ def test_wake_reference_window_after_entry_fails(capsys, tmp_path):
     assert "reference window" in error
 
 
+def test_wake_timing_for_each_input(capsys, tmp_path):
+    same = passes(capsys, "wake", folder(tmp_path, "wake_ramp"), *WAKE_OPTIONS)
+    each = passes(capsys, "wake", folder(tmp_path, "wake_ramp"), "--stop", "600n", "600n", "600n",
+                  "--ref-from", "100n", "150n", "200n", "--ref-to", "250n", "240n", "250n")
+    assert each == same
+
+
+@pytest.mark.parametrize("options, error", [
+    (["--stop", "600n", "600n", "610n"], "wake_top.raw: ends at 600.0000 ns"),
+    (["--stop", "600n", "--ref-to", "250n", "260n", "250n"], "wake_mid.raw: the reference window"),
+    (["--stop", "600n", "600n"], "--stop takes one value or 3, not 2"),
+])
+def test_wake_timing_goes_to_its_own_input(capsys, tmp_path, options, error):
+    defaults = {"--ref-from": ["100n"], "--ref-to": ["250n"]}
+    arguments = list(options)
+    for name, value in defaults.items():
+        if name not in arguments:
+            arguments += [name, *value]
+    assert error in fails(capsys, "wake", folder(tmp_path, "wake_ramp"), *arguments)
+
+
 @pytest.mark.parametrize("label", WAKE_LABELS)
 def test_wake_truncated_file_fails(capsys, tmp_path, label):
     directory = folder(tmp_path, "wake_ramp")

@@ -66,11 +66,17 @@ def build_parser():
         bench.add_argument("--settle", type=spice_number, required=True,
                            help="time skipped at the start of each level")
 
-    bench = benches.add_parser("wake", parents=[common], help="wake bench")
-    bench.add_argument("--ref-from", dest="reference_start", type=spice_number, required=True,
-                       help="start of the reference window, after the first release")
-    bench.add_argument("--ref-to", dest="reference_end", type=spice_number, required=True,
-                       help="end of the reference window, before power-down is entered")
+    # the wake bench runs each input to its own stop time
+    bench = benches.add_parser("wake", help="wake bench")
+    bench.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR, else here)")
+    bench.add_argument("--vdd", type=spice_number, help="supply in V (default $SIGNOFF_VDD)")
+    each = "one value for every input, or one each for the low, mid and top inputs"
+    bench.add_argument("--stop", type=spice_number, nargs="+", required=True,
+                       help=f"stop time of each input's run, {each}")
+    bench.add_argument("--ref-from", dest="reference_start", type=spice_number, nargs="+", required=True,
+                       help=f"start of the reference window, after the first release, {each}")
+    bench.add_argument("--ref-to", dest="reference_end", type=spice_number, nargs="+", required=True,
+                       help=f"end of the reference window, before power-down is entered, {each}")
 
     bench = benches.add_parser("startup", parents=[common], help="startup bench")
     bench.add_argument("--at", dest="times", type=spice_number, nargs="+", required=True)
@@ -92,8 +98,11 @@ def measure(options):
     if not vdd > 0:
         raise MeasureError(f"supply {vdd:g} V is not positive")
 
-    run = Run(directory, vdd, vdd if options.stop == "vdd" else options.stop)
     bench = options.bench
+    if bench == "wake":
+        return clock.wake(directory, vdd, options.stop, options.reference_start, options.reference_end)
+
+    run = Run(directory, vdd, vdd if options.stop == "vdd" else options.stop)
     if bench in WINDOWED:
         end = options.stop if options.end is None else options.end
         action = {"floor": clock.floor, "mid": clock.mid, "core": clock.core, "main": clock.main,
@@ -102,8 +111,6 @@ def measure(options):
     if bench in ("sweep", "deadband"):
         action = tuning.sweep if bench == "sweep" else tuning.deadband
         return action(run, options.start, options.dwell, options.settle)
-    if bench == "wake":
-        return clock.wake(run, options.reference_start, options.reference_end)
     if bench == "startup":
         return supply.startup(run, options.times)
     return handover.handover(run)

@@ -3,7 +3,7 @@
 import numpy as np
 
 from .raw import MeasureError
-from .run import Result
+from .run import Result, Run
 from .waveform import at, crossings, frequency, largest, mean, within
 
 PUSH_FILES = (("push_low.raw", 0.98), ("push_nom.raw", 1.00), ("push_high.raw", 1.02))
@@ -168,12 +168,22 @@ def wake_input(run, label, vin, reference_start, reference_end):
     }
 
 
-def wake(run, reference_start, reference_end):
+def each_input(name, values):
+    if len(values) == 1:
+        return list(values) * len(WAKE_INPUTS)
+    if len(values) != len(WAKE_INPUTS):
+        raise MeasureError(f"{name} takes one value or {len(WAKE_INPUTS)}, not {len(values)}")
+    return list(values)
+
+
+def wake(directory, vdd, stops, reference_starts, reference_ends):
     result = Result()
     inputs = {}
-    for label, input_level in WAKE_INPUTS:
-        vin = input_level(run.vdd)
-        found = wake_input(run, label, vin, reference_start, reference_end)
+    timing = zip(WAKE_INPUTS, each_input("--stop", stops), each_input("--ref-from", reference_starts),
+                 each_input("--ref-to", reference_ends))
+    for (label, input_level), stop, reference_start, reference_end in timing:
+        vin = input_level(vdd)
+        found = wake_input(Run(directory, vdd, stop), label, vin, reference_start, reference_end)
         inputs[label] = found
         result.note(f"{label} input {vin:.3f} V: reference {found['f_mhz']:.4f} MHz over "
                     f"{found['reference_cycles']} cycles, power-down from {found['entry_ns']:.3f} ns "
