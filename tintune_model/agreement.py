@@ -17,10 +17,10 @@ BENCHES = spice.ROOT / "benches" / "agreement"
 
 # core run: the first input entered from power-down and held to 200 ns, then each for the cycles
 # that ss_cold needs at it (benches/agreement/core.sp)
-CORE_STOP = 500e-9
+CORE_STOP = 580e-9
 CORE_FIRST = 200e-9
-CORE_HOLDS = (125e-9, 80e-9, 50e-9, 45e-9)
-CORE_SETTLE = 20e-9
+CORE_HOLDS = (145e-9, 100e-9, 70e-9, 65e-9)
+CORE_SETTLE = 40e-9
 
 # agreement runs: eleven inputs from 100 ns on, held as in benches/agreement/levels.sp
 START = 100e-9

@@ -3,12 +3,13 @@
 .include benches/fixture.sp
 
 * law0 to law4 come from the fit script. The first is held to 200 ns, 180 ns after the release, the
-* others for 20 ns of settling plus six cycles at the extracted ss_cold frequency at those inputs
-* (the holds are listed again in tintune_model/agreement.py).
+* others for 40 ns of settling plus six cycles at the extracted ss_cold frequency at those inputs
+* (the holds are listed again in tintune_model/agreement.py). The steps between these inputs are up
+* to 0.6 V, and 20 ns left the 0 V input 0.4 % fast at tt.
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vsrc src 0 pwl(0 {law0} 200n {law0} 201n {law1} 325n {law1} 326n {law2} 405n {law2} 406n {law3}
-+ 455n {law3} 456n {law4})
+vsrc src 0 pwl(0 {law0} 200n {law0} 201n {law1} 345n {law1} 346n {law2} 445n {law2} 446n {law3}
++ 515n {law3} 516n {law4})
 vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 
 xsource src vin 0 tintune_vin_source
@@ -19,7 +20,7 @@ xdivider clk reset_b vbench 0 tintune_divider
 xcout out 0 cparasitic c=2f
 
 .control
-tran 50p 500n 0 $&maxstep
+tran 50p 580n 0 $&maxstep
 write core.raw v(out) v(pd) i(vdd) v(xcore.ictl)
 rusage time
 .endc
