@@ -4,8 +4,8 @@
 .include design/tintune_core.sp
 .include design/tintune.sp
 
-* Levels in ascending order from 100 ns on. Each is held for 20 ns, which the source network and the
-* bias lines need to settle to 0.05 %, plus six cycles at a lower bound of the extracted ss_cold
+* Levels in ascending order from 100 ns on. Each is held for 20 ns, after which the source network
+* and the bias lines are within 0.1 % at tt, plus six cycles at a lower bound of the extracted ss_cold
 * curve (65.9 MHz at 0.05 V and 278.1 MHz at 0.99 V, no step gain under 167 or over 291 MHz/V).
 .param span={vdd-0.2}
 .param l0=0.05 l1=0.1 l2={0.05+0.1*span} l3={0.05+0.2*span} l4={0.05+0.3*span}
