@@ -12,8 +12,10 @@ vsrc src 0 0
 vpdin pdin 0 0
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
+* The DC run is the reference and settles within two cycles, so it stops at 300 ns. The ramped run
+* keeps its 1 us hold.
 .control
-tran 50p 1.1u 0 $&maxstep
+tran 50p 300n 0 $&maxstep
 write ramp_dc.raw v(clk)
 rusage time
 alterparam start=0

@@ -494,6 +494,27 @@ def test_ramp_window_matters(capsys, tmp_path):
     assert figures["error_pct"] > 5
 
 
+@pytest.mark.parametrize("starts, error", [(["150n", "100n"], 0.0), (["10n", "150n"], None)])
+def test_ramp_window_for_each_run(capsys, tmp_path, starts, error):
+    # the DC run of ramp_late is fast before 150 ns, its ramped run steady from 100 ns
+    figures = passes(capsys, "ramp", folder(tmp_path, "ramp_late"), "--stop", "300n", "--from", *starts,
+                     "--to", "300n")
+    if error is None:
+        assert figures["error_pct"] > 5
+    else:
+        assert figures["error_pct"] == pytest.approx(error, abs=1e-9)
+
+
+@pytest.mark.parametrize("stops, error", [
+    (["300n", "350n"], "ramp_up.raw: ends at 300.0000 ns"),
+    (["350n", "300n"], "ramp_dc.raw: ends at 300.0000 ns"),
+    (["300n", "300n", "300n"], "--stop takes one value or 2, not 3"),
+])
+def test_ramp_stop_for_each_run(capsys, tmp_path, stops, error):
+    assert error in fails(capsys, "ramp", folder(tmp_path, "ramp_slow"), "--stop", *stops, "--from", "150n",
+                          "--to", "300n")
+
+
 def test_ramp_stopped_ring_fails(capsys, tmp_path):
     error = fails(capsys, "ramp", folder(tmp_path, "ramp_stopped"), *RAMP_OPTIONS)
     assert "ramp_up.raw" in error and "four whole cycles" in error

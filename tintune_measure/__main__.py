@@ -14,7 +14,7 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # benches measured over one time window
-WINDOWED = ("floor", "mid", "core", "main", "pd", "push", "ramp")
+WINDOWED = ("floor", "mid", "core", "main", "pd", "push")
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
 
@@ -66,10 +66,19 @@ def build_parser():
         bench.add_argument("--settle", type=spice_number, required=True,
                            help="time skipped at the start of each level")
 
-    # the wake bench runs each input to its own stop time
-    bench = benches.add_parser("wake", help="wake bench")
-    bench.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR, else here)")
-    bench.add_argument("--vdd", type=spice_number, help="supply in V (default $SIGNOFF_VDD)")
+    # wake and ramp run each analysis to its own stop time
+    located = Parser(add_help=False)
+    located.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR, else here)")
+    located.add_argument("--vdd", type=spice_number, help="supply in V (default $SIGNOFF_VDD)")
+
+    bench = benches.add_parser("ramp", parents=[located], help="ramp bench")
+    each = "one value for both runs, or one each for the DC run and the ramped run"
+    bench.add_argument("--stop", type=spice_number, nargs="+", required=True, help=f"stop time, {each}")
+    bench.add_argument("--from", dest="start", type=spice_number, nargs="+", required=True,
+                       help=f"window start, {each}")
+    bench.add_argument("--to", dest="end", type=spice_number, nargs="+", help=f"window end (default --stop), {each}")
+
+    bench = benches.add_parser("wake", parents=[located], help="wake bench")
     each = "one value for every input, or one each for the low, mid and top inputs"
     bench.add_argument("--stop", type=spice_number, nargs="+", required=True,
                        help=f"stop time of each input's run, {each}")
@@ -101,12 +110,14 @@ def measure(options):
     bench = options.bench
     if bench == "wake":
         return clock.wake(directory, vdd, options.stop, options.reference_start, options.reference_end)
+    if bench == "ramp":
+        return clock.ramp(directory, vdd, options.stop, options.start, options.end or options.stop)
 
     run = Run(directory, vdd, vdd if options.stop == "vdd" else options.stop)
     if bench in WINDOWED:
         end = options.stop if options.end is None else options.end
         action = {"floor": clock.floor, "mid": clock.mid, "core": clock.core, "main": clock.main,
-                  "pd": supply.pd, "push": clock.push, "ramp": clock.ramp}[bench]
+                  "pd": supply.pd, "push": clock.push}[bench]
         return action(run, options.start, end)
     if bench in ("sweep", "deadband"):
         action = tuning.sweep if bench == "sweep" else tuning.deadband

@@ -168,19 +168,20 @@ def wake_input(run, label, vin, reference_start, reference_end):
     }
 
 
-def each_input(name, values):
+def each_run(name, values, runs):
     if len(values) == 1:
-        return list(values) * len(WAKE_INPUTS)
-    if len(values) != len(WAKE_INPUTS):
-        raise MeasureError(f"{name} takes one value or {len(WAKE_INPUTS)}, not {len(values)}")
+        return list(values) * len(runs)
+    if len(values) != len(runs):
+        raise MeasureError(f"{name} takes one value or {len(runs)}, not {len(values)}")
     return list(values)
 
 
 def wake(directory, vdd, stops, reference_starts, reference_ends):
     result = Result()
     inputs = {}
-    timing = zip(WAKE_INPUTS, each_input("--stop", stops), each_input("--ref-from", reference_starts),
-                 each_input("--ref-to", reference_ends))
+    timing = zip(WAKE_INPUTS, each_run("--stop", stops, WAKE_INPUTS),
+                 each_run("--ref-from", reference_starts, WAKE_INPUTS),
+                 each_run("--ref-to", reference_ends, WAKE_INPUTS))
     for (label, input_level), stop, reference_start, reference_end in timing:
         vin = input_level(vdd)
         found = wake_input(Run(directory, vdd, stop), label, vin, reference_start, reference_end)
@@ -203,10 +204,13 @@ def wake(directory, vdd, stops, reference_starts, reference_ends):
     return result
 
 
-def ramp(run, start, end):
+def ramp(directory, vdd, stops, starts, ends):
     result = Result()
     rates = []
-    for filename in RAMP_FILES:
+    timing = zip(RAMP_FILES, each_run("--stop", stops, RAMP_FILES), each_run("--from", starts, RAMP_FILES),
+                 each_run("--to", ends, RAMP_FILES))
+    for filename, stop, start, end in timing:
+        run = Run(directory, vdd, stop)
         trace = run.transient(filename)
         rate, edges, _ = clock_edges(run, trace, start, end)
         rates.append(rate)
