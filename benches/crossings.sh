@@ -17,8 +17,8 @@ ff_hot_slow_passives ff wcs 85 1.32"
 # bench and its measurement
 benches="startup --stop 16.2u --at 2.05u 14.65u 16.15u
 handover --stop vdd
-floor --stop 600n --from 200n
-main --stop 400n --from 150n"
+floor --stop 280n --from 120n
+main --stop 160n --from 100n"
 
 run() {
 	local name=$1 mos=$2 passives=$3 temp=$4 vdd=$5 bench=$6
