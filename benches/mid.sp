@@ -4,6 +4,8 @@
 .include design/tintune_core.sp
 .include design/tintune.sp
 
+* Runs only at tt. The window from 70 ns, 50 ns after the release, holds nine cycles of a sample
+* 10 % under the mean, and the wake at 0.6 V settles to 1 % in 16 ns.
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vsrc src 0 0.6
@@ -11,7 +13,7 @@ vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
-tran 50p 150n 0 $&maxstep
+tran 50p 110n 0 $&maxstep
 write mid.raw v(clk)
 rusage time
 .endc
