@@ -270,6 +270,44 @@ def test_sweep_stop_before_last_level_fails(capsys, tmp_path):
     fails(capsys, "sweep", folder(tmp_path, "sweep_early"), "--stop", "400n", *SWEEP_OPTIONS)
 
 
+def uneven_options(dwells):
+    stop = truth.LEVELS["start"] + sum(truth.UNEVEN["dwells"])
+    return ["--stop", f"{stop * 1e9:.3f}n", "--start", "20n", "--dwell",
+            *[f"{dwell * 1e9:g}n" for dwell in dwells], "--settle", "10n"]
+
+
+def test_sweep_holds_each_level_its_own_time(capsys, tmp_path):
+    dwells = truth.UNEVEN["dwells"]
+    figures = passes(capsys, "sweep", folder(tmp_path, "sweep_uneven"), *uneven_options(dwells))
+    assert figures["gain_ratio"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["f_low_mhz"] == pytest.approx(300, rel=1e-9)
+    expected = inner_linearity(truth.sweep_levels(truth.SWEEP["sweep_uneven"], 1.2), 1.2)
+    assert figures["linearity_pct"] == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("dwells, error", [
+    ([30e-9] * 13, "level 0 (0.050 V): v(src) stays on the level past the end of its hold"),
+    (truth.UNEVEN["dwells"][::-1], "level 0 (0.050 V): v(src) stays on the level past the end"),
+    (truth.UNEVEN["dwells"][:2][::-1] + truth.UNEVEN["dwells"][2:], "level 0 (0.050 V): v(src) stays"),
+    ([70e-9] + truth.UNEVEN["dwells"][1:-1] + [16e-9], "level 0 (0.050 V): v(src) runs from 0.0500 V to 0.1000 V"),
+])
+def test_sweep_holds_off_the_deck_fail(capsys, tmp_path, dwells, error):
+    assert error in fails(capsys, "sweep", folder(tmp_path, "sweep_uneven"), *uneven_options(dwells))
+
+
+def test_sweep_dwell_count_must_match(capsys, tmp_path):
+    dwells = truth.UNEVEN["dwells"][:12]
+    error = fails(capsys, "sweep", folder(tmp_path, "sweep_uneven"), *uneven_options(dwells))
+    assert "12 dwell times for 13 levels" in error
+
+
+def test_sweep_without_source_fails(capsys, tmp_path):
+    directory = folder(tmp_path, "sine_binary", {"floor.raw": "sweep.raw"})
+    error = fails(capsys, "sweep", directory, "--stop", "200n", "--start", "20n", "--dwell", "13n",
+                  "--settle", "2n")
+    assert "v(src)" in error
+
+
 # deadband
 @pytest.mark.parametrize("case, width", [
     ("deadband_three", 0.3),
@@ -365,6 +403,27 @@ def test_wake_reference_window_after_entry_fails(capsys, tmp_path):
     assert "reference window" in error
 
 
+def test_wake_timing_for_each_input(capsys, tmp_path):
+    same = passes(capsys, "wake", folder(tmp_path, "wake_ramp"), *WAKE_OPTIONS)
+    each = passes(capsys, "wake", folder(tmp_path, "wake_ramp"), "--stop", "600n", "600n", "600n",
+                  "--ref-from", "100n", "150n", "200n", "--ref-to", "250n", "240n", "250n")
+    assert each == same
+
+
+@pytest.mark.parametrize("options, error", [
+    (["--stop", "600n", "600n", "610n"], "wake_top.raw: ends at 600.0000 ns"),
+    (["--stop", "600n", "--ref-to", "250n", "260n", "250n"], "wake_mid.raw: the reference window"),
+    (["--stop", "600n", "600n"], "--stop takes one value or 3, not 2"),
+])
+def test_wake_timing_goes_to_its_own_input(capsys, tmp_path, options, error):
+    defaults = {"--ref-from": ["100n"], "--ref-to": ["250n"]}
+    arguments = list(options)
+    for name, value in defaults.items():
+        if name not in arguments:
+            arguments += [name, *value]
+    assert error in fails(capsys, "wake", folder(tmp_path, "wake_ramp"), *arguments)
+
+
 @pytest.mark.parametrize("label", WAKE_LABELS)
 def test_wake_truncated_file_fails(capsys, tmp_path, label):
     directory = folder(tmp_path, "wake_ramp")
@@ -445,6 +504,27 @@ def test_ramp_window_matters(capsys, tmp_path):
     figures = passes(capsys, "ramp", folder(tmp_path, "ramp_late"), "--stop", "300n", "--from",
                      "10n", "--to", "300n")
     assert figures["error_pct"] > 5
+
+
+@pytest.mark.parametrize("starts, error", [(["150n", "100n"], 0.0), (["10n", "150n"], None)])
+def test_ramp_window_for_each_run(capsys, tmp_path, starts, error):
+    # the DC run of ramp_late is fast before 150 ns, its ramped run steady from 100 ns
+    figures = passes(capsys, "ramp", folder(tmp_path, "ramp_late"), "--stop", "300n", "--from", *starts,
+                     "--to", "300n")
+    if error is None:
+        assert figures["error_pct"] > 5
+    else:
+        assert figures["error_pct"] == pytest.approx(error, abs=1e-9)
+
+
+@pytest.mark.parametrize("stops, error", [
+    (["300n", "350n"], "ramp_up.raw: ends at 300.0000 ns"),
+    (["350n", "300n"], "ramp_dc.raw: ends at 300.0000 ns"),
+    (["300n", "300n", "300n"], "--stop takes one value or 2, not 3"),
+])
+def test_ramp_stop_for_each_run(capsys, tmp_path, stops, error):
+    assert error in fails(capsys, "ramp", folder(tmp_path, "ramp_slow"), "--stop", *stops, "--from", "150n",
+                          "--to", "300n")
 
 
 def test_ramp_stopped_ring_fails(capsys, tmp_path):

@@ -14,7 +14,7 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # benches measured over one time window
-WINDOWED = ("floor", "mid", "core", "macro", "main", "pd", "push", "ramp")
+WINDOWED = ("floor", "mid", "core", "macro", "main", "pd", "push")
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
 
@@ -61,15 +61,31 @@ def build_parser():
     for name in ("sweep", "deadband"):
         bench = benches.add_parser(name, parents=[common], help=f"{name} bench")
         bench.add_argument("--start", type=spice_number, required=True, help="start of the first level")
-        bench.add_argument("--dwell", type=spice_number, required=True, help="time on each level")
+        bench.add_argument("--dwell", type=spice_number, nargs="+", required=True,
+                           help="time on each level, one value for all or one for each level")
         bench.add_argument("--settle", type=spice_number, required=True,
                            help="time skipped at the start of each level")
 
-    bench = benches.add_parser("wake", parents=[common], help="wake bench")
-    bench.add_argument("--ref-from", dest="reference_start", type=spice_number, required=True,
-                       help="start of the reference window, after the first release")
-    bench.add_argument("--ref-to", dest="reference_end", type=spice_number, required=True,
-                       help="end of the reference window, before power-down is entered")
+    # wake and ramp run each analysis to its own stop time
+    located = Parser(add_help=False)
+    located.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR, else here)")
+    located.add_argument("--vdd", type=spice_number, help="supply in V (default $SIGNOFF_VDD)")
+
+    bench = benches.add_parser("ramp", parents=[located], help="ramp bench")
+    each = "one value for both runs, or one each for the DC run and the ramped run"
+    bench.add_argument("--stop", type=spice_number, nargs="+", required=True, help=f"stop time, {each}")
+    bench.add_argument("--from", dest="start", type=spice_number, nargs="+", required=True,
+                       help=f"window start, {each}")
+    bench.add_argument("--to", dest="end", type=spice_number, nargs="+", help=f"window end (default --stop), {each}")
+
+    bench = benches.add_parser("wake", parents=[located], help="wake bench")
+    each = "one value for every input, or one each for the low, mid and top inputs"
+    bench.add_argument("--stop", type=spice_number, nargs="+", required=True,
+                       help=f"stop time of each input's run, {each}")
+    bench.add_argument("--ref-from", dest="reference_start", type=spice_number, nargs="+", required=True,
+                       help=f"start of the reference window, after the first release, {each}")
+    bench.add_argument("--ref-to", dest="reference_end", type=spice_number, nargs="+", required=True,
+                       help=f"end of the reference window, before power-down is entered, {each}")
 
     bench = benches.add_parser("startup", parents=[common], help="startup bench")
     bench.add_argument("--at", dest="times", type=spice_number, nargs="+", required=True)
@@ -91,18 +107,21 @@ def measure(options):
     if not vdd > 0:
         raise MeasureError(f"supply {vdd:g} V is not positive")
 
-    run = Run(directory, vdd, vdd if options.stop == "vdd" else options.stop)
     bench = options.bench
+    if bench == "wake":
+        return clock.wake(directory, vdd, options.stop, options.reference_start, options.reference_end)
+    if bench == "ramp":
+        return clock.ramp(directory, vdd, options.stop, options.start, options.end or options.stop)
+
+    run = Run(directory, vdd, vdd if options.stop == "vdd" else options.stop)
     if bench in WINDOWED:
         end = options.stop if options.end is None else options.end
         action = {"floor": clock.floor, "mid": clock.mid, "core": clock.core, "macro": clock.macro,
-                  "main": clock.main, "pd": supply.pd, "push": clock.push, "ramp": clock.ramp}[bench]
+                  "main": clock.main, "pd": supply.pd, "push": clock.push}[bench]
         return action(run, options.start, end)
     if bench in ("sweep", "deadband"):
         action = tuning.sweep if bench == "sweep" else tuning.deadband
         return action(run, options.start, options.dwell, options.settle)
-    if bench == "wake":
-        return clock.wake(run, options.reference_start, options.reference_end)
     if bench == "startup":
         return supply.startup(run, options.times)
     return handover.handover(run)

@@ -3,7 +3,7 @@
 import numpy as np
 
 from .raw import MeasureError
-from .run import Result
+from .run import Result, Run
 from .waveform import at, crossings, frequency, largest, mean, within
 
 PUSH_FILES = (("push_low.raw", 0.98), ("push_nom.raw", 1.00), ("push_high.raw", 1.02))
@@ -171,12 +171,23 @@ def wake_input(run, label, vin, reference_start, reference_end):
     }
 
 
-def wake(run, reference_start, reference_end):
+def each_run(name, values, runs):
+    if len(values) == 1:
+        return list(values) * len(runs)
+    if len(values) != len(runs):
+        raise MeasureError(f"{name} takes one value or {len(runs)}, not {len(values)}")
+    return list(values)
+
+
+def wake(directory, vdd, stops, reference_starts, reference_ends):
     result = Result()
     inputs = {}
-    for label, input_level in WAKE_INPUTS:
-        vin = input_level(run.vdd)
-        found = wake_input(run, label, vin, reference_start, reference_end)
+    timing = zip(WAKE_INPUTS, each_run("--stop", stops, WAKE_INPUTS),
+                 each_run("--ref-from", reference_starts, WAKE_INPUTS),
+                 each_run("--ref-to", reference_ends, WAKE_INPUTS))
+    for (label, input_level), stop, reference_start, reference_end in timing:
+        vin = input_level(vdd)
+        found = wake_input(Run(directory, vdd, stop), label, vin, reference_start, reference_end)
         inputs[label] = found
         result.note(f"{label} input {vin:.3f} V: reference {found['f_mhz']:.4f} MHz over "
                     f"{found['reference_cycles']} cycles, power-down from {found['entry_ns']:.3f} ns "
@@ -196,10 +207,13 @@ def wake(run, reference_start, reference_end):
     return result
 
 
-def ramp(run, start, end):
+def ramp(directory, vdd, stops, starts, ends):
     result = Result()
     rates = []
-    for filename in RAMP_FILES:
+    timing = zip(RAMP_FILES, each_run("--stop", stops, RAMP_FILES), each_run("--from", starts, RAMP_FILES),
+                 each_run("--to", ends, RAMP_FILES))
+    for filename, stop, start, end in timing:
+        run = Run(directory, vdd, stop)
         trace = run.transient(filename)
         rate, edges, _ = clock_edges(run, trace, start, end)
         rates.append(rate)
