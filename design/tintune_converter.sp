@@ -21,7 +21,17 @@ xnoutoff nout pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds nout at vdd, so i
 * diode kick at the release
 xkick kick pd ndio vdd sg13_lv_pmos w=0.3u l=0.13u ; PMOS pass, so the share follows vdd and not vdd - Vtn
 xkickoff kick pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; kick held at vss in power-down
-xkickcap vdd kick vdd vdd sg13_lv_pmos w=2.5u l=1.5u ; shares about 0.13 V off ndio at ss_cold; larger kicks overshoot at ff_hot and VIN = 0.05 V (peak 1.41 at 3u)
+xkickcap vdd kick vdd vdd sg13_lv_pmos w=2u l=1.5u ; shares about 0.1 V off ndio at ss_cold; the leg boost does the rest at high VIN, because a larger fixed kick overshoots at ff_hot and VIN = 0.05 V
+
+* leg boost after the release
+* For a few nanoseconds after the release, one segment of R1 and one of R3 are shorted, so the
+* legs discharge ndio faster in proportion to their own current. The boost is largest at high
+* VIN, where ndio has the longest way down, and nearly nothing at the bottom, where a fixed
+* kick overshoots.
+xboostp boost pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; holds boost at vdd in power-down
+xboostn boost pd_b vss vss sg13_lv_nmos w=0.15u l=3u ; long and weak, so boost falls over a few ns; at 5u the clock overshot by 1.22 at ff_hot and the top input
+xboost1 r1b boost s1 vss sg13_lv_nmos w=2u l=0.13u ; shorts the second R1 segment
+xboost3 r3c boost s3 vss sg13_lv_nmos w=2u l=0.13u ; shorts the third R3 segment
 
 * R1 follower
 xmn1 ndio vin n1 vss sg13_lv_nmos w=1.5u l=2u ; long and narrow, so R1 turns on late and gradually and the sum of the paths has no gain peak

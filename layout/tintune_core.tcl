@@ -45,7 +45,7 @@ set devices {
     converter xnoutoff p {nout pd_b vdd vdd}              0.3   0.13 1
     converter xkick  p {kick pd ndio vdd}                 0.3   0.13 1
     converter xkickoff n {kick pd vss vss}                0.15  0.13 1
-    converter xkickcap p {vdd kick vdd vdd}              2.5   1.5  1
+    converter xkickcap p {vdd kick vdd vdd}              2   1.5  1
     converter xmn1   n {ndio vin n1 vss}                  1.5   2    1
     converter xr1    r {n1 r1b s1}                        0.5   25   2
     converter xs1    n {s1 pd_b vss vss}                  4     0.13 1
@@ -56,6 +56,10 @@ set devices {
     converter xr3    r {n3 r3b r3c s3}                    0.5   25   3
     converter xs3    n {s3 pd_b vss vss}                  4     0.13 1
     converter rdummy r {vss vss vss}                      0.5   25   2
+    converter xboostp p {boost pd_b vdd vdd}              0.15  0.13 1
+    converter xboostn n {boost pd_b vss vss}              0.15  3 1
+    converter xboost1 n {r1b boost s1 vss}                2     0.13 1
+    converter xboost3 n {r3c boost s3 vss}                2     0.13 1
 
 }
 
@@ -73,16 +77,16 @@ set floorplan(reference) {
            XMC2 XMC2 XMC2 XMC2 XMC1 XMC2 XMC2 XMC2 XMC2
            XMNS XMNSC}
     {channel {r6} {s2} {pd_b} {pd} {vb} {d1} {d2} {sense_tail} {sense}
-             {pullup} {clamp} {start_b} {vss} {vc} {vn} {vp} {ioff}}
+             {pullup} {clamp} {start_b} {vss} {vc} {vn} {vp} {} {ioff}}
     {row p well=vdd XMIP XMPDP XMPS XMPU XMKP XMKB XMKA XMKD XMKV XMKC XMPB XMP1 XMP2 XMPO}
 }
 set floorplan(converter) {
     {channel {r1b} {r3b} {r2b} {r2d} {r2f} {s3} {vss}}
     {row r rdummy xr3 xr2 xr2 xr1 xr2 xr3 xr2 xr1 xr2 xr2 xr3 rdummy}
     {channel {vss} {s1} {r3c} {r2c} {r2e} {vdd} {n1} {n3} {n2}}
-    {row n xinvn xkickoff xs2 xs1 xmn1 xmn3 xs3}
-    {channel {s1} {s3} {n1} {n3} {pd_b} {pd} {kick} {vin} {s2} {n2} {ndio} {nout} {iconv}}
-    {row p well=vdd xinvp xmoff xnoutoff xkick xkickcap xso
+    {row n xinvn xkickoff xboostn xs2 xs1 xboost1 xmn1 xmn3 xboost3 xs3}
+    {channel {s1} {s3} {r1b} {r3c} {n1} {n3} {boost} {pd_b} {pd} {kick} {vin} {s2} {n2} {ndio} {nout} {iconv}}
+    {row p well=vdd xinvp xboostp xmoff xnoutoff xkick xkickcap xso
            xmd xmo xmo xmd xmd xmo xmo xmd xmd xmo xmo xmd
            well=n2 xmp1 xmp1 xmp1 xmp1}
 }
@@ -99,7 +103,7 @@ set substrate_ties {
 # between pd and ictl, because pd falling at the release would pull ictl down with it.
 set shared_trunks {pd vss ictl vdd}
 set local_trunks(reference) {s2 r6}
-set local_trunks(converter) {n1 s1 n3 s3 n2}
+set local_trunks(converter) {n1 s1 n3 s3 n2 r1b r3c}
 set ports(reference) {vdd vss pd ioff}
 set ports(converter) {vdd vss vin pd iconv}
 set core_net(ioff) ictl
@@ -348,10 +352,13 @@ proc draw_block {block} {
 
     # trunk positions
     set trunk_x [dict create]
+    # ictl keeps three pitches from its neighbours, because every femtofarad on it must be
+    # charged by the converter before the ring runs at speed after a release
     set x 0.6
     foreach net [concat $shared_trunks $local_trunks($block)] {
+        if {$net eq "ictl"} {set x [expr {$x + 2 * $trunk_pitch}]}
         dict set trunk_x $net $x
-        set x [expr {$x + $trunk_pitch}]
+        set x [expr {$x + ($net eq "ictl" ? 3 : 1) * $trunk_pitch}]
     }
     set start [expr {$x + 1.0}]
     set trunk_ports {}
