@@ -116,7 +116,7 @@ macro: core buffer
 
 # the datasheet's layout picture, in the kit's layer colours
 layout-picture: layout
-	$(PYTHON) doc/layout_picture.py $(LAYOUT_DIR)/tintune_core.gds doc/layout.png
+	$(PYTHON) doc/layout_picture.py $(LAYOUT_DIR)/tintune.gds doc/layout.png
 
 # own LU.b and wide-metal spacing measurement on the drawn core and macro
 rules: layout
