@@ -15,7 +15,7 @@ xcore vdd 0 vin pd out tintune_core
 xbuffer vdd 0 pd out clk tintune_buffer
 xdivider clk reset_b vbench 0 tintune_divider
 
-* wire from the core to the buffer, as in the assembly
+* wire from the core to the buffer, more than the few micrometres that the macro draws
 xcout out 0 cparasitic c=2f
 
 .control

@@ -12,14 +12,15 @@ vpdin pdin 0 0
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 * The DC run is the reference and settles within two cycles, so it stops at 300 ns. The ramped run
-* keeps its 1 us hold.
+* holds 500 ns after the ramp, about 35 floor cycles at ss_cold; the startup bench holds the
+* reference alone for 2 us after each ramp.
 .control
 tran 50p 300n 0 $&maxstep
 write ramp_dc.raw v(clk)
 rusage time
 alterparam start=0
 reset
-tran 50p 1.1u 0 $&maxstep
+tran 50p 600n 0 $&maxstep
 write ramp_up.raw v(clk)
 rusage time
 .endc

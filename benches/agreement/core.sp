@@ -17,7 +17,6 @@ xdriver pdin pd reset_b vbench 0 tintune_pd_driver
 xcore vdd 0 vin pd out tintune_core
 xbuffer vdd 0 pd out clk tintune_buffer
 xdivider clk reset_b vbench 0 tintune_divider
-xcout out 0 cparasitic c=2f
 
 .control
 tran 50p 580n 0 $&maxstep
