@@ -5,7 +5,8 @@ The plan was reviewed before design work, and a second review of the plan added 
 After the first cut, the frequency plan, the drawn core, the model and the faults were reviewed again
 (DR11 to DR16). With every row met on the extracted core, the plans for the wake, the stretch rows and
 the drawn macro were reviewed once more (DR17 to DR20), and the wake cases were checked on the wake
-bench of the extracted core.
+bench of the extracted core. Before the macro was drawn, its budgets were recomputed from the figures of
+the ``.ci/run`` of commit 6ea2c39 (DR22 to DR24).
 Each row gives the failing case, its severity, the fix in the circuit or the benches, and the bench or
 test of this project that covers it. Where the covering part is not built yet, the row says so and the
 item stands in ``signoff/pending``.
@@ -183,7 +184,7 @@ item stands in ``signoff/pending``.
      - high
      - A margin row runs on the drawn macro at every corner (``macro.f_mhz`` at least 300 MHz), in the
        macro's own configuration.
-     - not built yet: the macro configuration and its ``band_margin`` row
+     - ``band_margin`` project row in the macro configuration, on the extracted macro at every corner
    * - DR20
      - The agreement run at ff_hot already takes 287 s against the 5 CPU-minute cap. A compact ring
        raises the extracted frequency by 1.2 to 1.3 times, and the cost follows the cycles simulated,
@@ -191,5 +192,38 @@ item stands in ``signoff/pending``.
      - medium
      - Transients that hold an input hold a count of cycles rather than a fixed time, and no run
        exceeds 5 CPU-minutes.
-     - not built yet: every hold is still a fixed time. The README's CPU table gives each run's
-       analysis time.
+     - Every input is now held for a count of cycles (see DR24). The README's CPU table gives each
+       run's analysis time.
+   * - DR22
+     - The compact ring runs faster, but the time lost before the clock runs at speed after a release
+       (6.2 ns at ss_hot and 0.99 V, 6.5 ns at ss_cold and 0.99 V, 8.4 ns at ss_cold and 0.6 V) waits
+       for the summing diode's gate, which the redraw does not touch. At the faster clock the slow tops
+       would lose more than the 2 cycles of ``wake_phase``.
+     - high
+     - The wake is budgeted in nanoseconds and the release kicks are tuned again on the compact
+       extraction. The summing diode and its copy have a quarter less gate, ``ictl`` keeps its trunk
+       and track away from its neighbours, and a leg boost shorts one segment of R1 and of R3 for a few
+       nanoseconds after the release, which adds current in proportion to VIN. ``pd`` no longer runs
+       beside ``ictl`` (1.4 fF of coupling against 25.3 fF).
+     - ``wake_phase`` project row and ``wake`` row on the compact core at every corner (README, "Wake")
+   * - DR23
+     - The ff_hot bottom after the compact ring was estimated at 108 to 113 MHz, over the 100 MHz that a
+       loop locks to today, and a lower ring mirror ratio would pull the ss_cold top towards the 300 MHz
+       margin row.
+     - medium
+     - The bottom was measured on the first compact extraction (129.0 MHz at ff_hot, because the whole
+       curve rose 1.44 times) and trimmed by I1 and the R3 lift: 110.0 MHz, with the tuning-gain ratio at
+       0.508. Lower trims cost the specification's 0.5 stretch ratio, so the 100 MHz aim is listed in
+       ``signoff/pending`` with three attempts (doc/failures.md, "Compact ring and macro").
+     - ``band_low`` at every corner, ``band_margin`` on the macro, ``startup`` row
+   * - DR24
+     - The 5 CPU-minute cap is already missed (agreement whole circuit 301 s at tt and 323 s at
+       ff_hot in the ``.ci/run`` of commit 6ea2c39), the run totals 115 CPU-minutes against 100, and
+       figures from two machines make a saving look larger than it is.
+     - medium
+     - Each input is held for the cycle count that the slowest corner needs plus a settle for the
+       source network, and every frequency bench runs at the 12.5 ps step at which the frequency has
+       converged to 0.1 %. The agreement run at ff_hot was timed against the same run of 6ea2c39 side by
+       side on one machine.
+     - CPU table of the README; ``ci-time`` and ``run-cpu`` in ``signoff/pending`` while the aims are
+       missed

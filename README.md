@@ -16,61 +16,105 @@ everything and holds the clock low, and the wake-up from it is defined.
 ```
 
 All devices are sg13_lv MOS with rppd resistors. Each block is one hand-written SPICE subcircuit in
-`design/`, and the pins, modes and interface rules are in the [datasheet](doc/datasheet.md). The
-reference, converter and ring are drawn as one cell, `tintune_core`, by the Magic script
-`layout/tintune_core.tcl` from the kit's device generators (`make layout` writes the GDS into `build/`).
-The reference is its own cell inside the core, so that its start-up is simulated as drawn.
+`design/`, and the pins, modes and interface rules are in the [datasheet](doc/datasheet.md). The whole
+part is drawn as one macro, `tintune`, from the kit's Magic device generators (`make layout` writes the
+GDS and the LEF into `build/layout/`). The reference, converter and ring form one cell, `tintune_core`,
+in which the reference and the ring are cells of their own, so that the reference's start-up is
+simulated as drawn. The buffer is its own cell beside the ring's output tap.
 
-![Layout of tintune_core](doc/layout.png)
+![Layout of the tintune macro](doc/layout.png)
+
+## Macro
+
+The macro is 92.04 µm by 150.38 µm (13,841 µm²), with its lower left corner at the origin. A vdd ring
+and, inside it, a vss ring run round the core and the buffer on Metal5, where the kit's stock power grid
+(straps on Metal1, Metal5 and TopMetal1) can reach them, and a substrate-tie ring runs inside the vss
+ring. The signal pins are on Metal4 at the edge. Positions are in µm from the lower left corner, from
+`make layout` on the commit of the results below (`build/layout/macro.log` and the LEF).
+
+| pin | direction | layer | position |
+| --- | --- | --- | --- |
+| vdd | supply | Metal5 | outer ring, 2 µm wide at the edge on all four sides |
+| vss | supply | Metal5 | inner ring, 2 µm wide, 3 µm to 5 µm from the edge on all four sides |
+| vin | input | Metal4 | left edge, y = 105.36 |
+| pd | input | Metal4 | top edge, x = 11.14 |
+| clk | output | Metal4 | right edge, y = 128.78 |
+
+Magic writes the LEF abstract (`lef write -hide`) after the ports are labelled, so each pin lies on its
+own net's metal, each supply ring side is a pin of its net, and everything else from GatPoly to Metal5
+is one obstruction. signoff's `lef` check holds it to the layout.
+
+Five scripts draw the macro by placing each device and drawing each wire where it goes:
+
+| script | lines | draws |
+| --- | --- | --- |
+| `layout/tintune_core.tcl` | 697 | the reference and the converter with their common-centroid resistors and the interdigitated summing mirror, on rows with channel tracks, and the core around them |
+| `layout/tintune_ring.tcl` | 255 | the ring: the bias devices and five stage cells side by side (stage 1, the other odd stages, the even stages) |
+| `layout/tintune_buffer.tcl` | 208 | the output buffer |
+| `layout/tintune.tcl` | 219 | the macro: core, buffer, supply and tie rings, pins and LEF |
+| `layout/metal.tcl` | 70 | the drawing procedures that the buffer and macro scripts share |
+
+The core and ring scripts together have 952 lines against the 942 of the channel-routed core that they
+replace, so the layout code did not get shorter. The ring's own machinery went, but the ring's direct
+placement, the leg boost and the spacing around `ictl` added back more than it removed.
+`layout/pins.py` finds each port of the core and the buffer by its label, so the macro script does not
+depend on where the core puts them.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/tintune.toml` and `signoff run signoff/tintune_core.toml`
-in the `.ci/run` of commit 8cf16e5 on a clean clone with an empty HOME (their `spec/table.md`,
-`spec/values.csv` and `report.json`). Only documents, the records, comments and the `make cpu` listing
-changed after that commit. The whole-circuit benches simulate the extracted core (capacitance only)
-with the buffer and the kit cells of the bench as schematics. signoff's own table marks every row "on
-the schematic", while its notes name only the buffer, the converter and the kit cells as simulated from
-SPICE netlists, and the frequencies match the extracted core bench (298.5 MHz at ss_hot in both
-configurations). The handover rows run the converter schematic alone, because a capacitance-only
-extraction changes no DC figure and LVS holds the drawn devices to the schematic.
+Every figure below comes from `signoff run` on the three configurations in the `.ci/run` of commit
+723ea31 on a clean clone with an empty HOME (their `spec/table.md`, `spec/values.csv` and
+`report.json`), which ended in `SIGNOFF PASS` on all three. Only documents, the records, the plots and
+the pending list changed after that commit. The whole-circuit benches of `signoff/tintune.toml`
+simulate the extracted core and the extracted buffer (capacitance only) with the bench's kit cells as
+schematics, which the `cells.spice` of each run folder shows ("extracted by Magic" heads both drawn
+cells). signoff's own table and `values.csv` of that configuration say "schematic" for every row all
+the same, which stands in `signoff/pending` as a `tool:` row, and the netlist column below is read from
+the run folders instead. The handover rows run the converter schematic alone, because a
+capacitance-only extraction changes no DC figure and LVS holds the drawn devices to the schematic.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | netlist | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain_ratio | at least 0.2 | 0.547 | 0.574 | 0.575 | 0.536 | extracted core | met |
-| floor | at least 20 MHz | 72.7 | 68.8 | 57.3 | 80.9 | extracted core | met |
-| f_top_slow (main bench) | at least 250 MHz at ss_hot | | 298.5 | | | extracted core | met |
-| f_top_slow (core bench) | at least 250 MHz at ss_hot | | 298.5 | | | extracted core alone, buffer as load | met |
-| linearity | at most 10 % of span | 2.64 | 2.42 | 3.54 | 3.08 | extracted core | met |
-| main_typical | at most 10 % of VDD at tt | −0.0003 | | | | extracted core | met |
-| main | at most 10 % of VDD | −0.0003 | −0.0002 | −0.0002 | 0.0002 | extracted core | met |
-| wake | at most 250 ns | 16.1 | 45.2 | 39.3 | 28.0 | extracted core | met |
-| pd_current | at most 200 nA at ff_hot | | | | 120.1 | extracted core | met |
-| idd | at most 0.6 mA at tt | 0.224 | | | | extracted core | met |
-| startup | at least 1 µA | 1.89 | 1.95 | 1.50 | 2.58 | extracted reference cell | met |
-| agreement | at most 5 % | 1.32 | 0.96 | 0.99 | 1.59 | model against the whole circuit with the extracted core | met |
+| gain_ratio | at least 0.2 | 0.531 | 0.587 | 0.560 | 0.502 | extracted core and buffer | met |
+| floor | at least 20 MHz | 88.4 | 85.1 | 72.1 | 96.1 | extracted core and buffer | met |
+| f_top_slow (main bench) | at least 250 MHz at ss_hot | | 450.8 | | | extracted core and buffer | met |
+| f_top_slow (core bench) | at least 250 MHz at ss_hot | | 440.8 | | | extracted core alone, buffer schematic as load | met |
+| f_top_slow (macro bench) | at least 250 MHz at ss_hot | | 449.1 | | | extracted macro | met |
+| linearity | at most 10 % of span | 2.94 | 2.45 | 3.56 | 3.77 | extracted core and buffer | met |
+| main_typical | at most 10 % of VDD at tt | 0.011 | | | | extracted core and buffer | met |
+| main | at most 10 % of VDD | 0.011 | 0.014 | 0.008 | 0.008 | extracted core and buffer | met |
+| wake | at most 250 ns | 13.2 | 40.3 | 40.6 | 31.1 | extracted core and buffer | met |
+| pd_current | at most 200 nA at ff_hot | | | | 134.5 | extracted core and buffer | met |
+| idd | at most 0.6 mA at tt | 0.228 | | | | extracted core and buffer | met |
+| startup | at least 1 µA | 1.57 | 1.62 | 1.25 | 2.14 | extracted reference cell | met |
+| agreement | at most 5 % | 1.66 | 1.17 | 1.05 | 1.75 | model against the whole circuit, extracted core and buffer | met |
 | deadband | at least 0.1 V at tt | 0.2 | | | | single-follower baseline schematic, extracted reference | met |
-| gain_ratio_stretch | at least 0.5 (stretch) | 0.547 | 0.574 | 0.575 | 0.536 | extracted core | met, printed only |
-| pushing | at most 1 %/% (stretch) | 0.19 | 0.56 | 0.92 | 0.63 | extracted core | met, printed only |
-| spread | sigma/mean at 0.6 V, 30 samples at tt (stretch) | 0.034 | | | | extracted core | reported |
-| band_low (project) | at most 200 MHz at 0.05 V | 82.8 | 77.2 | 65.9 | 90.8 | extracted core | met |
-| band_high (project) | at least 250 MHz at VDD − 0.15 V | 391.2 | 298.5 | 278.1 | 515.4 | extracted core | met |
-| wake_phase (project) | at most 2 cycles either way | 1.48 | 1.84 | 1.80 | 1.07 | extracted core | met |
-| ramp (project) | at most 1 % | 0.000 | 0.000 | 0.000 | 0.000 | extracted core | met |
-| handover_slope (project) | at least 0.2 | 0.423 | 0.439 | 0.447 | 0.426 | converter schematic | met |
-| handover_mismatch (project) | at least 0.2 in each of 30 samples at tt and ss_cold | 0.418 | | 0.442 | | converter schematic | met |
+| gain_ratio_stretch | at least 0.5 (stretch) | 0.531 | 0.587 | 0.560 | 0.502 | extracted core and buffer | met, printed only |
+| pushing | at most 1 %/% (stretch) | 0.05 | 0.47 | 0.86 | 0.77 | extracted core and buffer | met, printed only |
+| spread | sigma/mean at 0.6 V, 30 samples at tt (stretch) | 0.050 | | | | extracted core and buffer | reported |
+| band_low (project) | at most 200 MHz at 0.05 V | 103.4 | 97.8 | 85.2 | 110.1 | extracted core and buffer | met |
+| band_high (project) | at least 250 MHz at VDD − 0.15 V | 587.6 | 450.8 | 419.3 | 758.3 | extracted core and buffer | met |
+| band_margin (project, macro) | at least 300 MHz at VDD − 0.15 V | 585.5 | 449.1 | 417.8 | 755.4 | extracted macro | met |
+| wake_phase (project) | at most 2 cycles either way | 1.28 | 1.80 | 1.81 | 1.74 | extracted core and buffer | met |
+| ramp (project) | at most 1 % | 0.000 | 0.000 | 0.000 | 0.000 | extracted core and buffer | met |
+| handover_slope (project) | at least 0.2 | 0.413 | 0.425 | 0.436 | 0.414 | converter schematic | met |
+| handover_mismatch (project) | at least 0.2 in each of 30 samples at tt and ss_cold | 0.407 | | 0.430 | | converter schematic | met |
 
-The main row's gap is below zero because the clock's levels sit a few microvolts outside the rails.
-Both stretch rows are met at every corner since the converter and the ring's NMOS switches were resized
-(doc/failures.md, "Stretch rows"). The thinnest margins are pushing at ss_cold (0.92 against 1) and
-the gain ratio at ff_hot (0.536 against 0.5).
+Both stretch rows are met at every corner. The thinnest margins are the gain ratio at ff_hot (0.502
+against 0.5), where the smallest gain is now the bottom step, and pushing at ss_cold (0.86 against 1).
+The bottom of the band at ff_hot (110.1 MHz) is over the 100 MHz that a loop locks to, which stands in
+`signoff/pending` with three attempts (doc/failures.md, "Compact ring and macro"). The spread at 0.6 V
+rose from 0.034 to 0.050 with the faster ring.
 
 `signoff run signoff/tintune_core.toml` ends in `SIGNOFF PASS`: DRC is clean in both cells, LVS matches
-(107 devices and 5 ports in `tintune_core`, 35 devices and 4 ports in `tintune_reference`), and both
-planted layout faults are caught. `signoff run signoff/tintune.toml` ends in `SIGNOFF PASS`: every row
-is met, and both planted circuit faults are caught (the start-up gate by the startup row at tt, ss_hot
-and ss_cold, where I1 stays near 0 µA; MP1's bulk on vdd by the agreement row, 22.0 % to 31.3 % at the
-four corners). `signoff/pending` lists the macro configuration, which is not built yet, and the CI time.
+(111 devices and 5 ports in `tintune_core`, 35 devices and 4 ports in `tintune_reference`), and both
+planted layout faults are caught (the ring's substrate ties dropped, by our rule script and by 24 LU.b
+errors of the kit's DRC). `signoff run signoff/tintune_macro.toml` ends in `SIGNOFF PASS`: DRC is clean
+and LVS matches in the macro (119 devices and 5 ports) and in the buffer alone (8 devices and 5 ports),
+and the LEF check passes (5 pins, 92.04 µm by 150.38 µm, no metal outside a pin or an obstruction).
+`signoff run signoff/tintune.toml` ends in `SIGNOFF PASS`: every row is met, and both planted circuit
+faults are caught (the start-up gate by the startup row at tt, ss_hot and ss_cold, where I1 stays near
+0 µA; MP1's bulk on vdd by the agreement row, 28.2 % to 38.6 % at the four corners).
 
 ### Wake
 
@@ -82,51 +126,61 @@ phase is lost cycles.
 
 | corner | VIN | first edge (ns) | fastest cycle over final (cycle) | wake to 1 % (ns) | phase at the end (cycles) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.05 V | 6.0 | 1.009 (3) | 27.4 | −0.25 |
-| tt | 0.6 V | 6.1 | 1.004 (8) | 16.1 | −1.10 |
-| tt | 1.05 V | 5.3 | 1.002 (28) | 16.7 | −1.48 |
-| ss_hot | 0.05 V | 9.4 | 1.009 (5) | 50.6 | −0.88 |
-| ss_hot | 0.6 V | 8.9 | 1.003 (13) | 45.2 | −1.53 |
-| ss_hot | 0.99 V | 7.5 | 1.002 (20) | 36.3 | −1.84 |
-| ss_cold | 0.05 V | 31.4 | 1.008 (4) | 64.2 | −1.20 |
-| ss_cold | 0.6 V | 12.3 | 1.002 (13) | 39.3 | −1.64 |
-| ss_cold | 0.99 V | 9.0 | 1.003 (18) | 35.3 | −1.80 |
-| ff_hot | 0.05 V | 1.8 | 1.104 (2) | 43.4 | +1.07 |
-| ff_hot | 0.6 V | 1.8 | 1.033 (4) | 28.0 | −0.02 |
-| ff_hot | 1.17 V | 1.8 | 1.009 (7) | 11.6 | −0.88 |
+| tt | 0.05 V | 2.5 | 1.014 (4) | 55.8 | +0.24 |
+| tt | 0.6 V | 2.5 | 1.004 (8) | 13.2 | −0.89 |
+| tt | 1.05 V | 2.5 | 1.001 (24) | 14.1 | −1.28 |
+| ss_hot | 0.05 V | 4.1 | 1.009 (7) | 57.2 | −0.58 |
+| ss_hot | 0.6 V | 4.1 | 1.002 (21) | 40.3 | −1.51 |
+| ss_hot | 0.99 V | 4.1 | 1.001 (32) | 37.2 | −1.80 |
+| ss_cold | 0.05 V | 10.7 | 1.006 (6) | 58.2 | −0.95 |
+| ss_cold | 0.6 V | 7.7 | 1.003 (21) | 40.6 | −1.65 |
+| ss_cold | 0.99 V | 5.6 | 1.002 (31) | 35.3 | −1.81 |
+| ff_hot | 0.05 V | 1.1 | 1.983 (1) | 47.9 | +1.74 |
+| ff_hot | 0.6 V | 1.1 | 1.043 (5) | 31.1 | +0.48 |
+| ff_hot | 1.17 V | 1.1 | 1.063 (2) | 9.8 | −0.35 |
 
-The first drawn core reached its first edge 7.6 ns to 47 ns after the release and overshot to 1.3 to
-2.5 times its final frequency, with a phase from −0.81 to +2.06 cycles. The reference now starts with
-kicks that stop at its working point, and small charges lift the converter's summing diode, `ictl` and
-the ring's PMOS bias at the release (doc/failures.md, "Wake"). The phase is inside the 2 cycles of the
-`wake_phase` row everywhere but has not reached the 1 cycle that was aimed at: the slow corners still
-lose up to 1.84 cycles at the top of the range, where the first edge waits for the summing diode's gate.
+The compact ring runs about 1.5 times faster than the channel-routed one, so the same time lost at the
+release costs more cycles. The summing diode and its copy now have a quarter less gate, `ictl` is kept
+away from its neighbours, and a leg boost shorts one segment of R1 and of R3 for a few nanoseconds after
+the release, which adds current in proportion to VIN. The slow tops lose 1.80 and 1.81 cycles, about
+4.0 ns and 4.3 ns, against 1.84 cycles (6.2 ns) on the channel-routed ring. The first cycle at ff_hot
+and 0.05 V runs at twice its final frequency (218 MHz against 110 MHz), because `pd` no longer couples
+onto `ictl` and pulls it down at the release, so the charge that `nout` shares onto `ictl` overshoots
+there. That is far below the top that the divider must follow anyway, and the phase stays inside the
+row. The clock runs fastest at the ff_hot top, 1.063 times 758.3 MHz (806 MHz), in its second cycle.
 
-### Band and extraction loss
-
-The tuning range holds 250 MHz at every corner with the bottom at most 100 MHz, so a loop can lock to
-250 MHz with more than 20 % of margin below it. The narrowest margin is at the top at ss_cold (278 MHz).
+### Band and extraction
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| f at VIN = 0.05 V, extracted (MHz) | 82.8 | 77.2 | 65.9 | 90.8 |
-| f at VIN = VDD − 0.15 V, schematic (MHz) | 541.9 | 422.8 | 394.1 | 685.0 |
-| f at VIN = VDD − 0.15 V, extracted (MHz) | 391.2 | 298.5 | 278.1 | 515.4 |
-| extraction loss at the top | 27.8 % | 29.4 % | 29.4 % | 24.8 % |
+| f at VIN = 0.05 V, extracted core and buffer (MHz) | 103.4 | 97.8 | 85.2 | 110.1 |
+| f at VIN = VDD − 0.15 V, schematic (MHz) | 558.1 | 436.8 | 406.6 | 701.8 |
+| f at VIN = VDD − 0.15 V, extracted core and buffer (MHz) | 587.6 | 450.8 | 419.3 | 758.3 |
+| f at VIN = VDD − 0.15 V, extracted macro (MHz) | 585.5 | 449.1 | 417.8 | 755.4 |
+| extracted core against schematic | +5.3 % | +3.2 % | +3.1 % | +8.1 % |
+| extracted macro against extracted core | −0.4 % | −0.4 % | −0.4 % | −0.4 % |
 
-The schematic figures come from `signoff sim signoff/tintune.toml main --schematic` on commit 8cf16e5,
-run after the `.ci/run` (no wire loads in the core's blocks). The loss fell from 34 to 38 % to 25 to
-29 % when the ring's NMOS switches were doubled for the supply pushing, because the devices' own load now
-outweighs more of the wiring. It is still above the 21 to 26 % of the public ring that the plan
-borrowed, because the ring nodes carry stubs, neighbouring tracks and gate lines of a channel-routed
-layout. The failures notes give the steps that brought it from 68 % down.
+The schematic row comes from `signoff sim signoff/tintune.toml main --schematic` on commit 723ea31, run
+after the `.ci/run`. The last row is what the top's own wiring costs (the ring-to-buffer wire of about
+2 µm on Metal2 and the clock run to the edge).
 
-| core figure | value |
+The compact ring's nodes carry 2.0 fF to 3.05 fF of wiring, where the channel-routed ring's carried
+6.9 fF to 13.4 fF, and `ictl` couples 1.4 fF to `pd` instead of 25.3 fF (`signoff extract` of the core,
+summed by net). The extracted core now runs faster than its schematic. The schematic's devices run with
+the kit's `pre_layout=1`, which adds an allowance for the parasitics of a layout, while the extracted
+devices run with `pre_layout=0` and only the wiring that Magic finds, so the two bracket the silicon.
+Forcing `pre_layout=1` on the extracted devices of the macro bench's ss_cold run (a copy of its run
+folder, run by hand with ngspice after the `.ci/run`) gives 332.3 MHz against 417.8 MHz, so the
+`band_margin` row holds at either end of the bracket.
+
+| core and macro figure | value |
 | --- | --- |
-| area of `tintune_core` | 8689 µm² (69.2 µm by 125.5 µm) |
-| area of `tintune_reference` | 2985 µm² |
-| wiring capacitance of `tintune_core` | 659.3 fF |
-| wiring capacitance of `tintune_reference` | 237.8 fF |
+| area of `tintune_core` | 8574 µm² |
+| area of `tintune_reference` | 3385 µm² |
+| area of the macro | 13,841 µm² (92.04 µm by 150.38 µm) |
+| area of `tintune_buffer` | 57.6 µm² |
+| wiring capacitance of `tintune_core` | 563.1 fF |
+| wiring capacitance of the macro | 628.4 fF |
 
 ### Converter handover
 
@@ -135,61 +189,76 @@ with the smallest slope ratio of the 30 mismatch samples at each sampled corner 
 
 | figure | tt | ss_hot | ss_cold | ff_hot | worst sample at tt | worst sample at ss_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| R3 on (5 %), VIN (V) | −0.191 | −0.213 | −0.177 | −0.214 | −0.190 | −0.176 |
-| R3 clip (95 %), VIN (V) | 0.828 | 0.781 | 0.714 | 1.029 | 0.828 | 0.714 |
-| R1 on (5 %), VIN (V) | 0.297 | 0.285 | 0.344 | 0.237 | 0.298 | 0.346 |
-| Vclip, largest MN3 source voltage (V) | 0.651 | 0.581 | 0.570 | 0.779 | 0.650 | 0.569 |
-| Vgs1 at VIN = VDD − 0.15 V (V) | 0.642 | 0.650 | 0.638 | 0.684 | 0.643 | 0.640 |
-| slope ratio | 0.423 | 0.439 | 0.447 | 0.426 | 0.418 | 0.442 |
+| R3 on (5 %), VIN (V) | −0.146 | −0.164 | −0.137 | −0.157 | −0.147 | −0.138 |
+| R3 clip (95 %), VIN (V) | 0.846 | 0.802 | 0.729 | 1.052 | 0.846 | 0.729 |
+| R1 on (5 %), VIN (V) | 0.297 | 0.285 | 0.344 | 0.237 | 0.295 | 0.342 |
+| Vclip, largest MN3 source voltage (V) | 0.647 | 0.576 | 0.565 | 0.774 | 0.647 | 0.565 |
+| Vgs1 at VIN = VDD − 0.15 V (V) | 0.643 | 0.650 | 0.639 | 0.684 | 0.641 | 0.637 |
+| slope ratio | 0.413 | 0.425 | 0.436 | 0.414 | 0.407 | 0.430 |
 
-R3 conducts from well below 0 V at every corner. MN1 is now long and narrow, so R1 turns on later and
-more gradually than the headroom plan assumed (Vgs1 of 0.64 V to 0.68 V at the top against the plan's
-0.40 V to 0.48 V), and the two paths overlap from 0.30 V to 0.83 V at tt. This removes the gain peak
-where both paths conduct. MN1 still keeps 0.33 V of drain headroom at the top at ss_cold (converter DC
-sweep with `signoff sim`, schematic).
+MP1 is now 40 µm wide, which raises the lift to +0.02 V to +0.08 V and moves R3's turn-on from about
+−0.2 V to −0.14 V to −0.16 V of VIN, so R3 gives less current at the bottom of the range and the
+band's bottom came down without touching the top, where R3 has clipped. MN1 is long and narrow, so R1
+turns on later and more gradually than the headroom plan assumed (Vgs1 of 0.64 V to 0.68 V at the top
+against the plan's 0.40 V to 0.48 V), and the two paths overlap from 0.30 V to 0.85 V at tt.
 
 ### CPU time
 
 ngspice's own analysis time of each run, in seconds, from `make cpu` after the `.ci/run` of commit
-8cf16e5 named above (one ngspice thread a run; a deck that runs several analyses prints `rusage time`
+723ea31 named above (one ngspice thread a run; a deck that runs several analyses prints `rusage time`
 after each and `make cpu` adds them up). That whole `.ci/run` on a clean clone with an empty HOME took
-34 min 40 s on 8 cores, faults and layout checks included, and its ngspice runs took 247 CPU-minutes of
-analysis time in all. Of that, `signoff run signoff/tintune.toml` spent 1523 s on its rows and 429 s on
-its faults, and `signoff run signoff/tintune_core.toml` 105 s on its checks.
+21 min 3 s of wall time on 8 cores and 129.7 CPU-minutes (user and system time of the run and every
+process it started), faults and layout checks included. Its ngspice runs took 121.7 CPU-minutes of
+analysis time in all, of which the MP1 fault's reruns took 1447 s. signoff itself reports wall time per
+check: `signoff run signoff/tintune.toml` took 921 s on its rows and 212 s on its faults, the core's
+configuration 38 s on its row and 16 s on its faults, and the macro's 49 s on its rows. Other runs
+beside the `.ci/run` loaded the machine for a few minutes, and load alone moves a run's CPU time: the
+same whole-circuit agreement run at tt took 264 s in the `.ci/run` of commit 0fe6cb9, the commit
+before, whose whole-circuit deck is the same.
 
 | bench | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| floor | 121 | 112 | 100 | 89 |
-| sweep | 398 | 385 | 397 | 468 |
-| main | 142 | 121 | 120 | 185 |
-| wake, three inputs | 363 | 262 | 270 | 400 |
-| pd, four analyses | | | | 137 |
-| push, three analyses | 214 | 191 | 188 | 228 |
-| ramp, two analyses | 422 | 398 | 386 | 256 |
-| startup | 0.9 | 1.0 | 1.6 | 1.5 |
-| handover | 0.4 | 0.4 | 0.1 | 0.2 |
-| handover, 30 samples | 6.4 in all | | 6.3 in all | |
-| mid, 30 samples | 1723 in all, at most 77 a sample | | | |
-| deadband | 418 | | | |
-| agreement, whole circuit | 532 | 491 | 458 | 555 |
-| agreement, core runs | 328 | 261 | 269 | 377 |
-| agreement, model | 93 | 100 | 76 | 65 |
-| agreement, converter and device DC | 1.9 | 5.9 | 6.3 | 4.8 |
-| core (tintune_core.toml) | | 74 | | |
+| floor | 68 | 66 | 65 | 69 |
+| sweep | 248 | 245 | 233 | 260 |
+| main | 41 | 39 | 38 | 48 |
+| wake, three inputs | 215 | 210 | 206 | 226 |
+| pd, four analyses | | | | 104 |
+| push, three analyses | 123 | 122 | 119 | 124 |
+| ramp, two analyses | 255 | 269 | 260 | 195 |
+| startup | 0.6 | 1.0 | 0.8 | 0.9 |
+| handover | 0.2 | 0.1 | 0.1 | 0.2 |
+| handover, 30 samples | 10.8 in all at the two corners | | | |
+| mid, 30 samples | 739 in all, at most 36 a sample | | | |
+| deadband | 271 | | | |
+| agreement, whole circuit | 307 | 301 | 274 | 290 |
+| agreement, core runs | 212 | 221 | 212 | 203 |
+| agreement, model | 62 | 41 | 52 | 54 |
+| agreement, converter DC | 1.1 | 1.5 | 1.5 | 2.0 |
+| core (tintune_core.toml) | | 35 | | |
+| macro (tintune_macro.toml) | 39 | 36 | 36 | 45 |
 
-The MP1 fault reruns the agreement bench at the four corners on a patched copy (2607 s in all), and
-the start-up fault reruns the startup bench (5 s). signoff runs pd only at ff_hot, core only at ss_hot,
-and mid and deadband only at tt, where their rows are set.
+Every input is now held for the cycles that the slowest corner needs at that input plus a settle for
+the source network, and every frequency bench runs at a 12.5 ps largest step. In the main bench at tt
+and ff_hot on the channel-routed core (commit 6ea2c39, VIN = 0.6 V and VDD − 0.15 V, `signoff sim` with
+`--at maxstep=...`), the frequency moved by 0.15 % to 0.63 % between 100 ps and 50 ps and by 0.11 % to
+0.27 % between 25 ps and 6.25 ps, and 12.5 ps is the largest step within 0.1 % of 6.25 ps, so the wake
+bench's reference no longer reads lower than the push bench's at the same input. That step costs about 2.6 times as much
+a simulated nanosecond as 50 ps, which took most of what the shorter holds saved. On the channel-routed
+core at tt and the same 12.5 ps step, the new holds moved every figure by less than a tenth of its
+margin (the sweep's gain ratio from 0.5519 to 0.5517, the wake phase from 1.516 to 1.525 cycles, the
+agreement error from 1.33 % to 1.36 %).
 
-Every run costs about twice what it did in the `.ci/run` of commit 54b42eb (floor at tt 121 s against
-32 s for the same 600 ns). Most of that is this machine: the floor bench at tt run side
-by side with `signoff sim` on the core of commit 4110b4e and on this one took 64 s and 73 s. Sixteen
-runs of the rows, and four of the MP1 fault, now take more than the 5 CPU-minutes that the plan allows
-for one run: the agreement bench's whole circuit at every corner (up to 555 s) and its core runs at tt
-and ff_hot, the sweep at every corner (up to 468 s), the ramp at three corners (up to 422 s), the
-deadband (418 s) and the wake at tt and ff_hot (363 s and 400 s). The whole `.ci/run` also took more
-than the 30 minutes that CI aims at. Both stand in `signoff/pending`. Holding a count of cycles instead of a
-fixed time is the planned fix, and the figures above are the ones to compare it against.
+Machines differ by two times or more, so the saving is also given as a ratio. The agreement bench at
+ff_hot ran on commit 6ea2c39 and on commit 723ea31 side by side on this machine after the `.ci/run`, one
+ngspice thread each. The whole circuit took 227.2 s on 6ea2c39 and 205.1 s on 723ea31 (0.90 times), and
+the bench's four runs together 393.8 s and 384.9 s (0.98 times). The new circuit simulates about 1.47
+times more ring cycles in each nanosecond at a step a quarter as long, so each ring cycle costs much
+less than before, while a run costs only a little less.
+
+The agreement bench's whole circuit at tt and ss_hot (307 s and 301 s) is just over the plan's 5
+CPU-minutes for one run, and the sweep, wake, ramp, deadband and agreement runs are over the 200 s
+that was aimed at. The `.ci/run` is under its 25 minutes but over its 100 CPU-minutes. Both stand in
+`signoff/pending`.
 
 ## Model
 
@@ -207,27 +276,28 @@ model and judges it. DC runs of the converter and the reference give the followe
 runs of the extracted core, at inputs that are not among those compared, give the ring law against
 the current that the drawn ring carries, the supply terms and the wake. The model and the whole
 circuit then run at the eleven even inputs from 0.05 V to VDD − 0.15 V, and the largest frequency
-error is the row's figure: 1.32 % at tt, 0.96 % at ss_hot, 0.99 % at ss_cold and 1.59 % at ff_hot,
+error is the row's figure: 1.66 % at tt, 1.17 % at ss_hot, 1.05 % at ss_cold and 1.75 % at ff_hot,
 against 5 %. The fitted parameters stay in the run's own folder
 (`build/signoff/tintune/spec/agreement/CORNER/tintune.params`). With MP1's bulk on vdd in the
-converter schematic (the planted fault), the error is 22.0 % to 31.3 % at every corner, so the row
+converter schematic (the planted fault), the error is 28.2 % to 38.6 % at every corner, so the row
 catches it. The [failures notes](doc/failures.md) give the three fits that led here.
 
 The tuning record, the loop record and the jitter estimate run on the fitted model outside CI (see
-Use). Their copies in `doc/` were made from the parameter files of the `.ci/run` of commit 8cf16e5.
+Use). Their copies in `doc/` were made from the parameter files of the `.ci/run` of commit 723ea31.
 
 ## Sign-off
 
 The project needs the `signoff` command, the sign-off tool installed on the project's machines. It runs
 every bench of `signoff/tintune.toml` at the four corners, checks DRC and LVS of the drawn core in
-`signoff/tintune_core.toml`, holds each figure to the specification's limits, plants the faults of
+`signoff/tintune_core.toml` and of the drawn macro, its buffer and its LEF in `signoff/tintune_macro.toml`,
+holds each figure to the specification's limits, plants the faults of
 `tests/faults/` and prints a verdict on its last line. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which lists every row, part and fault that is not met or not built yet.
 
 Other tools used: ngspice 45 with the SG13G2 kit under `$PDK_ROOT`, OpenVAF (the model), Magic (the
-layout script), Python 3 with numpy and scipy (the fit), KLayout's Python module from the `klayout`
-package (the EXTBlock step and our own LU.b and wide-metal spacing script), pytest (the tests) and
+layout scripts and the LEF), Python 3 with numpy and scipy (the fit), KLayout's Python module from the `klayout`
+package (the EXTBlock step, the port finder and our own LU.b and wide-metal spacing script), pytest (the tests) and
 matplotlib (the plots).
 
 ## Use
@@ -242,8 +312,8 @@ Run the main job, the tuning sweep at the typical corner:
     make sweep
 
 It redraws the layout, runs the sweep bench on the extracted core and prints the frequency at each of
-the thirteen levels and the gain between the eleven even ones. The run takes about five minutes (290 s
-on the project machine with other runs beside it, 286 s of it ngspice analysis time). Its deck, raw
+the thirteen levels and the gain between the eleven even ones. The run takes about four minutes (248 s of
+ngspice analysis time at tt in the `.ci/run` named in the results). Its deck, raw
 file and logs stay in `build/signoff/tintune.sim.sweep/spec/sweep/tt/`, and signoff's table of its rows
 in `build/signoff/tintune.sim.sweep/spec/table.md`. `make sweep CORNER=ss_cold` runs another corner.
 
@@ -255,11 +325,11 @@ Run the tests (the measurement, model and rule tests, the layout, our own rule s
 | target | what it does |
 | --- | --- |
 | `make model` | compiles `model/tintune.va` with OpenVAF into `build/model/tintune.osdi` |
-| `make layout` | draws the core into `build/layout/` |
-| `make rules` | measures LU.b and the wide-metal spacing on the layout (SG13G2 Layout Rules, sections 7.2, 5.16, 5.17 and 5.25) |
+| `make layout` | draws the core, the buffer and the macro, and writes the macro's LEF, into `build/layout/` (`make core`, `make buffer` and `make macro` draw one each) |
+| `make rules` | measures LU.b and the wide-metal spacing on the core and on the macro (SG13G2 Layout Rules, sections 7.2, 5.16, 5.17 and 5.25) |
 | `make bench BENCH=wake CORNER=ss_cold` | runs one bench at one corner |
 | `make plots` | redraws the datasheet plots from the last sign-off run |
-| `make layout-picture` | redraws the layout picture (doc/layout.png) from the drawn core |
+| `make layout-picture` | redraws the layout picture (doc/layout.png) from the drawn macro |
 | `make cpu` | lists the ngspice analysis time of every run of the last sign-off run, with every analysis of a deck added up |
 | `make handover-worst` | prints the window edges of the worst handover mismatch sample of the last sign-off run |
 | `make crossings` | runs the shortest bench of each block at the crossings of the ranges (doc/crossings.md) |
@@ -276,11 +346,11 @@ last sign-off run (`PARAMS=build/signoff/tintune/spec/agreement` by default), so
 | folder | contents |
 | --- | --- |
 | design | the four leaf blocks and the two assemblies (`tintune_core`, `tintune`) |
-| layout | the Magic script that draws the core, the EXTBlock step and our own layout rule script |
+| layout | the Magic scripts that draw the core, the ring, the buffer and the macro, the port finder, the EXTBlock step and our own layout rule script |
 | model | the Verilog-A model |
 | benches | the ngspice benches, their fixture, the single-follower baseline, the agreement bench's decks and the records' decks |
 | tintune_measure | the frequency and settling measurement that each bench runs as its post step |
 | tintune_model | the model's equations, parameter files, fit, agreement bench, records and jitter estimate |
-| tests | measurement, model, fit, record and rule tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| signoff | the two sign-off configurations, the locked limits (the macro's too, for a configuration not built yet) and the pending list |
+| tests | measurement, model, fit, record, rule and port-finder tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| signoff | the three sign-off configurations (the models, the core and the macro), their locked limits and the pending list |
 | doc | datasheet, design review findings, design failures, crossings, records, plots and the scripts that draw the plots and the layout picture |

@@ -2,7 +2,7 @@
 
 Tintune is a current-controlled ring VCO for the PLL clock generator of a 1.2 V SG13G2 chip. The
 loop-filter voltage on `vin` is turned into a control current by a three-follower converter, a
-beta-multiplier reference adds a fixed offset current of about 1.9 µA, a five-stage current-starved ring
+beta-multiplier reference adds a fixed offset current of about 1.6 µA, a five-stage current-starved ring
 runs at a frequency set by the sum, and an inverter chain restores full swing into the divider. It tunes
 monotonically, with no dead zone, over 0.05 V to VDD − 0.15 V, and 250 MHz lies inside that range at every
 corner. A power-down pin stops every block and holds the clock low.
@@ -31,34 +31,35 @@ corner. A power-down pin stops every block and holds the clock low.
 | mode | `pd` | behaviour |
 | --- | --- | --- |
 | running | low | `clk` runs at the frequency that `vin` sets |
-| power-down | high | every block is off, every ring node is clamped to a rail, `clk` is low, at most 120.1 nA from vdd |
-| wake | falls | the reference starts, the bias settles and the ring starts from its clamped state; the first rising edge comes 1.8 ns to 31.4 ns later, and the clock is within 1 % of its final frequency after at most 45.2 ns at VIN = 0.6 V (64.2 ns at any input) |
+| power-down | high | every block is off, every ring node is clamped to a rail, `clk` is low, at most 134.5 nA from vdd |
+| wake | falls | the reference starts, the bias settles and the ring starts from its clamped state; the first rising edge comes 1.1 ns to 10.7 ns later, and the clock is within 1 % of its final frequency after at most 40.6 ns at VIN = 0.6 V (58.2 ns at any input) |
 
 ## Interface requirements
 
 - The divider must be held in reset while `pd` is high. Entering power-down is asynchronous to the ring,
   so the last `clk` pulse can be cut to about one gate delay.
-- After `pd` falls, the first edge is a full ring edge, because `clk` rests low. No cycle after the
-  release runs faster than 1.104 times the final frequency (ff_hot, VIN = 0.05 V, second cycle), so the
-  divider must follow 1.104 times its input frequency. At VIN = 0.6 V the bound is 1.033.
-- By the end of the wake the clock has gained or lost at most 1.84 cycles against a clock that restarted
+- After `pd` falls, the first edge is a full ring edge, because `clk` rests low. The fastest clock after
+  a release is 806 MHz (ff_hot, VIN = VDD − 0.15 V, second cycle, 1.063 times final), which the divider
+  must follow. Relative to its final frequency, the first cycle at ff_hot and VIN = 0.05 V runs fastest,
+  1.983 times final (218 MHz). At VIN = 0.6 V the bound is 1.043 times final.
+- By the end of the wake the clock has gained or lost at most 1.81 cycles against a clock that restarted
   at once at its final frequency (wake table below), which the loop must absorb as a phase step.
 - `clk` is sized for the clock pin of one `sg13g2_dfrbp_1` and 10 fF of wire.
 - `vin` was characterised from a 2 kΩ source with 1 pF at the pin, the loop filter's own impedance.
 - The supply may ramp from 0 V in 100 ns with `pd` low and `vin` at 0 V. The reference starts by itself,
-  and the frequency after 1 µs is that of a DC supply (ramp row below).
+  and the frequency 500 ns after the ramp is that of a DC supply (ramp row below).
 
 ## Operation
 
 The converter follows the technique of the converter paper (CMOS rail-to-rail voltage-to-current
 converter circuit intended for low-voltage IC applications, section 2.1). MN1 follows VIN into R1. MP1,
 with its bulk on its source, lifts VIN by its source-gate voltage into R2, and MN3 follows that lifted
-node into R3. The R3 path conducts from about −0.2 V and clips near 0.71 V to 1.03 V of VIN, depending
+node into R3. The R3 path conducts from about −0.15 V and clips near 0.73 V to 1.05 V of VIN, depending
 on the corner, while R1 turns on from about 0.24 V to 0.34 V of VIN. MN1 is long and narrow, so R1 turns
 on gradually and the sum of the two paths has no gain peak where both conduct, and R1 (two rppd segments
 against three in R3) is the steeper path at the top, where it carries the current alone. The two drain
 currents are summed in one wide PMOS diode (no cascode, because there is no headroom) and copied onto
-`ictl` by a copy 1.22 times the diode in the same gate area, where the reference adds I1. The ring's NMOS
+`ictl` by a copy 1.22 times the diode, where the reference adds I1. The ring's NMOS
 diode on `ictl` and a 2:1 PMOS copy bias the starving devices of all five stages.
 
 ![Converter output current](converter.png)
@@ -75,71 +76,74 @@ no lower than about one threshold above the kick line. The reference therefore c
 nanoseconds without the large output current that the old start-up drove into `ictl`. The output copy's
 drain, held at vdd in power-down, lifts `ictl` when its switch closes. Two small gate charges, precharged
 in power-down, are shared onto the summing diode's gate `ndio` and onto `pbias`, and the 2:1 PMOS copy
-makes `pbias` follow `ictl` twice as fast.
+makes `pbias` follow `ictl` twice as fast. For a few nanoseconds after the release, one segment of R1
+and one of R3 are shorted (the leg boost), so the legs pull `ndio` down faster in proportion to the
+current that they will carry. This speeds up the wake most at high VIN, where `ndio` has the longest way
+to go, and leaves the bottom of the range alone, where a fixed kick would overshoot.
 
 ## Electrical characteristics
 
-Every figure in this table comes from `signoff run signoff/tintune.toml` in the `.ci/run` of commit
-8cf16e5 on a clean clone. "Extracted" means the drawn core with its capacitance-only extraction, with the
-buffer and the bench's kit cells as schematics. Limits are the specification's, and the project's own
-rows are marked.
+Every figure in this table comes from `signoff run` on the three configurations in the `.ci/run` of
+commit 723ea31 on a clean clone. "Extracted" means the drawn core and buffer with their
+capacitance-only extraction, with the bench's kit cells as schematics, and "macro" the whole drawn
+macro extracted. Limits are the specification's, and the project's own rows are marked.
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
-| smallest over largest tuning gain | at least 0.2 | 0.547 | 0.574 | 0.575 | 0.536 | extracted |
-| frequency at VIN = 0 V (MHz) | at least 20 | 72.7 | 68.8 | 57.3 | 80.9 | extracted |
-| frequency at VIN = 0.99 V, ss_hot (MHz) | at least 250 | | 298.5 | | | extracted |
-| linearity from 0.1 V to VDD − 0.2 V (% of span) | at most 10 | 2.64 | 2.42 | 3.54 | 3.08 | extracted |
-| rail gap of `clk` (% of VDD) | at most 10 | −0.0003 | −0.0002 | −0.0002 | 0.0002 | extracted |
-| wake to 1 % at VIN = 0.6 V (ns) | at most 250 | 16.1 | 45.2 | 39.3 | 28.0 | extracted |
-| power-down current (nA) | at most 200 at ff_hot | | | | 120.1 | extracted |
-| supply current at VIN = 1.05 V (mA) | at most 0.6 at tt | 0.224 | | | | extracted |
-| reference current after start-up (µA) | at least 1 | 1.89 | 1.95 | 1.50 | 2.58 | extracted reference |
-| model against transistors (%) | at most 5 | 1.32 | 0.96 | 0.99 | 1.59 | model and extracted |
+| smallest over largest tuning gain | at least 0.2 | 0.531 | 0.587 | 0.560 | 0.502 | extracted |
+| frequency at VIN = 0 V (MHz) | at least 20 | 88.4 | 85.1 | 72.1 | 96.1 | extracted |
+| frequency at VIN = 0.99 V, ss_hot (MHz) | at least 250 | | 450.8 | | | extracted |
+| the same on the whole macro (MHz) | at least 250 | | 449.1 | | | macro |
+| linearity from 0.1 V to VDD − 0.2 V (% of span) | at most 10 | 2.94 | 2.45 | 3.56 | 3.77 | extracted |
+| rail gap of `clk` (% of VDD) | at most 10 | 0.011 | 0.014 | 0.008 | 0.008 | extracted |
+| wake to 1 % at VIN = 0.6 V (ns) | at most 250 | 13.2 | 40.3 | 40.6 | 31.1 | extracted |
+| power-down current (nA) | at most 200 at ff_hot | | | | 134.5 | extracted |
+| supply current at VIN = 1.05 V (mA) | at most 0.6 at tt | 0.228 | | | | extracted |
+| reference current after start-up (µA) | at least 1 | 1.57 | 1.62 | 1.25 | 2.14 | extracted reference |
+| model against transistors (%) | at most 5 | 1.66 | 1.17 | 1.05 | 1.75 | model and extracted |
 | dead band of a single-follower converter (V) | at least 0.1 at tt | 0.2 | | | | baseline schematic |
-| tuning-gain ratio, stretch | at least 0.5 | 0.547 | 0.574 | 0.575 | 0.536 | extracted |
-| supply pushing at VIN = 0.6 V (%/%), stretch | at most 1 | 0.19 | 0.56 | 0.92 | 0.63 | extracted |
-| spread at VIN = 0.6 V, σ/mean of 30 samples | reported | 0.034 | | | | extracted |
-| f at VIN = 0.05 V (MHz), project | at most 200 | 82.8 | 77.2 | 65.9 | 90.8 | extracted |
-| f at VIN = VDD − 0.15 V (MHz), project | at least 250 | 391.2 | 298.5 | 278.1 | 515.4 | extracted |
-| phase after wake, largest of three inputs (cycles), project | at most 2 | 1.48 | 1.84 | 1.80 | 1.07 | extracted |
-| converter slope ratio in 5 mV steps, project | at least 0.2 | 0.423 | 0.439 | 0.447 | 0.426 | converter schematic |
-| the same, each of 30 samples at tt and ss_cold, project | at least 0.2 | 0.418 | | 0.442 | | converter schematic |
+| tuning-gain ratio, stretch | at least 0.5 | 0.531 | 0.587 | 0.560 | 0.502 | extracted |
+| supply pushing at VIN = 0.6 V (%/%), stretch | at most 1 | 0.05 | 0.47 | 0.86 | 0.77 | extracted |
+| spread at VIN = 0.6 V, σ/mean of 30 samples | reported | 0.050 | | | | extracted |
+| f at VIN = 0.05 V (MHz), project | at most 200 | 103.4 | 97.8 | 85.2 | 110.1 | extracted |
+| f at VIN = VDD − 0.15 V (MHz), project | at least 250 | 587.6 | 450.8 | 419.3 | 758.3 | extracted |
+| the same on the whole macro (MHz), project | at least 300 | 585.5 | 449.1 | 417.8 | 755.4 | macro |
+| phase after wake, largest of three inputs (cycles), project | at most 2 | 1.28 | 1.80 | 1.81 | 1.74 | extracted |
+| converter slope ratio in 5 mV steps, project | at least 0.2 | 0.413 | 0.425 | 0.436 | 0.414 | converter schematic |
+| the same, each of 30 samples at tt and ss_cold, project | at least 0.2 | 0.407 | | 0.430 | | converter schematic |
 | error after a 100 ns supply ramp (%), project | at most 1 | 0.000 | 0.000 | 0.000 | 0.000 | extracted |
 
-The rail gap is below zero because the clock's levels sit a few microvolts outside the rails. Both
-stretch rows are met at every corner.
+Both stretch rows are met at every corner, the tuning-gain ratio at ff_hot with little to spare.
 
 ## Tuning
 
-The tuning range on the extracted core is 83 to 391 MHz at tt, 77 to 299 MHz at ss_hot, 66 to 278 MHz
-at ss_cold and 91 to 515 MHz at ff_hot over 0.05 V to VDD − 0.15 V. A loop can therefore lock to 250 MHz
-at every corner with more than 20 % of margin below it. The narrowest margin is at the top at ss_cold
-(278 MHz, 11 % above 250 MHz). The gain rises from the bottom, stays within 4 % of its largest value from
-about 0.35 V to 0.65 V at tt, where both follower paths conduct, and falls towards the top as the R3 path
-clips.
+The tuning range on the extracted core is 103 to 588 MHz at tt, 98 to 451 MHz at ss_hot, 85 to 419 MHz
+at ss_cold and 110 to 758 MHz at ff_hot over 0.05 V to VDD − 0.15 V. A loop can therefore lock to 250 MHz
+at every corner with more than 20 % of margin below it and above it. The narrowest margin is at the
+bottom at ff_hot (110 MHz, 56 % under 250 MHz), and at the top at ss_cold the clock reaches 419 MHz.
+The gain rises from the bottom, stays within 4 % of its largest value from about 0.35 V to 0.65 V at tt,
+where both follower paths conduct, and falls towards the top as the R3 path clips.
 
 | K_VCO between sweep points (MHz/V) | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| lowest step, from 0.05 V | 212 | 174 | 172 | 239 |
-| step through 0.6 V | 378 | 285 | 290 | 442 |
-| top step, to VDD − 0.15 V | 210 | 165 | 167 | 305 |
-| largest | 384 | 288 | 291 | 445 |
+| lowest step, from 0.05 V | 319 | 268 | 265 | 343 |
+| step through 0.6 V | 596 | 455 | 457 | 670 |
+| top step, to VDD − 0.15 V | 337 | 269 | 256 | 495 |
+| largest | 601 | 458 | 457 | 683 |
 
 ![Tuning curve and gain](tuning.png)
 
 These come from the sweep bench of the same run (thirteen points, extracted). The specification's
 tuning-gain ratio is read between these points, about 0.1 V apart. In 5 mV steps the model's K_VCO runs
-from 0.48 to 0.50 of its largest value (model, [tuning record](tuning-record.md)), because the
+from 0.46 to 0.49 of its largest value (model, [tuning record](tuning-record.md)), because the
 smallest local gain lies at the very ends of the range.
 
 ## Supply current and power-down
 
-The supply current at VIN = 1.05 V and tt is 0.224 mA, under half of the 0.6 mA that the specification
-allows. It rose from 0.158 mA when the ring's PMOS bias copy became 2:1 for the wake and the output copy
-1.22 times the diode. In power-down the part draws at most 120.1 nA at ff_hot (largest of VIN = 0,
-VDD/2 and VDD, entered from the running ring, once just after a rising `clk` edge). The wake's new
-devices and the wider ring switches added about 30 nA there.
+The supply current at VIN = 1.05 V and tt is 0.228 mA, under half of the 0.6 mA that the specification
+allows. In power-down the part draws at most 134.5 nA at ff_hot (largest of VIN = 0, VDD/2 and VDD,
+entered from the running ring, once just after a rising `clk` edge), against 120.1 nA before the leg
+boost and the larger MP1.
 
 ## Wake
 
@@ -152,37 +156,38 @@ cycles lost. The fastest cycle is the one that the divider must follow. All figu
 
 | corner | VIN | first edge (ns) | fastest cycle over final (cycle after release) | wake to 1 % (ns) | phase at the end (cycles) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.05 V | 6.0 | 1.009 (3) | 27.4 | −0.25 |
-| tt | 0.6 V | 6.1 | 1.004 (8) | 16.1 | −1.10 |
-| tt | 1.05 V | 5.3 | 1.002 (28) | 16.7 | −1.48 |
-| ss_hot | 0.05 V | 9.4 | 1.009 (5) | 50.6 | −0.88 |
-| ss_hot | 0.6 V | 8.9 | 1.003 (13) | 45.2 | −1.53 |
-| ss_hot | 0.99 V | 7.5 | 1.002 (20) | 36.3 | −1.84 |
-| ss_cold | 0.05 V | 31.4 | 1.008 (4) | 64.2 | −1.20 |
-| ss_cold | 0.6 V | 12.3 | 1.002 (13) | 39.3 | −1.64 |
-| ss_cold | 0.99 V | 9.0 | 1.003 (18) | 35.3 | −1.80 |
-| ff_hot | 0.05 V | 1.8 | 1.104 (2) | 43.4 | +1.07 |
-| ff_hot | 0.6 V | 1.8 | 1.033 (4) | 28.0 | −0.02 |
-| ff_hot | 1.17 V | 1.8 | 1.009 (7) | 11.6 | −0.88 |
+| tt | 0.05 V | 2.5 | 1.014 (4) | 55.8 | +0.24 |
+| tt | 0.6 V | 2.5 | 1.004 (8) | 13.2 | −0.89 |
+| tt | 1.05 V | 2.5 | 1.001 (24) | 14.1 | −1.28 |
+| ss_hot | 0.05 V | 4.1 | 1.009 (7) | 57.2 | −0.58 |
+| ss_hot | 0.6 V | 4.1 | 1.002 (21) | 40.3 | −1.51 |
+| ss_hot | 0.99 V | 4.1 | 1.001 (32) | 37.2 | −1.80 |
+| ss_cold | 0.05 V | 10.7 | 1.006 (6) | 58.2 | −0.95 |
+| ss_cold | 0.6 V | 7.7 | 1.003 (21) | 40.6 | −1.65 |
+| ss_cold | 0.99 V | 5.6 | 1.002 (31) | 35.3 | −1.81 |
+| ff_hot | 0.05 V | 1.1 | 1.983 (1) | 47.9 | +1.74 |
+| ff_hot | 0.6 V | 1.1 | 1.043 (5) | 31.1 | +0.48 |
+| ff_hot | 1.17 V | 1.1 | 1.063 (2) | 9.8 | −0.35 |
 
-The clock comes up within a few percent of its final frequency (10 % above it at ff_hot and 0.05 V),
-so the cycles lost before the first edge are mostly not won back. The slow corners lose most at the top of the range, where the first edge waits
-for the summing diode's gate. The first edge after the release also depends on how long power-down was
-held (on the first drawn core at tt and 0.05 V it came 32.1 ns after a 40 ns hold and 28.0 ns after a
-300 ns hold), so these figures hold for the bench's 100 ns hold and longer ones differ by a few
-nanoseconds.
+The slow corners lose most at the top of the range, where `ndio` has the longest way down, and the leg
+boost holds that to 1.81 cycles. At ff_hot and 0.05 V the first cycle runs at about twice its final
+frequency, because the charge that the output copy's drain shares onto `ictl` at the release lifts it
+past its low working level there, and the clock gains 1.74 cycles. The first edge after the release also
+depends on how long power-down was held (on the first drawn core at tt and 0.05 V it came 32.1 ns after
+a 40 ns hold and 28.0 ns after a 300 ns hold), so these figures hold for the bench's 100 ns hold, and
+shorter pulses are not characterised yet.
 
 ## Mismatch
 
-Thirty mismatch samples at tt with fixed seeds give a frequency spread of 3.4 % (σ/mean) at VIN = 0.6 V,
-from 232 to 274 MHz about a mean of 258 MHz (extracted core). The converter's handover holds its slope
-ratio in every one of 30 samples at tt and at ss_cold, the smallest being 0.418 at tt and 0.442 at
-ss_cold (sample 25 at both). No offset is trimmed.
+Thirty mismatch samples at tt with fixed seeds give a frequency spread of 5.0 % (σ/mean) at VIN = 0.6 V,
+from 340 to 433 MHz about a mean of 373 MHz (extracted core). The converter's handover holds its slope
+ratio in every one of 30 samples at tt and at ss_cold, the smallest being 0.407 at tt and 0.430 at
+ss_cold (sample 5 at both). No offset is trimmed.
 
 ## Noise estimate
 
-At tt and VIN = 0.6 V, the phase noise is estimated at about −86 dBc/Hz at 1 MHz offset, with a white
-rms period jitter of about 8 ps and about 37 ps rms integrated from 1 MHz to 100 MHz. This is an
+At tt and VIN = 0.6 V, the phase noise is estimated at about −83 dBc/Hz at 1 MHz offset, with a white
+rms period jitter of about 7 ps and about 38 ps rms integrated from 1 MHz to 100 MHz. This is an
 estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so it combines
 `.noise` of the schematic's bias chain with the ring law fitted to the extracted core, and the switching
 devices' own noise is not in it. The [noise record](noise.md), made by `make noise` from the parameter
@@ -208,64 +213,80 @@ extracted core at inputs that are not among the eleven compared give the ring la
 that the core's own ring carries (its `ictl` voltage read through a DC run of the ring's input device),
 and the supply terms. The first of them, entered from power-down, gives the wake. The model then runs in
 the bench fixture against the whole circuit at the eleven even inputs from 0.05 V to VDD − 0.15 V, each
-held 150 ns. Its largest error is 1.59 % at ff_hot, against the 5 % limit (1.32 % at tt, 0.96 % at
-ss_hot, 0.99 % at ss_cold).
+held for the cycles that the slowest corner needs there. Its largest error is 1.75 % at ff_hot, against
+the 5 % limit (1.66 % at tt, 1.17 % at ss_hot, 1.05 % at ss_cold).
 
 Fitted parameters of the same run (the `tintune.params` file that the agreement bench wrote at each corner):
 
 | parameter | unit | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| i_off | µA | 1.87 | 1.93 | 1.49 | 2.56 |
-| g_r3 | µS | 20.1 | 16.8 | 18 | 22.4 |
-| v_r3 | V | -0.192 | -0.201 | -0.181 | -0.204 |
-| s_r3 | mV | 89.8 | 94.2 | 73.9 | 117 |
-| i_r3_max | µA | 20.9 | 16.6 | 16.2 | 28.2 |
-| c_r3 | µA | 1.19 | 1.05 | 0.895 | 1.75 |
-| g_r1 | µS | 27.1 | 22.3 | 24.5 | 29.2 |
-| v_r1 | V | 0.335 | 0.344 | 0.382 | 0.285 |
-| s_r1 | mV | 73.6 | 80.8 | 66.1 | 90.2 |
-| i_r1_max | µA | 26.9 | 20.8 | 21.2 | 35.2 |
-| c_r1 | µA | 1.52 | 1.29 | 1.29 | 1.76 |
-| f_unit | MHz | 13.8 | 15.1 | 14.3 | 11.8 |
-| alpha |  | 0.952 | 0.915 | 0.896 | 0.953 |
-| i_sat | µA | 176 | 140 | 196 | 749 |
-| tau_wake | ns | 4.48 | 9.49 | 13.1 | 6.3 |
-| i_q | µA | 21.7 | 19 | 16.5 | 32.8 |
-| k_ctl |  | 3.73 | 3.99 | 4.4 | 1.64 |
-| c_sw | fF | 95.6 | 55.7 | 6.69 | 296 |
+| i_off | µA | 1.56 | 1.61 | 1.24 | 2.13 |
+| g_r3 | µS | 20.5 | 17.1 | 18.3 | 22.7 |
+| v_r3 | V | -0.147 | -0.152 | -0.141 | -0.151 |
+| s_r3 | mV | 86.8 | 92.6 | 73.8 | 109 |
+| i_r3_max | µA | 20.7 | 16.4 | 16.1 | 27.9 |
+| c_r3 | µA | 1.16 | 1.04 | 0.877 | 1.7 |
+| g_r1 | µS | 26.9 | 22.1 | 24.4 | 28.9 |
+| v_r1 | V | 0.333 | 0.341 | 0.38 | 0.28 |
+| s_r1 | mV | 72 | 79.1 | 65.2 | 87.6 |
+| i_r1_max | µA | 26.7 | 20.5 | 21 | 34.9 |
+| c_r1 | µA | 1.71 | 1.41 | 1.44 | 1.92 |
+| f_unit | MHz | 19.7 | 21.6 | 20.8 | 17.5 |
+| alpha |  | 0.961 | 0.934 | 0.91 | 0.938 |
+| i_sat | µA | 201 | 137 | 189 | 1e+05 |
+| tau_wake | ns | 3.54 | 8.7 | 13.1 | 6.15 |
+| i_q | µA | 20.7 | 17.8 | 15.5 | 31 |
+| k_ctl |  | 3.57 | 3.9 | 4.34 | 0 |
+| c_sw | fF | 83.2 | 54 | 19.8 | 301 |
 
+At ff_hot the fit runs i_sat to its bound, so the ring law there is a plain power law, and it puts the
+whole dynamic supply current into c_sw (k_ctl is 1.2e-7).
 The wake time constant is set so that the model settles to 1 % when the core does. The model's wake is
 first order with no delay to the first edge, and its phase after wake is not fitted to the core's, so
 the wake table above is the figure to use for a loop.
-The R1 path does not clip inside 0 V to VDD at any corner (its slope at VDD is still 0.85 to 0.92 of its
-peak in the converter's DC run). The fit then sets the path's clip current and knee from the bend of its
+The R1 path does not clip inside 0 V to VDD at any corner. The fit then sets the path's clip current and knee from the bend of its
 data and fits only the other three terms, so the same DC run gives the same parameter file under every
 numerical library, and i_r1_max and c_r1 should be read as one bend, not as a clip current. The split
-between k_ctl and c_sw is loosely set (c_sw is small at ss_cold) because f follows I_ctl almost in
+between k_ctl and c_sw is loosely set (c_sw is small at ss_cold, k_ctl at ff_hot) because f follows I_ctl almost in
 proportion, so only the supply current that they give together is meaningful. Supply pushing and
 mismatch are not modelled.
 
 Two records run on the model, outside CI. The copies in this folder were made after the `.ci/run` of
-commit 8cf16e5, from the parameter files that its agreement bench wrote: the [tuning record](tuning-record.md)
+commit 723ea31, from the parameter files that its agreement bench wrote: the [tuning record](tuning-record.md)
 (5 mV steps from 0 V to VDD at each corner, with K_VCO) and the [loop record](loop-record.md), a closed
 loop with a behavioural phase-frequency detector, charge pump and second-order filter, which locks at
-200 MHz and at 250 MHz at every corner with the settled VIN inside 0.05 V to VDD − 0.15 V (0.40 V to
-0.82 V, lock times 0.84 µs to 2.27 µs).
+200 MHz and at 250 MHz at every corner with the settled VIN inside 0.05 V to VDD − 0.15 V (0.27 V to
+0.52 V, lock times 0.67 µs to 1.07 µs).
 
 ## Layout
 
-| core figure | value |
+| figure | value |
 | --- | --- |
-| area of `tintune_core` | 8689 µm² (69.2 µm by 125.5 µm) |
-| area of `tintune_reference` | 2985 µm² |
-| wiring capacitance of `tintune_core` | 659.3 fF |
+| macro size | 92.04 µm by 150.38 µm (13,841 µm²), lower left corner at the origin |
+| area of `tintune_core` | 8574 µm² |
+| area of `tintune_reference` | 3385 µm² |
+| area of `tintune_buffer` | 57.6 µm² |
+| wiring capacitance of the macro | 628.4 fF |
 
-![Layout of tintune_core](layout.png)
+![Layout of the tintune macro](layout.png)
 
-The reference, converter and ring are one cell drawn from the kit's device generators. R1, R2 and R3 are
-interleaved common-centroid rppd segments with end dummies, and the five ring stages are one cell placed
-five times. The extraction costs 25 to 29 % of the top frequency against the schematic (README, band and
-extraction loss). The picture is drawn by `make layout-picture`.
+| pin | layer | position (µm from the lower left corner) |
+| --- | --- | --- |
+| vdd | Metal5 | outer ring, 2 µm wide at the edge on all four sides |
+| vss | Metal5 | inner ring, 2 µm wide, 3 µm to 5 µm from the edge on all four sides |
+| vin | Metal4 | left edge, y = 105.36 |
+| pd | Metal4 | top edge, x = 11.14 |
+| clk | Metal4 | right edge, y = 128.78 |
+
+The supply rings lie on Metal5, where the kit's stock power grid reaches them. `make layout` writes the
+GDS and the LEF abstract (`build/layout/tintune.lef`, written by Magic with every pin on its own metal
+and the rest under obstructions). The reference, converter and ring form the core. R1, R2 and R3 are
+interleaved common-centroid rppd segments with end dummies, and the five ring stages sit side by side
+with only the ring nodes, the bias lines and the rails between them. The buffer sits beside the ring's
+output tap, about 2 µm away on Metal2. On the extracted core the top frequency is 3 % to 8 % above the
+schematic's, because the schematic's devices carry the kit's allowance for layout parasitics and the
+extraction adds only about 2 fF to 3 fF to each ring node (README, "Band and extraction"). The picture
+is drawn by `make layout-picture`.
 
 ## Corners
 

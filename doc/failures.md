@@ -274,6 +274,91 @@ M1.d. The script now draws its own 0.29 µm tall Metal1 pad there.
 **Metal1 space at the long pull-up.** The 20 µm gate of XMPU over its 0.15 µm finger put the generator's
 gate pad 0.145 µm from the drain metal (M1.b). The gate's connecting Metal1 now runs beyond the pad.
 
+## Compact ring and macro
+
+The figures in this section come from `signoff sim` on the extracted core unless marked. Runs before
+the merge of the bench windows (commit d62fc57) used the old windows and a 50 ps step, later ones the
+new windows and 12.5 ps.
+
+**The extracted core ran faster than its schematic.** Once the ring was drawn by direct placement, its
+nodes carried 2.0 fF to 3.05 fF of wiring instead of 6.9 fF to 13.4 fF, and the main bench gave
+578.6 MHz at tt against 541.9 MHz on the schematic (443.8 against 422.8 at ss_hot, 413.0 against 394.1
+at ss_cold, 751.4 against 685.0 at ff_hot). The schematic's devices run with the kit's `pre_layout=1`,
+which lengthens the gate overlap and charge lengths as an allowance for the parasitics of a layout. The
+extracted devices run with `pre_layout=0`, and a capacitance-only extraction adds the wiring alone. In a
+copy of the tt run folder, run by hand in ngspice with `pre_layout=1` forced on the extracted devices,
+the clock fell to 459.7 MHz. The true figure lies between the two, so every margin of the drawn part is
+also checked against that lower bound (README, "Band and extraction").
+
+**The faster ring lifted the bottom past 100 MHz.** The whole curve rose about 1.44 times, to 129.0 MHz
+at ff_hot and 96.3 MHz at ss_cold at VIN = 0.05 V. Three trims were tried, each judged by the sweep at
+ff_hot and ss_cold:
+- MP1 doubled to 40 µm, which raises the lift and cuts R3's current at the bottom, with the reference
+  resistor at 174 squares for 1.57 µA of I1 at tt. The bottom came to 110.0 MHz at ff_hot with a
+  tuning-gain ratio of 0.508, and 85.1 MHz at ss_cold. This is the design now (at the 12.5 ps step
+  of the `.ci/run` of commit 723ea31, 110.1 MHz and 0.502).
+- MP1 at 80 µm and MN3 at 2 µm on top of it gave 93.5 MHz, but the bottom step's gain fell and the ratio
+  with it, to 0.481.
+- A 1:1 output copy instead of 1.22:1 gave 97.9 MHz and a ratio of 0.4997.
+At ff_hot the bottom step is now the smallest gain, so every lever that lowers the bottom current there
+also lowers the ratio, which the specification's stretch row holds at 0.5. Scaling the whole ring with a
+3.4 µm diode would keep the ratio, but the wider fingers broke pSD.j and M1.b in the compact bias row and
+that layout was not redone. The bottom therefore stays over the 100 MHz aim at ff_hot.
+
+**The wake phase grew past 2 cycles with the faster ring.** The time lost before the clock runs at speed
+was set by `ndio`, which must swing about 0.45 V on the summing mirror's gate, and it did not shrink
+with the ring. On the channel-routed ring a summing diode and copy of six fingers instead of eight, with
+the `ndio` kick at 3 µm, brought the ss_cold top from −1.78 to −1.40 cycles but raised the first cycle at
+ff_hot and VIN = 0.05 V to 1.41 times final. At 2.5 µm it gave −1.45 cycles and 1.25. On the compact ring
+the same circuit lost 5.6 ns at the ss_cold top, which is −2.35 cycles at 417.6 MHz, and −2.34 at the
+ss_hot top. Probing showed `ictl` waiting at about 0.36 V for `ndio`, with 64 fF of wiring on `ictl`, of
+which 8.8 fF went to the reference's `vp`. Three trunk pitches around the `ictl` trunk and an empty
+track beside `vp` took the lost time to 5.1 ns. A fixed kick large enough for the rest overshoots at the
+bottom, so a boost now shorts one segment of R1 and one of R3 for a few nanoseconds after the release,
+which adds current in proportion to what each leg carries. With its timer at L = 5 µm the slow tops came
+to −1.5 cycles, but the clock overshot to 1.22 times final at the ff_hot top, and the R1 segment alone
+left −1.95 cycles. The design now has both segments, L = 3 µm and the `ndio` kick back at 2 µm: −1.81
+cycles at the slow tops and +1.74 at ff_hot and 0.05 V.
+
+**The first cycle at the ff_hot bottom overshoots.** Without the 25 fF from `pd` that used to pull `ictl`
+down at the release, the charge that `nout` shares onto `ictl` lifts it past its working level at
+ff_hot and VIN = 0.05 V. The first cycle there runs at about twice the final frequency (220 MHz), far
+below the top that the divider must follow anyway. The phase stays within the `wake_phase` row.
+
+**The macro's pd run shorted the supplies.** With the core's trunks reordered to pd, vss, ictl, vdd, the
+macro's Metal5 run of `pd` rose from the middle of its trunk and crossed the supply runs to the rings,
+and LVS found vdd, vss, vin and pd on one net. The core now labels `pd` where its trunk meets the ring,
+above the supplies.
+
+**Layout slips on the way.** Each was found by DRC or LVS and mended in the script:
+- A generator instance placed on an exact copy of another came back with no cell name. Every new device
+  now gets its own place in the scratch cell.
+- The two drain columns of the ring's bias copy were joined only through the switch columns, so LVS saw
+  each device in two halves. A Metal2 strap joins them.
+- Lone via pads at the pin stacks, the return's via stacks and the `out` stub were under the minimum
+  area (M2.d, M3.d, M4.d), in the ring and in the buffer alike. The pads are now at least 0.145 µm².
+- The `out` port's Metal2 was drawn only inside the ring cell, so the core had no labelled shape for it.
+- In the buffer, the via pads on the 0.3 µm devices came 0.14 µm from the gate pad (M1.b), and in the
+  macro a standing Metal3 pad on the `vin` lift came 0.20 µm from the next track (M3.b).
+- The kit's generator names its cells alike in every Magic session, so the buffer's devices clashed
+  with the core's in the macro until they were renamed.
+- The LEF's vdd pin came out 10 nm wide, because the label sat one ring width off.
+
+## Bench windows and time step
+
+**The wake's reference read low because of its step.** The wake bench capped the internal step at 100 ps
+and the others at 50 ps, and the frequency moves with the step: at ff_hot and 0.6 V the main bench gave
+287.45 MHz at 100 ps, 289.27 MHz at 50 ps and 290.49 MHz at 6.25 ps. Only 12.5 ps is within 0.1 % of
+6.25 ps at tt and ff_hot, so every frequency bench now runs at that step (`maxstep` in the fixture).
+
+**A 0 V input settled slowly in the agreement core run.** After the step from 0.57 V to 0 V, 20 ns of
+settling left the frequency 0.4 % fast, because the bias lines move slowly at 6 µA. The core run now
+settles 40 ns after each of its large steps.
+
+**The deadband's bottom holds only I1.** The single-follower baseline runs at 32.6 MHz at its bottom at
+tt, and the first cycle-count sizing left 4.4 cycles in that window. Its holds are now sized from its
+own tt curve.
+
 ## Layout rule script
 
 **No space found between two wide lines.** A separation check of the lines against their own wide parts

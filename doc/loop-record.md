@@ -23,10 +23,10 @@ The filter is sized at tt, 200 MHz, for a crossover of 2.5 MHz and a phase margi
 | --- | --- |
 | reference | 25 MHz |
 | I_CP | 20 µA |
-| K_VCO at the design point (0.455 V) | 396 MHz/V |
-| R | 17.09 kΩ |
-| C1 | 13.90 pF |
-| C2 | 1.075 pF |
+| K_VCO at the design point (0.305 V) | 478 MHz/V |
+| R | 14.17 kΩ |
+| C1 | 16.76 pF |
+| C2 | 1.297 pF |
 | zero, 1/(2π R C1) | 0.670 MHz |
 | pole, (C1 + C2)/(2π R C1 C2) | 9.33 MHz |
 
@@ -36,14 +36,14 @@ The fitted model runs in the loop above at each corner, with VIN starting at 0.3
 
 | corner | target (MHz) | N | K_VCO (MHz/V) | crossover (MHz) | phase margin (°) | lock time (µs) | settled VIN (V) | VIN from the equations (V) | static phase error (ps) | in 0.05 V to VDD − 0.15 V | status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 200 | 8 | 396 | 2.50 | 60.0 | 1.11 | 0.4548 | 0.4548 | -0.3 | yes | locked |
-| ss_hot | 200 | 8 | 302 | 1.97 | 59.3 | 1.03 | 0.5570 | 0.5570 | -0.3 | yes | locked |
-| ss_cold | 200 | 8 | 298 | 1.95 | 59.2 | 1.19 | 0.6135 | 0.6134 | -0.3 | yes | locked |
-| ff_hot | 200 | 8 | 417 | 2.62 | 60.0 | 1.07 | 0.3964 | 0.3964 | -0.3 | yes | locked |
-| tt | 250 | 10 | 398 | 2.06 | 59.5 | 0.84 | 0.5795 | 0.5795 | 0.4 | yes | locked |
-| ss_hot | 250 | 10 | 248 | 1.38 | 55.7 | 1.91 | 0.7347 | 0.7347 | 0.4 | yes | locked |
-| ss_cold | 250 | 10 | 180 | 1.07 | 51.4 | 2.27 | 0.8226 | 0.8226 | 0.4 | yes | locked |
-| ff_hot | 250 | 10 | 447 | 2.28 | 59.9 | 1.03 | 0.5113 | 0.5113 | -0.0 | yes | locked |
+| tt | 200 | 8 | 478 | 2.50 | 60.0 | 0.87 | 0.3046 | 0.3046 | -0.9 | yes | locked |
+| ss_hot | 200 | 8 | 425 | 2.26 | 59.9 | 0.99 | 0.3616 | 0.3616 | -0.3 | yes | locked |
+| ss_cold | 200 | 8 | 438 | 2.32 | 59.9 | 1.07 | 0.4136 | 0.4136 | -0.3 | yes | locked |
+| ff_hot | 200 | 8 | 503 | 2.62 | 60.0 | 0.67 | 0.2723 | 0.2723 | -0.3 | yes | locked |
+| tt | 250 | 10 | 582 | 2.44 | 60.0 | 1.03 | 0.3985 | 0.3985 | -0.2 | yes | locked |
+| ss_hot | 250 | 10 | 479 | 2.06 | 59.5 | 0.87 | 0.4708 | 0.4708 | -0.2 | yes | locked |
+| ss_cold | 250 | 10 | 489 | 2.10 | 59.6 | 0.91 | 0.5197 | 0.5197 | 0.4 | yes | locked |
+| ff_hot | 250 | 10 | 595 | 2.49 | 60.0 | 1.07 | 0.3630 | 0.3630 | -0.1 | yes | locked |
 
 The plot shows VIN over the first 4 µs of each run. The spikes are the pump current through R and into C2 during acquisition. The dip just after the release comes from the first divided edge, which arrives before the first reference edge, so the pump first pulls VIN down for up to one reference period.
 

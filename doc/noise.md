@@ -15,17 +15,17 @@ the band table in the README).
 
 | figure | tt | ss_hot | ss_cold | ff_hot | source |
 | --- | --- | --- | --- | --- | --- |
-| f0 at VIN = 0.6 V (MHz) | 256.8 | 211.8 | 194.9 | 288.2 | model (extracted core) |
-| control current I_ctl (µA) | 24.85 | 20.95 | 20.72 | 29.66 | schematic |
-| mean starving current I_mean (µA) | 26.59 | 21.65 | 20.81 | 34.17 | schematic |
-| mirror ratio m | 1.070 | 1.033 | 1.004 | 1.152 | schematic |
-| df/dI_ctl (MHz/µA) | 8.56 | 7.94 | 7.53 | 8.89 | model (extracted core) |
-| L(100 kHz) (dBc/Hz) | -58.3 | -59.8 | -60.1 | -57.5 | both |
-| L(1 MHz) (dBc/Hz) | -86.1 | -87.4 | -87.8 | -85.2 | both |
-| L(10 MHz) (dBc/Hz) | -109.1 | -110.1 | -110.8 | -108.2 | both |
-| white S_f at 20 MHz (Hz²/Hz) | 2115 | 1667 | 1449 | 2638 | both |
-| rms period jitter, white part (ps) | 7.90 | 9.37 | 9.89 | 7.42 | both |
-| rms jitter from 1 MHz to 100 MHz (ps) | 36.9 | 39.0 | 40.0 | 36.5 | both |
+| f0 at VIN = 0.6 V (MHz) | 372.4 | 310.3 | 287.5 | 401.7 | model (extracted core) |
+| control current I_ctl (µA) | 23.91 | 20.06 | 20.01 | 28.30 | schematic |
+| mean starving current I_mean (µA) | 25.68 | 20.81 | 20.15 | 32.80 | schematic |
+| mirror ratio m | 1.074 | 1.038 | 1.007 | 1.159 | schematic |
+| df/dI_ctl (MHz/µA) | 13.31 | 12.47 | 11.70 | 13.31 | model (extracted core) |
+| L(100 kHz) (dBc/Hz) | -54.7 | -56.1 | -56.4 | -54.2 | both |
+| L(1 MHz) (dBc/Hz) | -82.5 | -83.7 | -84.2 | -82.0 | both |
+| L(10 MHz) (dBc/Hz) | -105.6 | -106.5 | -107.2 | -105.0 | both |
+| white S_f at 20 MHz (Hz²/Hz) | 4767 | 3851 | 3275 | 5481 | both |
+| rms period jitter, white part (ps) | 6.79 | 8.03 | 8.30 | 6.50 | both |
+| rms jitter from 1 MHz to 100 MHz (ps) | 38.4 | 40.6 | 41.1 | 37.9 | both |
 | own noise of the starving devices at 1 MHz (%) | 29 | 29 | 29 | 29 | schematic |
 
 The source column says where each figure comes from: the `.noise` bench on the schematic, the model fitted to the extracted core, or both.
@@ -34,8 +34,8 @@ The three devices with the largest share at 1 MHz in the noise power of the mean
 
 | corner | 1. | 2. | 3. |
 | --- | --- | --- | --- |
-| tt | xdiode (ring bias) 31 % | xmd (converter) 26 % | xmo (converter) 21 % |
-| ss_hot | xdiode (ring bias) 30 % | xmd (converter) 26 % | xmo (converter) 21 % |
+| tt | xdiode (ring bias) 31 % | xmd (converter) 27 % | xmo (converter) 22 % |
+| ss_hot | xdiode (ring bias) 30 % | xmd (converter) 26 % | xmo (converter) 22 % |
 | ss_cold | xdiode (ring bias) 32 % | xmd (converter) 26 % | xmo (converter) 22 % |
 | ff_hot | xdiode (ring bias) 30 % | xmd (converter) 27 % | xmo (converter) 21 % |
 

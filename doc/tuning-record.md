@@ -13,7 +13,7 @@ This copy was made by `make tuning-record PARAMS=build/signoff/tintune/spec/agre
 
 ## Method
 
-A lean deck holds the compiled model alone with plain sources and 10 fF on `clk`. `pd` is released at 20 ns, and VIN steps from 0 V to VDD in 5 mV levels, the first held until 600 ns and every later one for 200 ns. Each level's frequency comes from the rising `clk` edges at VDD/2 after the first 10 ns of its window, which holds 10 cycles or more at the slowest level. K_VCO at a level is the central difference of its two neighbours. ngspice runs on one thread, with its internal step held to 50 ps or less by `.tran 50p`.
+A lean deck holds the compiled model alone with plain sources and 10 fF on `clk`. `pd` is released at 20 ns, and VIN steps from 0 V to VDD in 5 mV levels, the first held until 600 ns and every later one for 200 ns. Each level's frequency comes from the rising `clk` edges at VDD/2 after the first 10 ns of its window, which holds 13 cycles or more at the slowest level. K_VCO at a level is the central difference of its two neighbours. ngspice runs on one thread, with its internal step held to 50 ps or less by `.tran 50p`.
 
 The last row compares each simulated level with the numpy equations of the same parameters (tintune_model/equations.py). It checks the simulation and the edge measurement, and says nothing about the circuit.
 
@@ -23,17 +23,17 @@ The tuning range is 0.05 V to VDD − 0.15 V, and the largest and smallest K_VCO
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| f at 0.05 V (MHz) | 83.2 | 77.5 | 65.9 | 92.2 |
-| f at VDD − 0.15 V (MHz) | 390.1 | 297.9 | 277.7 | 512.5 |
-| K_VCO at 0.05 V (MHz/V) | 214 | 174 | 174 | 220 |
-| K_VCO at 0.6 V (MHz/V) | 395 | 296 | 302 | 450 |
-| K_VCO at VDD − 0.15 V (MHz/V) | 195 | 150 | 156 | 267 |
-| largest K_VCO (MHz/V) | 403 | 305 | 312 | 450 |
-| at VIN (V) | 0.510 | 0.520 | 0.530 | 0.560 |
-| smallest K_VCO (MHz/V) | 194 | 150 | 156 | 220 |
+| f at 0.05 V (MHz) | 104.0 | 98.3 | 85.1 | 112.0 |
+| f at VDD − 0.15 V (MHz) | 585.6 | 449.1 | 418.4 | 753.3 |
+| K_VCO at 0.05 V (MHz/V) | 319 | 266 | 267 | 313 |
+| K_VCO at 0.6 V (MHz/V) | 618 | 471 | 477 | 676 |
+| K_VCO at VDD − 0.15 V (MHz/V) | 305 | 234 | 240 | 434 |
+| largest K_VCO (MHz/V) | 629 | 484 | 490 | 678 |
+| at VIN (V) | 0.520 | 0.510 | 0.530 | 0.635 |
+| smallest K_VCO (MHz/V) | 304 | 234 | 240 | 313 |
 | at VIN (V) | 1.045 | 0.990 | 0.990 | 0.050 |
-| smallest over largest K_VCO | 0.48 | 0.49 | 0.50 | 0.49 |
-| largest difference from the equations (%) | 0.0047 | 0.0039 | 0.0037 | 0.0065 |
+| smallest over largest K_VCO | 0.48 | 0.48 | 0.49 | 0.46 |
+| largest difference from the equations (%) | 0.0066 | 0.0052 | 0.0049 | 0.0089 |
 
 ![Tuning curve and K_VCO of the model](model_tuning.png)
 
