@@ -29,7 +29,7 @@ xkickcap vdd kick vdd vdd sg13_lv_pmos w=2u l=1.5u ; shares about 0.1 V off ndio
 * VIN, where ndio has the longest way down, and nearly nothing at the bottom, where a fixed
 * kick overshoots.
 xboostp boost pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; holds boost at vdd in power-down
-xboostn boost pd_b vss vss sg13_lv_nmos w=0.15u l=3u ; long and weak, so boost falls over a few ns; at 5u the clock overshot by 1.22 at ff_hot and the top input
+xboostn boost pd_b vss vss sg13_lv_nmos w=0.15u l=3u ; long and weak, so boost falls over a few ns; at 5u the first cycles at ff_hot and the top input ran at 1.22 times final
 xboost1 r1b boost s1 vss sg13_lv_nmos w=2u l=0.13u ; shorts the second R1 segment
 xboost3 r3c boost s3 vss sg13_lv_nmos w=2u l=0.13u ; shorts the third R3 segment
 
@@ -46,7 +46,7 @@ xr2c r2c r2d vss rppd w=0.5u l=25u
 xr2d r2d r2e vss rppd w=0.5u l=25u
 xr2e r2e r2f vss rppd w=0.5u l=25u
 xr2f r2f n2 vss rppd w=0.5u l=25u
-xmp1 s2 vin n2 n2 sg13_lv_pmos w=40u l=1u ng=4 ; bulk on its source, long and at low density so that Vsg2 stays small; with MN3 the lift is +0.03 V to +0.08 V, which trims R3 at the bottom and leaves the clipped top alone
+xmp1 s2 vin n2 n2 sg13_lv_pmos w=40u l=1u ng=4 ; bulk on its source, long and at low density so that Vsg2 stays small; with MN3 the lift is +0.02 V to +0.08 V, which trims R3 at the bottom and leaves the clipped top alone
 xs2 s2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; drain side of MP1, its drop is harmless
 
 * R3 follower on the lifted node
