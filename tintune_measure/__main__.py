@@ -42,9 +42,12 @@ class Parser(argparse.ArgumentParser):
 
 
 def build_parser():
-    common = Parser(add_help=False)
-    common.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR, else here)")
-    common.add_argument("--vdd", type=spice_number, help="supply in V (default $SIGNOFF_VDD)")
+    located = Parser(add_help=False)
+    located.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR, else here)")
+    located.add_argument("--vdd", type=spice_number, help="supply in V (default $SIGNOFF_VDD)")
+
+    # wake and ramp take a stop time for each of their analyses, every other bench one
+    common = Parser(add_help=False, parents=[located])
     common.add_argument("--stop", type=stop_value, required=True,
                         help="stop time of the deck (the last VIN for handover, or vdd)")
 
@@ -65,11 +68,6 @@ def build_parser():
                            help="time on each level, one value for all or one for each level")
         bench.add_argument("--settle", type=spice_number, required=True,
                            help="time skipped at the start of each level")
-
-    # wake and ramp run each analysis to its own stop time
-    located = Parser(add_help=False)
-    located.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR, else here)")
-    located.add_argument("--vdd", type=spice_number, help="supply in V (default $SIGNOFF_VDD)")
 
     bench = benches.add_parser("ramp", parents=[located], help="ramp bench")
     each = "one value for both runs, or one each for the DC run and the ramped run"
