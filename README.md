@@ -65,8 +65,8 @@ depend on where the core puts them.
 Every figure below comes from `signoff run` on the three configurations in the `.ci/run` of commit
 723ea31 on a clean clone with an empty HOME (their `spec/table.md`, `spec/values.csv` and
 `report.json`), which ended in `SIGNOFF PASS` on all three. Only documents, the records, the plots,
-the pending list, two comments in the converter schematic and the MP1 fault patch that follows one of
-them changed after that commit. The whole-circuit benches of `signoff/tintune.toml`
+the pending list, two comments in the converter schematic, the MP1 fault patch that follows one of
+them and the measurement's option parser (the same options, defined once) changed after that commit. The whole-circuit benches of `signoff/tintune.toml`
 simulate the extracted core and the extracted buffer (capacitance only) with the bench's kit cells as
 schematics, which the `cells.spice` of each run folder shows ("extracted by Magic" heads both drawn
 cells). signoff's own table and `values.csv` of that configuration say "schematic" for every row all
