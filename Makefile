@@ -8,7 +8,7 @@ CORNER ?= tt
 .PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings noise layout core buffer macro \
 	layout-picture rules \
 	model clean \
-	tuning-record loop-record
+	tuning-record loop-record top-record
 
 all: test
 
@@ -72,6 +72,11 @@ plots:
 # shortest bench of each block at the crossings of the ranges, outside CI
 crossings:
 	bash benches/crossings.sh
+
+# the top bench's mismatch samples at ss_cold, and the clock with VIN on the rail at every corner and
+# at the fastest crossing, on the extracted macro, outside CI (doc/top-record.md)
+top-record: layout
+	$(PYTHON) benches/top_record.py --record doc/top-record.md
 
 # Records outside CI. Each reads the model's fitted parameters from PARAMS/CORNER/tintune.params,
 # which the agreement bench of the last sign-off run wrote.

@@ -122,6 +122,13 @@ def test_macro_reads_its_clock(capsys, tmp_path):
     fails(capsys, "core", directory, "--stop", "400n", "--from", "150n")
 
 
+def test_top_reads_its_own_file(capsys, tmp_path):
+    directory = folder(tmp_path, "core_ok", {"core.raw": "top.raw"})
+    figures = passes(capsys, "top", directory, "--stop", "400n", "--from", "150n")
+    assert figures["f_mhz"] == pytest.approx(truth.CORE["clk_rate"] / 1e6, rel=1e-3)
+    fails(capsys, "macro", directory, "--stop", "400n", "--from", "150n")
+
+
 def test_macro_without_its_file_fails(capsys, tmp_path):
     error = fails(capsys, "macro", folder(tmp_path, "core_ok"), "--stop", "400n", "--from", "150n")
     assert "macro.raw" in error

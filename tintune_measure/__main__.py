@@ -14,7 +14,7 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
           "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 # benches measured over one time window
-WINDOWED = ("floor", "mid", "core", "macro", "main", "pd", "push")
+WINDOWED = ("floor", "mid", "core", "macro", "top", "main", "pd", "push")
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*")
 
@@ -115,7 +115,7 @@ def measure(options):
     if bench in WINDOWED:
         end = options.stop if options.end is None else options.end
         action = {"floor": clock.floor, "mid": clock.mid, "core": clock.core, "macro": clock.macro,
-                  "main": clock.main, "pd": supply.pd, "push": clock.push}[bench]
+                  "top": clock.top, "main": clock.main, "pd": supply.pd, "push": clock.push}[bench]
         return action(run, options.start, end)
     if bench in ("sweep", "deadband"):
         action = tuning.sweep if bench == "sweep" else tuning.deadband

@@ -1,4 +1,4 @@
-"""Clock figures: floor, mid, core, macro, main, push, wake and ramp."""
+"""Clock figures: floor, mid, core, macro, top, main, push, wake and ramp."""
 
 import numpy as np
 
@@ -43,6 +43,7 @@ core = single("core.raw", "v(out)")
 
 # the drawn macro, read on its clock into the divider
 macro = single("macro.raw")
+top = single("top.raw")
 
 
 def main(run, start, end):
