@@ -3,9 +3,12 @@
 .include benches/fixture.sp
 .include design/tintune.sp
 
+* VIN, a parameter for sweeps with signoff sim --at
+.param vin={vdd-0.15}
+
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
-vsrc src 0 {vdd-0.15}
+vsrc src 0 {vin}
 vpdin pdin 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xbed src pdin clk pd vdd vbench 0 tintune_testbed
 

@@ -12,17 +12,17 @@ xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
 tran 50p 180n 0 $&maxstep
-write push_low.raw v(clk)
+write push_low.raw v(clk) i(vdd)
 rusage time
 alterparam scale=1
 reset
 tran 50p 180n 0 $&maxstep
-write push_nom.raw v(clk)
+write push_nom.raw v(clk) i(vdd)
 rusage time
 alterparam scale=1.02
 reset
 tran 50p 180n 0 $&maxstep
-write push_high.raw v(clk)
+write push_high.raw v(clk) i(vdd)
 rusage time
 .endc
 .end

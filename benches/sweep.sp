@@ -21,7 +21,7 @@ xbed src pdin clk pd vdd vbench 0 tintune_testbed
 
 .control
 tran 50p 1.01u 0 $&maxstep
-write sweep.raw v(clk) v(src)
+write sweep.raw v(clk) v(src) i(vdd)
 rusage time
 .endc
 .end

@@ -38,6 +38,9 @@ module tintune(vdd, vss, vin, pd, clk);
     parameter real k_ctl = 3.0 from [0:inf);
     parameter real c_sw = 50e-15 from [0:inf);
 
+    // input capacitance of vin
+    parameter real c_vin = 80e-15 from [0:inf);
+
     // clock output
     parameter real edge_width = 0.1 from (0:1);
     parameter real r_out = 100 from (0:inf);
@@ -75,6 +78,9 @@ module tintune(vdd, vss, vin, pd, clk);
     analog begin
         supply = V(vdd, vss);
         asleep = 0.5 * (1 + tanh((V(pd, vss) - 0.5 * supply) / pd_width));
+
+        // vin loads the loop filter
+        I(vin, vss) <+ c_vin * ddt(V(vin, vss));
 
         // control current
         i_r3 = follower(V(vin, vss), g_r3, v_r3, s_r3, i_r3_max, c_r3);

@@ -122,6 +122,20 @@ def test_macro_reads_its_clock(capsys, tmp_path):
     fails(capsys, "core", directory, "--stop", "400n", "--from", "150n")
 
 
+def test_macro_clock_shape(capsys, tmp_path):
+    figures = passes(capsys, "macro", folder(tmp_path, "shape_ok"), "--stop", "100n", "--from", "20n")
+    assert figures["f_mhz"] == pytest.approx(truth.SHAPE["rate"] / 1e6, rel=1e-9)
+    assert figures["duty_pct"] == pytest.approx(truth.SHAPE["duty"] * 100, rel=1e-6)
+    # each edge is linear over its whole time, so 10 % to 90 % is 0.8 of it
+    assert figures["rise_ps"] == pytest.approx(0.8 * truth.SHAPE["rise"] * 1e12, rel=1e-6)
+    assert figures["fall_ps"] == pytest.approx(0.8 * truth.SHAPE["fall"] * 1e12, rel=1e-6)
+
+
+def test_macro_clock_short_of_the_rail_fails(capsys, tmp_path):
+    error = fails(capsys, "macro", folder(tmp_path, "shape_weak"), "--stop", "100n", "--from", "20n")
+    assert "does not cross both" in error
+
+
 def test_macro_without_its_file_fails(capsys, tmp_path):
     error = fails(capsys, "macro", folder(tmp_path, "core_ok"), "--stop", "400n", "--from", "150n")
     assert "macro.raw" in error
@@ -237,6 +251,28 @@ def test_linearity_worst_at_either_end(capsys, tmp_path, case, worst):
                              *SWEEP_OPTIONS)
     assert code == 0
     assert f"worst at {worst}" in captured.out
+
+
+def test_sweep_supply_of_each_level(capsys, tmp_path):
+    code, captured = measure(capsys, "sweep", folder(tmp_path, "sweep_early"), "--stop", "410n",
+                             *SWEEP_OPTIONS)
+    assert code == 0
+    lines = [line for line in captured.out.splitlines() if line.startswith("supply ")]
+    levels = truth.sweep_levels(truth.SWEEP["sweep_early"], 1.2)
+    assert len(lines) == len(levels) == 13
+    for line, (vin, rate) in zip(lines, levels):
+        # the larger current over each level's settling time is skipped
+        current = truth.SWEEP_SUPPLY["base"] + truth.SWEEP_SUPPLY["charge"] * rate
+        assert line == f"supply {vin:.3f} V: {current * 1e6:.3f} uA"
+
+
+def test_sweep_without_supply_fails(capsys, tmp_path):
+    plot = read_raw(CASES / "sweep_early.sweep.raw")[0]
+    kept = [index for index, (name, _) in enumerate(plot.variables) if name != "i(vdd)"]
+    truth.write_raw(tmp_path / "sweep.raw", "no supply", [plot.variables[index] for index in kept],
+                    [plot.data[index] for index in kept])
+    error = fails(capsys, "sweep", tmp_path, "--stop", "410n", *SWEEP_OPTIONS)
+    assert "no vector i(vdd)" in error
 
 
 def test_sweep_points_printed(capsys, tmp_path):
@@ -469,10 +505,59 @@ def test_pd_largest_current(capsys, tmp_path, case, current, clock):
 # push
 def test_push(capsys, tmp_path):
     figures = passes(capsys, "push", folder(tmp_path, "push"), "--stop", "100n", "--from", "20n")
-    rates = {name: rate for name, (_, rate) in truth.PUSH["files"].items()}
+    rates = {name: rate for name, (_, rate, _) in truth.PUSH["files"].items()}
     expected = abs(rates["push_high"] - rates["push_low"]) / rates["push_nom"] * 100 / 4
     assert figures["pct_per_pct"] == pytest.approx(expected, rel=1e-6)
     assert figures["pct_per_pct"] == pytest.approx(1.0, rel=1e-6)
+
+    # 16 MHz over 4 % of 1.2 V, and 110 uA at 400 MHz
+    assert figures["df_mhz_per_mv"] == pytest.approx(16 / 48, rel=1e-6)
+    assert figures["idd_ua"] == pytest.approx(110, rel=1e-9)
+    assert figures["charge_fc"] == pytest.approx(275, rel=1e-6)
+
+
+def test_push_falling_with_supply_keeps_its_sign(capsys, tmp_path):
+    directory = folder(tmp_path, "push", {"push_low.raw": "push_high.raw", "push_high.raw": "push_low.raw"})
+    figures = passes(capsys, "push", directory, "--stop", "100n", "--from", "20n")
+    assert figures["df_mhz_per_mv"] == pytest.approx(-16 / 48, rel=1e-6)
+    assert figures["pct_per_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_push_without_supply_fails(capsys, tmp_path):
+    directory = folder(tmp_path, "square", {"floor.raw": "push_low.raw"})
+    for name in ("push_nom", "push_high"):
+        shutil.copy(directory / "push_low.raw", directory / f"{name}.raw")
+    error = fails(capsys, "push", directory, "--stop", "100n", "--from", "10n")
+    assert "no vector i(vdd)" in error
+
+
+# input
+def test_input_capacitance(capsys, tmp_path):
+    figures = passes(capsys, "input", folder(tmp_path, "input_ok"))
+    for label, (_, capacitance, _) in truth.INPUT_RUNS.items():
+        assert figures[f"{label}_ff"] == pytest.approx(capacitance * 1e15, rel=1e-9)
+    assert figures["vin_ff"] == pytest.approx(24, rel=1e-9)
+
+
+def test_input_conductance_noted(capsys, tmp_path):
+    code, captured = measure(capsys, "input", folder(tmp_path, "input_ok"))
+    assert code == 0
+    assert "vin at 0.6 V: 24.00 fF at 1 MHz, 24.00 fF at 3.16 MHz" in captured.out
+    assert "2.000 nS at 1 MHz" in captured.out
+
+
+def test_input_missing_run_fails(capsys, tmp_path):
+    directory = folder(tmp_path, "input_ok")
+    (directory / "input_pd_off.raw").unlink()
+    error = fails(capsys, "input", directory)
+    assert "input_pd_off.raw" in error
+
+
+def test_input_needs_an_ac_plot(capsys, tmp_path):
+    directory = folder(tmp_path, "input_ok")
+    shutil.copy(CASES / "sine_binary.floor.raw", directory / "input_vin_mid.raw")
+    error = fails(capsys, "input", directory)
+    assert "no complex AC plot" in error
 
 
 # ramp

@@ -132,6 +132,25 @@ def test_wake_settles_as_its_time_constant(tmp_path):
     assert np.any(np.abs(rates[early] / final - 1) > 0.01)
 
 
+@pytest.mark.parametrize("vin", [0.05, 1.05])
+def test_vin_capacitance_is_the_parameter(tmp_path, vin):
+    folder = tmp_path / f"input_{vin}"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    card = folder / "card.sp"
+    values = parameters.read(GOOD)
+    card.write_text(parameters.model_card(values))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    raw = spice.run(folder, CASES / "model_input.sp", "model_input.raw", [card], {"vin_level": vin},
+                    model=True, environment=environment)
+    plot = Run(folder, VDD, 0).small_signal(raw.name)
+    admittance = -plot.vector("i(vin)")
+    frequency = plot.scale.real
+    assert frequency.size == 3
+    assert admittance.imag / (2 * np.pi * frequency) == pytest.approx(values["c_vin"], rel=1e-6)
+    assert np.abs(admittance.real) == pytest.approx(0, abs=1e-12)
+
+
 def test_missing_model_library_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "OSDI", tmp_path / "absent.osdi")
     with pytest.raises(spice.SpiceError, match="make model"):

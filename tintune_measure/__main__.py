@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from . import clock, handover, supply, tuning
+from . import clock, handover, inputs, supply, tuning
 from .raw import MeasureError
 from .run import Run
 
@@ -89,6 +89,7 @@ def build_parser():
     bench.add_argument("--at", dest="times", type=spice_number, nargs="+", required=True)
 
     benches.add_parser("handover", parents=[common], help="handover bench (DC sweep)")
+    benches.add_parser("input", parents=[located], help="input bench (AC)")
     return parser
 
 
@@ -110,6 +111,9 @@ def measure(options):
         return clock.wake(directory, vdd, options.stop, options.reference_start, options.reference_end)
     if bench == "ramp":
         return clock.ramp(directory, vdd, options.stop, options.start, options.end or options.stop)
+
+    if bench == "input":
+        return inputs.inputs(Run(directory, vdd, 0))
 
     run = Run(directory, vdd, vdd if options.stop == "vdd" else options.stop)
     if bench in WINDOWED:

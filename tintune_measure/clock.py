@@ -41,8 +41,64 @@ mid = single("mid.raw")
 # the drawn core alone, read on its own output before the buffer
 core = single("core.raw", "v(out)")
 
+
+def cycle_falls(trace, clock, edges, level):
+    """The one falling crossing inside each cycle between rising edges."""
+    falls = crossings(trace.time, clock, level, rising=False)
+    inside = []
+    for rise, next_rise in zip(edges[:-1], edges[1:]):
+        fall = falls[(falls > rise) & (falls < next_rise)]
+        if fall.size != 1:
+            raise MeasureError(f"{trace.source}: the cycle from {rise * 1e9:.3f} ns has {fall.size} falling "
+                               "edges of v(clk) instead of one")
+        inside.append(fall[0])
+    return np.array(inside)
+
+
+def transition_times(trace, clock, middles, first, last, rising):
+    """Time from the last crossing of level first before each middle crossing to the first crossing
+    of level last after it."""
+    starts = crossings(trace.time, clock, first, rising)
+    ends = crossings(trace.time, clock, last, rising)
+    spans = []
+    for middle in middles:
+        before = starts[starts <= middle]
+        after = ends[ends >= middle]
+        if before.size == 0 or after.size == 0:
+            raise MeasureError(f"{trace.source}: the clk edge at {middle * 1e9:.3f} ns does not cross both "
+                               f"{first:.3f} V and {last:.3f} V")
+        spans.append(after[0] - before[-1])
+    return np.array(spans)
+
+
+def shape(result, trace, clock, edges, vdd):
+    """Duty cycle and 10 % to 90 % edges of the rail-to-rail clock, each averaged over the cycles.
+
+    Every level is interpolated linearly between the raw points, which lie at most one time step
+    apart.
+    """
+    falls = cycle_falls(trace, clock, edges, vdd / 2)
+    duty = (falls - edges[:-1]) / np.diff(edges)
+    low, high = 0.1 * vdd, 0.9 * vdd
+    rises = transition_times(trace, clock, edges[:-1], low, high, rising=True)
+    drops = transition_times(trace, clock, falls, high, low, rising=False)
+    result.note(f"duty cycle {duty.min() * 100:.2f} % to {duty.max() * 100:.2f} %, rise {rises.min() * 1e12:.2f} ps "
+                f"to {rises.max() * 1e12:.2f} ps, fall {drops.min() * 1e12:.2f} ps to {drops.max() * 1e12:.2f} ps")
+    result.figure("duty_pct", duty.mean() * 100)
+    result.figure("rise_ps", rises.mean() * 1e12)
+    result.figure("fall_ps", drops.mean() * 1e12)
+    return falls
+
+
 # the drawn macro, read on its clock into the divider
-macro = single("macro.raw")
+def macro(run, start, end):
+    result = Result()
+    trace = run.transient("macro.raw")
+    rate, edges, clock = clock_edges(run, trace, start, end)
+    result.note(f"{len(edges) - 1} cycles from {edges[0] * 1e9:.3f} ns to {edges[-1] * 1e9:.3f} ns")
+    result.figure("f_mhz", rate / 1e6)
+    shape(result, trace, clock, edges, run.vdd)
+    return result
 
 
 def main(run, start, end):
@@ -58,16 +114,9 @@ def main(run, start, end):
     # one low and one high level per cycle, read in the middle of each phase
     # The extremes would include the overshoot that the divider's clock pin couples back at each
     # edge, which lies beyond the rails and is no level of the clock.
-    falls = crossings(time, clock, run.vdd / 2, rising=False)
-    highs, lows = [], []
-    for rise, next_rise in zip(edges[:-1], edges[1:]):
-        fall = falls[(falls > rise) & (falls < next_rise)]
-        if fall.size != 1:
-            raise MeasureError(f"main.raw: the cycle from {rise * 1e9:.3f} ns has {fall.size} falling "
-                               "edges of v(clk) instead of one")
-        highs.append(at(time, clock, (rise + fall[0]) / 2))
-        lows.append(at(time, clock, (fall[0] + next_rise) / 2))
-    highs, lows = np.array(highs), np.array(lows)
+    falls = cycle_falls(trace, clock, edges, run.vdd / 2)
+    highs = np.array([at(time, clock, (rise + fall) / 2) for rise, fall in zip(edges[:-1], falls)])
+    lows = np.array([at(time, clock, (fall + rise) / 2) for fall, rise in zip(falls, edges[1:])])
     low_gap = lows.max()
     high_gap = run.vdd - highs.min()
 
@@ -82,16 +131,23 @@ def main(run, start, end):
 
 def push(run, start, end):
     result = Result()
-    rates = []
+    rates, currents = [], []
     for filename, factor in PUSH_FILES:
         trace = run.transient(filename)
-        rate, _, _ = clock_edges(run, trace, start, end, supply=factor * run.vdd)
+        rate, edges, _ = clock_edges(run, trace, start, end, supply=factor * run.vdd)
+        current = -mean(trace.time, trace.vector("i(vdd)"), edges[0], edges[-1])
         rates.append(rate)
-        result.note(f"{filename} at {factor * run.vdd:.4f} V: {rate / 1e6:.4f} MHz")
+        currents.append(current)
+        result.note(f"{filename} at {factor * run.vdd:.4f} V: {rate / 1e6:.4f} MHz, {current * 1e6:.3f} uA")
 
     low, nominal, high = rates
     # the two outer files are 4 % of supply apart
     result.figure("pct_per_pct", abs(high - low) / nominal * 100 / 4)
+    result.figure("df_mhz_per_mv", (high - low) / 1e6 / (0.04 * run.vdd * 1e3))
+
+    # charge that the supply gives each cycle at the nominal supply
+    result.figure("idd_ua", currents[1] * 1e6)
+    result.figure("charge_fc", currents[1] / nominal * 1e15)
     return result
 
 

@@ -55,12 +55,13 @@ class Run:
         self.vdd = vdd
         self.stop = stop
 
-    def _plot(self, filename, wanted, analysis):
+    def _plot(self, filename, wanted, analysis, complex_data=False):
         plots = read_raw(self.directory / filename)
-        chosen = [plot for plot in plots if not plot.complex and wanted(plot)]
+        chosen = [plot for plot in plots if plot.complex == complex_data and wanted(plot)]
         if not chosen:
             found = ", ".join(f"{plot.name} ({'complex' if plot.complex else 'real'})" for plot in plots)
-            raise MeasureError(f"{filename}: holds no real {analysis} plot, only {found}")
+            kind = "complex" if complex_data else "real"
+            raise MeasureError(f"{filename}: holds no {kind} {analysis} plot, only {found}")
         plot = chosen[-1]
         if plot.points < 2:
             raise MeasureError(f"{filename}: the {analysis} plot holds {plot.points} points")
@@ -78,6 +79,10 @@ class Run:
 
     def sweep(self, filename):
         return self._plot(filename, lambda plot: plot.name.lower().startswith("dc"), "DC sweep")
+
+    def small_signal(self, filename):
+        return self._plot(filename, lambda plot: plot.name.lower().startswith("ac"), "AC",
+                          complex_data=True)
 
     def window(self, trace, start, end):
         if not start < end:

@@ -4,7 +4,7 @@ import numpy as np
 
 from .raw import MeasureError
 from .run import TIME_SLACK, Result
-from .waveform import at, crossings, frequency, within
+from .waveform import at, crossings, frequency, mean, within
 
 LINEAR_LOW = 0.1
 LINEAR_MARGIN = 0.2
@@ -68,6 +68,18 @@ def level_frequencies(run, trace, levels, start, dwell, settle):
     return np.array(rates)
 
 
+def level_currents(run, trace, levels, start, dwell, settle):
+    """Mean supply current of each level over the whole cycles of its measured span, once
+    level_frequencies has found enough cycles in every span."""
+    supply = trace.vector("i(vdd)")
+    edges = crossings(trace.time, trace.vector("v(clk)"), run.vdd / 2)
+    currents = []
+    for begin, end in level_spans(levels, start, dwell, settle):
+        inside = within(edges, begin, end)
+        currents.append(-mean(trace.time, supply, inside[0], inside[-1]))
+    return np.array(currents)
+
+
 def gains(vins, rates):
     steps = np.diff(rates)
     steps[np.abs(steps) <= FLAT_STEP * np.max(np.abs(rates))] = 0.0
@@ -86,6 +98,9 @@ def sweep(run, start, dwell, settle):
     result = Result()
     vins = np.array(sweep_points(run.vdd))
     rates = points(run, result, "sweep.raw", vins, start, dwell, settle)
+    currents = level_currents(run, run.transient("sweep.raw"), vins, start, dwell, settle)
+    for vin, current in zip(vins, currents):
+        result.note(f"supply {vin:.3f} V: {current * 1e6:.3f} uA")
 
     # gain over the even points
     even = np.array(even_points(run.vdd))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tintune_measure.raw import MeasureError
+from tintune_measure.raw import MeasureError, read_raw
 from tintune_measure.run import Result, Run
 from tintune_measure.tuning import even_points, level_frequencies
 from tintune_measure.waveform import crossings, frequency, mean, within
@@ -79,6 +79,28 @@ def converter_run(folder, header, netlist, vdd, result):
     return vin, offset + current, law, dict(follower, i_off=i_off)
 
 
+def input_run(folder, header, netlist, vdd, result):
+    """Capacitance of vin on the drawn core at 1 MHz, one AC plot for each even input, and its mean
+    over them for the model."""
+    raw = spice.run(folder / "input", BENCHES / "input.sp", "input.raw", [header, netlist])
+    plots = [plot for plot in read_raw(raw) if plot.complex]
+    levels = even_points(vdd)
+    if len(plots) != len(levels):
+        raise MeasureError(f"{raw}: holds {len(plots)} AC plots, not one for each of the {len(levels)} inputs")
+    capacitance = []
+    for plot in plots:
+        # a source's current counts into its positive node, so the input draws the negative
+        current = -plot.vector("i(vin)")[0]
+        capacitance.append(current.imag / (2 * np.pi * plot.scale[0].real))
+    capacitance = np.array(capacitance)
+    if np.any(capacitance <= 0):
+        raise MeasureError(f"{raw}: vin shows a capacitance of {capacitance.min() * 1e15:.2f} fF")
+    low, high = int(np.argmin(capacitance)), int(np.argmax(capacitance))
+    result.note(f"vin capacitance at 1 MHz: {capacitance[low] * 1e15:.2f} fF at {levels[low]:.3f} V to "
+                f"{capacitance[high] * 1e15:.2f} fF at {levels[high]:.3f} V, mean {capacitance.mean() * 1e15:.2f} fF")
+    return {"c_vin": float(capacitance.mean())}
+
+
 def core_fit(raw, vdd, vin, control, device, result):
     """Ring law, supply and wake from the drawn core, at the current that its own ring carries.
 
@@ -143,6 +165,7 @@ def agreement(directory, vdd):
 
         # fit from block runs
         vin, control, device, values = converter_run(folder, header, netlist, vdd, result)
+        values.update(input_run(folder, header, netlist, vdd, result))
         values.update(core_fit(core.result(), vdd, vin, control, device, result))
         corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
         parameters.write(folder / parameters.FILE, values, [parameters.fitted_line(corner, vdd)])

@@ -24,6 +24,7 @@ PARAMETERS = (
     ("i_q", "A", 1e6, "ua"),
     ("k_ctl", "", 1.0, ""),
     ("c_sw", "F", 1e15, "ff"),
+    ("c_vin", "F", 1e15, "ff"),
 )
 NAMES = tuple(name for name, *_ in PARAMETERS)
 MODEL = "tintune"

@@ -107,7 +107,23 @@ RAMP_RUNS = {
 }
 
 PUSH = {"stop": 100e-9, "start": 20e-9,
-        "files": {"push_low": (0.98, 390e6), "push_nom": (1.00, 400e6), "push_high": (1.02, 406e6)}}
+        "files": {"push_low": (0.98, 390e6, 100e-6), "push_nom": (1.00, 400e6, 110e-6),
+                  "push_high": (1.02, 406e6, 120e-6)}}
+
+# a clock with unequal linear edges, each drawn over its whole 0 % to 100 % time, and one whose
+# high level stays under 90 % of VDD
+SHAPE = {"rate": 500e6, "duty": 0.45, "rise": 75e-12, "fall": 50e-12, "stop": 100e-9, "start": 20e-9}
+SHAPE_RUNS = {"shape_ok": VDD, "shape_weak": 0.85 * VDD}
+
+# supply current of each sweep level, a fixed part and a part in proportion to the frequency, and a
+# larger current over each level's settling time, which the measurement must skip
+SWEEP_SUPPLY = {"base": 50e-6, "charge": 0.3e-12, "settling": 2.0}
+
+# small-signal inputs: capacitance and conductance of each run's driven input
+INPUT = {"frequencies": [1e6, 3.16e6, 10e6, 31.6e6, 100e6]}
+INPUT_RUNS = {"vin_low": ("vvin", 21e-15, 1e-9), "vin_mid": ("vvin", 24e-15, 2e-9),
+              "vin_top": ("vvin", 22.5e-15, 0.0), "vin_off": ("vvin", 18e-15, 0.0),
+              "pd_run": ("vpd", 35e-15, 5e-9), "pd_off": ("vpd", 30e-15, 0.0)}
 
 STARTUP = {
     "stop": 15e-6, "at": [4e-6, 8.5e-6, 14e-6],
@@ -391,6 +407,24 @@ def level_source(levels, stop, dwells=None):
     return np.array(times), np.array(values)
 
 
+def level_current(rate):
+    return SWEEP_SUPPLY["base"] + SWEEP_SUPPLY["charge"] * rate
+
+
+def level_supply(levels, stop, dwells=None):
+    """The supply current: each level's own current after its settling time, more before it."""
+    settle = LEVELS["settle"]
+    begins, ends = level_holds(levels, dwells)
+    times, values = [0.0], [level_current(levels[0][1])]
+    for (_, rate), begin, end in zip(levels, begins, ends):
+        current = level_current(rate)
+        times += [begin, begin + EDGE, begin + settle - EDGE, begin + settle]
+        values += [values[-1], SWEEP_SUPPLY["settling"] * current, SWEEP_SUPPLY["settling"] * current, current]
+    times.append(stop)
+    values.append(values[-1])
+    return np.array(times), np.array(values)
+
+
 def tuning_cases():
     variables = [("time", "time"), ("v(clk)", "voltage"), ("v(src)", "voltage")]
     for case, truth in SWEEP.items():
@@ -398,8 +432,9 @@ def tuning_cases():
         levels = sweep_levels(truth, vdd)
         dwells = UNEVEN["dwells"] if case == UNEVEN["case"] else None
         stop = level_holds(levels, dwells)[1][-1]
-        grid, (clk, src) = merge(level_clock(levels, vdd, stop, dwells), level_source(levels, stop, dwells))
-        write_raw(target(case, "sweep.raw"), case, variables, [grid, clk, src])
+        grid, (clk, src, supply) = merge(level_clock(levels, vdd, stop, dwells), level_source(levels, stop, dwells),
+                                         level_supply(levels, stop, dwells))
+        write_raw(target(case, "sweep.raw"), case, variables + [("i(vdd)", "current")], [grid, clk, src, -supply])
     for case, truth in DEADBAND.items():
         levels = sweep_levels(truth, VDD, extras=False)
         stop = level_holds(levels)[1][-1]
@@ -459,12 +494,41 @@ def pd_cases():
 
 
 def push_cases():
-    variables = [("time", "time"), ("v(clk)", "voltage")]
-    for name, (factor, rate) in PUSH["files"].items():
+    variables = [("time", "time"), ("v(clk)", "voltage"), ("i(vdd)", "current")]
+    for name, (factor, rate, current) in PUSH["files"].items():
         supply = factor * VDD
         rises, falls = phase_edges([(0.0, PUSH["stop"], rate)])
-        wave = clock_points(rise_fall_edges(rises, falls, high=supply), PUSH["stop"], vdd=supply)
-        write_raw(target("push", f"{name}.raw"), "push", variables, list(wave))
+        times, clock = clock_points(rise_fall_edges(rises, falls, high=supply), PUSH["stop"], vdd=supply)
+        write_raw(target("push", f"{name}.raw"), "push", variables,
+                  [times, clock, np.full(times.size, -current)])
+
+
+def shape_cases():
+    period = 1 / SHAPE["rate"]
+    rises = 1e-9 + period * np.arange(int((SHAPE["stop"] - 2e-9) / period))
+    for case, high in SHAPE_RUNS.items():
+        times, values = [0.0], [0.0]
+        for rise in rises:
+            fall = rise + SHAPE["duty"] * period
+            times += [rise - SHAPE["rise"] / 2, rise + SHAPE["rise"] / 2,
+                      fall - SHAPE["fall"] / 2, fall + SHAPE["fall"] / 2]
+            values += [0.0, high, high, 0.0]
+        times.append(SHAPE["stop"])
+        values.append(0.0)
+        write_raw(target(case, "macro.raw"), case, [("time", "time"), ("v(clk)", "voltage")],
+                  [np.array(times), np.array(values)])
+
+
+def input_cases():
+    frequency = np.array(INPUT["frequencies"])
+    variables = [("frequency", "frequency"), ("i(vvin)", "current"), ("i(vpd)", "current")]
+    for label, (source, capacitance, conductance) in INPUT_RUNS.items():
+        # the driven source gives the input its current, and the other carries none
+        drawn = -(conductance + 2j * np.pi * frequency * capacitance)
+        idle = np.zeros(frequency.size, dtype=complex)
+        columns = [frequency + 0j, drawn, idle] if source == "vvin" else [frequency + 0j, idle, drawn]
+        write_raw(target("input_ok", f"input_{label}.raw"), "input_ok", variables, columns,
+                  binary=False, plotname="AC Analysis", complex_data=True)
 
 
 def ramp_cases():
@@ -521,6 +585,8 @@ if __name__ == "__main__":
     wake_cases()
     pd_cases()
     push_cases()
+    shape_cases()
+    input_cases()
     ramp_cases()
     startup_cases()
     handover_cases()

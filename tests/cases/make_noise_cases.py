@@ -26,7 +26,7 @@ BIAS = {"vin": 0.6, "ictl": 21e-6, "mean": 23e-6}
 MODEL = {"i_off": 2e-6, "g_r3": 14e-6, "v_r3": -0.2, "s_r3": 0.01, "i_r3_max": 40e-6, "c_r3": 0.3e-6,
          "g_r1": 22e-6, "v_r1": 0.2, "s_r1": 0.06, "i_r1_max": 16e-6, "c_r1": 2e-6,
          "f_unit": 20e6, "alpha": 1.0, "i_sat": 100e-6, "tau_wake": 20e-9, "i_q": 20e-6,
-         "k_ctl": 3.0, "c_sw": 60e-15}
+         "k_ctl": 3.0, "c_sw": 60e-15, "c_vin": 80e-15}
 SHARES = {"xbias.xdiode": 0.45, "xconverter.xmd": 0.3, "xconverter.xr1a": 0.15, "xreference.xmp2": 0.1}
 DEVICE_MODELS = {"xbias.xdiode": "nsg13_lv_nmos", "xconverter.xmd": "nsg13_lv_pmos",
                  "xconverter.xr1a": "nr1", "xreference.xmp2": "nsg13_lv_pmos"}
