@@ -17,7 +17,7 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10
   ac lin 1 1meg 1meg
   write input.raw i(vin)
   set appendwrite
+  rusage time
 end
-rusage time
 .endc
 .end
