@@ -85,6 +85,17 @@ def build_parser():
     bench.add_argument("--ref-to", dest="reference_end", type=spice_number, nargs="+", required=True,
                        help=f"end of the reference window, before power-down is entered, {each}")
 
+    bench = benches.add_parser("pulse", parents=[located], help="wake after a power-down pulse of any hold")
+    each = "one value for every input, or one for each input given"
+    bench.add_argument("--inputs", nargs="+", required=True, choices=[label for label, _ in clock.WAKE_INPUTS],
+                       help="inputs that the deck runs, in the order given")
+    bench.add_argument("--after", type=spice_number, nargs="+", required=True,
+                       help=f"time that each run goes on after its release, {each}")
+    bench.add_argument("--ref-from", dest="reference_start", type=spice_number, nargs="+", required=True,
+                       help=f"start of the reference window, after the first release, {each}")
+    bench.add_argument("--ref-to", dest="reference_end", type=spice_number, nargs="+", required=True,
+                       help=f"end of the reference window, before power-down is entered, {each}")
+
     bench = benches.add_parser("startup", parents=[common], help="startup bench")
     bench.add_argument("--at", dest="times", type=spice_number, nargs="+", required=True)
 
@@ -108,6 +119,9 @@ def measure(options):
     bench = options.bench
     if bench == "wake":
         return clock.wake(directory, vdd, options.stop, options.reference_start, options.reference_end)
+    if bench == "pulse":
+        return clock.pulse(directory, vdd, options.inputs, options.after, options.reference_start,
+                           options.reference_end)
     if bench == "ramp":
         return clock.ramp(directory, vdd, options.stop, options.start, options.end or options.stop)
 

@@ -1,9 +1,9 @@
-"""Clock figures: floor, mid, core, macro, main, push, wake and ramp."""
+"""Clock figures: floor, mid, core, macro, main, push, wake, pulse and ramp."""
 
 import numpy as np
 
 from .raw import MeasureError
-from .run import Result, Run
+from .run import TIME_SLACK, Result, Run
 from .waveform import at, crossings, frequency, largest, mean, within
 
 PUSH_FILES = (("push_low.raw", 0.98), ("push_nom.raw", 1.00), ("push_high.raw", 1.02))
@@ -97,6 +97,7 @@ def push(run, start, end):
 
 # wake inputs: file label and VIN, the top one below the supply
 WAKE_INPUTS = (("low", lambda vdd: 0.05), ("mid", lambda vdd: 0.6), ("top", lambda vdd: vdd - 0.15))
+WAKE_LEVELS = dict(WAKE_INPUTS)
 INPUT_SLACK = 1e-3
 
 
@@ -107,9 +108,10 @@ def check_input(trace, vin):
                            f"not at {vin:.4f} V")
 
 
-def wake_input(run, label, vin, reference_start, reference_end):
+def wake_input(run, label, vin, reference_start, reference_end, after=None):
     """Figures of one input from a run that is released, enters power-down from the running ring
-    and is released again. The clock before the entry is the reference."""
+    and is released again. The clock before the entry is the reference. A run whose stop follows
+    its hold gives the time that it must go on after the release instead of a stop."""
     level = run.vdd / 2
     trace = run.transient(f"wake_{label}.raw")
     check_input(trace, vin)
@@ -121,6 +123,9 @@ def wake_input(run, label, vin, reference_start, reference_end):
         raise MeasureError(f"{trace.source}: pd falls {len(falls)} times and rises {len(rises)} times, "
                            "but the run must be released, enter power-down and leave it")
     entry, release = rises[0], falls[1]
+    if after is not None and trace.time[-1] < release + after - TIME_SLACK:
+        raise MeasureError(f"{trace.source}: ends at {trace.time[-1] * 1e9:.4f} ns, before "
+                           f"{after * 1e9:.4f} ns after the release at {release * 1e9:.4f} ns")
     if not falls[0] < reference_start < reference_end <= entry:
         raise MeasureError(f"{trace.source}: the reference window {reference_start * 1e9:.3f} ns to "
                            f"{reference_end * 1e9:.3f} ns must lie between the first release at "
@@ -160,6 +165,7 @@ def wake_input(run, label, vin, reference_start, reference_end):
         "reference_cycles": len(reference_edges) - 1,
         "entry_ns": entry * 1e9,
         "release_ns": release * 1e9,
+        "hold_ns": (release - entry) * 1e9,
         "cycles": rates.size,
         "settled_from": first,
         "worst_pct": worst,
@@ -201,6 +207,40 @@ def wake(directory, vdd, stops, reference_starts, reference_ends):
 
     # the locked row keeps its figure at 0.6 V
     result.figure("settle_ns", inputs["mid"]["settle_ns"])
+    worst = max(inputs, key=lambda label: abs(inputs[label]["phase_cycles"]))
+    result.note(f"largest phase at the {worst} input")
+    result.figure("phase_cycles", abs(inputs[worst]["phase_cycles"]))
+    return result
+
+
+def pulse(directory, vdd, labels, afters, reference_starts, reference_ends):
+    """Wake after a power-down pulse at some of the inputs, judged at the slowest and the worst."""
+    if len(set(labels)) != len(labels):
+        raise MeasureError(f"inputs {' '.join(labels)} name one input twice")
+    result = Result()
+    inputs = {}
+    timing = zip(labels, each_run("--after", afters, labels), each_run("--ref-from", reference_starts, labels),
+                 each_run("--ref-to", reference_ends, labels))
+    for label, after, reference_start, reference_end in timing:
+        vin = WAKE_LEVELS[label](vdd)
+
+        # the stop follows the hold, so the window is checked up to the entry and the end after the release
+        run = Run(directory, vdd, reference_end)
+        found = wake_input(run, label, vin, reference_start, reference_end, after)
+        inputs[label] = found
+        result.note(f"{label} input {vin:.3f} V: reference {found['f_mhz']:.4f} MHz over "
+                    f"{found['reference_cycles']} cycles, power-down from {found['entry_ns']:.3f} ns "
+                    f"to {found['release_ns']:.3f} ns")
+        result.note(f"{label} input {vin:.3f} V: settled from cycle {found['settled_from']} of "
+                    f"{found['cycles']}, worst {found['worst_pct']:.3f} % after it")
+
+    for label, found in inputs.items():
+        for name in ("f_mhz", "hold_ns", "first_edge_ns", "settle_ns", "peak", "peak_cycle", "phase_cycles"):
+            result.figure(f"{label}_{name}", found[name])
+
+    slowest = max(inputs, key=lambda label: inputs[label]["settle_ns"])
+    result.note(f"slowest wake at the {slowest} input")
+    result.figure("settle_ns", inputs[slowest]["settle_ns"])
     worst = max(inputs, key=lambda label: abs(inputs[label]["phase_cycles"]))
     result.note(f"largest phase at the {worst} input")
     result.figure("phase_cycles", abs(inputs[worst]["phase_cycles"]))

@@ -1,0 +1,124 @@
+"""Wake of the drawn macro against the power-down hold, outside CI (make wake-record)."""
+
+import argparse
+import contextlib
+import io
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tintune_measure.__main__ import main as measure, spice_number  # noqa: E402
+
+CONFIG = "signoff/tintune_macro.toml"
+INPUTS = (("low", "0.05 V"), ("mid", "0.6 V"), ("top", "VDD − 0.15 V"))
+TIMING = ["--after", "299n", "269n", "269n", "--ref-from", "90n", "80n", "80n", "--ref-to", "185n", "120n", "120n"]
+ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
+
+
+def folder_name(corner, hold):
+    return f"{corner}_hold_{hold}_top_1.0"
+
+
+def simulate(work, corners, holds, jobs):
+    # one call a hold, so that a long hold never holds up the short ones' results
+    for hold in holds:
+        out = work / f"hold_{hold}"
+        command = ["signoff", "sim", CONFIG, "pulse", "--corner", ",".join(corners), "--at", f"hold={hold}",
+                   "--at", "top=1", "-j", str(jobs), "--out", str(out)]
+        print(" ".join(command), flush=True)
+        subprocess.run(command, cwd=ROOT, check=True)
+
+
+def run_folder(work, corner, hold):
+    return work / f"hold_{hold}" / "spec" / "pulse" / folder_name(corner, hold)
+
+
+def read_run(work, corner, hold, vdd):
+    folder = run_folder(work, corner, hold)
+    log = (folder / "run.log").read_text()
+    seconds = [float(value) for value in ANALYSIS.findall(log)]
+    if len(seconds) != len(INPUTS):
+        raise SystemExit(f"{folder}: {len(seconds)} analyses ended, not {len(INPUTS)}")
+
+    arguments = ["pulse", "--dir", str(folder), "--vdd", str(vdd), "--inputs", *[label for label, _ in INPUTS],
+                 *TIMING]
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        code = measure(arguments)
+    if code != 0:
+        raise SystemExit(f"{folder}: the measurement failed")
+    figures = {}
+    for line in printed.getvalue().splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, dict(zip([label for label, _ in INPUTS], seconds))
+
+
+def corner_supply(work, corner, hold):
+    header = (run_folder(work, corner, hold) / "run.sp").read_text()
+    match = re.search(r"^\.param vdd=(\S+)", header, re.MULTILINE)
+    if not match:
+        raise SystemExit(f"{corner}: no supply in the run's deck")
+    return spice_number(match.group(1))
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True, capture_output=True,
+                          text=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, check=True,
+                             capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes" if changed else "")
+
+
+def write(work, corners, holds, record):
+    rows = []
+    for corner in corners:
+        vdd = corner_supply(work, corner, holds[0])
+        for label, level in INPUTS:
+            for hold in holds:
+                figures, seconds = read_run(work, corner, hold, vdd)
+                rows.append(f"| {corner} | {level} | {hold}s | {figures[f'{label}_hold_ns']:.2f} | "
+                            f"{figures[f'{label}_first_edge_ns']:.1f} | {figures[f'{label}_peak']:.3f} "
+                            f"({figures[f'{label}_peak_cycle']:.0f}) | {figures[f'{label}_settle_ns']:.1f} | "
+                            f"{figures[f'{label}_phase_cycles']:+.2f} | {seconds[label]:.0f} |")
+
+    text = f"""# Wake record
+
+The drawn macro (cell `tintune`, extracted with capacitance only) leaves power-down after a hold of
+1 ns to 10 µs. Every run is released at 20 ns, runs to a reference window, enters power-down from the
+running ring at a fixed time (185 ns at 0.05 V, 120 ns above) and is released a hold later, so only
+the stopped stretch grows with the hold. The figures are those of the wake bench, judged against the
+clock of the same run before the entry. The hold is measured at the `pd` pin, after the kit buffer
+that drives it. The CPU time is ngspice's analysis time of that input's transient.
+
+Made by `make wake-record` on commit {commit()}, from `signoff sim {CONFIG} pulse --corner C
+--at hold=H --at top=1` (bench `benches/pulse.sp`), at ff_hot and ss_cold.
+
+| corner | VIN | hold | hold at pd (ns) | first edge (ns) | fastest cycle over final (cycle) | wake to 1 % (ns) | phase at the end (cycles) | CPU (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+""" + "\n".join(rows) + "\n"
+    record.write_text(text)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "wake-record")
+    parser.add_argument("--record", type=Path, default=ROOT / "doc" / "wake-record.md")
+    parser.add_argument("--corners", nargs="+", default=["ff_hot", "ss_cold"])
+    parser.add_argument("--holds", nargs="+", default=["1n", "2n", "4n", "10n", "30n", "100n", "1u", "10u"])
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--measure-only", action="store_true", help="write the record from the runs in --work")
+    options = parser.parse_args()
+    if not options.measure_only:
+        simulate(options.work, options.corners, options.holds, options.jobs)
+    write(options.work, options.corners, options.holds, options.record)
+
+
+if __name__ == "__main__":
+    main()
