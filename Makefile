@@ -8,7 +8,7 @@ CORNER ?= tt
 .PHONY: all test measure-test signoff handover-worst cpu sweep bench plots crossings noise layout core buffer macro \
 	layout-picture rules \
 	model clean \
-	tuning-record loop-record
+	tuning-record loop-record wake-record
 
 all: test
 
@@ -80,6 +80,14 @@ PARAMS ?= build/signoff/tintune/spec/agreement
 # jitter estimate at VIN = 0.6 V from .noise of the ring's bias and the fitted ring law (doc/noise.md)
 noise:
 	$(PYTHON) -m tintune_model noise --params $(PARAMS) --record doc/noise.md --work build/noise
+
+# wake of the drawn macro against the power-down hold at ff_hot and ss_cold, about an hour and a half
+# on two cores (doc/wake-record.md)
+WAKE_RECORD_DIR := build/wake-record
+
+wake-record: layout
+	rm -rf $(WAKE_RECORD_DIR)
+	$(PYTHON) benches/wake_record.py --work $(WAKE_RECORD_DIR) --record doc/wake-record.md
 
 # the drawn core, buffer and macro, from the kit's Magic device generators
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -9,7 +9,7 @@
 * The references are those of the wake bench (90 ns to 185 ns at 0.05 V, 80 ns to 120 ns above).
 * A run goes on after the release until a wake of 250 ns, the row's limit, is followed by four
 * cycles of the ss_cold clock at its input (47 ns at 0.05 V, 14 ns at 0.6 V).
-.param hold=4n top=0
+.param hold=10n top=0
 .param vin=0.05 entry=185n
 .csparam low_stop={185n+hold+300n}
 .csparam mid_stop={120n+hold+270n}

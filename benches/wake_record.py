@@ -28,10 +28,13 @@ def simulate(work, corners, holds, jobs):
     # one call a hold, so that a long hold never holds up the short ones' results
     for hold in holds:
         out = work / f"hold_{hold}"
+        out.mkdir(parents=True, exist_ok=True)
+        (work / f"hold_{hold}.commit").write_text(commit() + "\n")
         command = ["signoff", "sim", CONFIG, "pulse", "--corner", ",".join(corners), "--at", f"hold={hold}",
                    "--at", "top=1", "-j", str(jobs), "--out", str(out)]
         print(" ".join(command), flush=True)
-        subprocess.run(command, cwd=ROOT, check=True)
+        # signoff exits non-zero when a row is missed, and the record still wants those figures
+        subprocess.run(command, cwd=ROOT, check=False)
 
 
 def run_folder(work, corner, hold):
@@ -77,16 +80,28 @@ def commit():
 
 
 def write(work, corners, holds, record):
-    rows = []
+    rows, worst = [], []
     for corner in corners:
         vdd = corner_supply(work, corner, holds[0])
+        runs = {hold: read_run(work, corner, hold, vdd) for hold in holds}
         for label, level in INPUTS:
             for hold in holds:
-                figures, seconds = read_run(work, corner, hold, vdd)
+                figures, seconds = runs[hold]
                 rows.append(f"| {corner} | {level} | {hold}s | {figures[f'{label}_hold_ns']:.2f} | "
                             f"{figures[f'{label}_first_edge_ns']:.1f} | {figures[f'{label}_peak']:.3f} "
                             f"({figures[f'{label}_peak_cycle']:.0f}) | {figures[f'{label}_settle_ns']:.1f} | "
                             f"{figures[f'{label}_phase_cycles']:+.2f} | {seconds[label]:.0f} |")
+
+        # worst over the three inputs, for the datasheet's bound against the hold
+        for hold in holds:
+            figures, _ = runs[hold]
+            fastest = max(figures[f"{label}_peak"] * figures[f"{label}_f_mhz"] for label, _ in INPUTS)
+            ratio = max(figures[f"{label}_peak"] for label, _ in INPUTS)
+            wake = max(figures[f"{label}_settle_ns"] for label, _ in INPUTS)
+            phase = max((figures[f"{label}_phase_cycles"] for label, _ in INPUTS), key=abs)
+            worst.append(f"| {corner} | {hold}s | {fastest:.0f} | {ratio:.3f} | {wake:.1f} | {phase:+.2f} |")
+
+    made = sorted({(work / f"hold_{hold}.commit").read_text().strip() for hold in holds})
 
     text = f"""# Wake record
 
@@ -97,8 +112,16 @@ the stopped stretch grows with the hold. The figures are those of the wake bench
 clock of the same run before the entry. The hold is measured at the `pd` pin, after the kit buffer
 that drives it. The CPU time is ngspice's analysis time of that input's transient.
 
-Made by `make wake-record` on commit {commit()}, from `signoff sim {CONFIG} pulse --corner C
---at hold=H --at top=1` (bench `benches/pulse.sp`), at ff_hot and ss_cold.
+Made by `make wake-record` on commit {" and ".join(made)}, from `signoff sim {CONFIG} pulse
+--corner C --at hold=H --at top=1` (bench `benches/pulse.sp`), at ff_hot and ss_cold.
+
+The worst of the three inputs at each hold:
+
+| corner | hold | fastest clock (MHz) | fastest cycle over final | wake to 1 % (ns) | phase at the end (cycles) |
+| --- | --- | --- | --- | --- | --- |
+""" + "\n".join(worst) + """
+
+Every input at each hold:
 
 | corner | VIN | hold | hold at pd (ns) | first edge (ns) | fastest cycle over final (cycle) | wake to 1 % (ns) | phase at the end (cycles) | CPU (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -447,6 +447,43 @@ def test_wake_missing_input_fails(capsys, tmp_path):
     assert "wake_low.raw" in error
 
 
+# pulse, the wake runs of the wake cases with a stop that follows the hold
+PULSE_OPTIONS = ["--after", "300n", "--ref-from", "100n", "--ref-to", "250n"]
+
+
+def test_pulse_judges_the_slowest_and_worst_input(capsys, tmp_path):
+    run = truth.WAKE_RUNS["wake_lag"]
+    wake = passes(capsys, "wake", folder(tmp_path, "wake_lag"), *WAKE_OPTIONS)
+    pulse = passes(capsys, "pulse", folder(tmp_path, "wake_lag"), "--inputs", "low", "mid", *PULSE_OPTIONS)
+    for label in ("low", "mid"):
+        for name in ("f_mhz", "first_edge_ns", "settle_ns", "peak", "peak_cycle", "phase_cycles"):
+            assert pulse[f"{label}_{name}"] == wake[f"{label}_{name}"]
+        hold = truth.WAKE["release"] - truth.WAKE["entry"]
+        assert pulse[f"{label}_hold_ns"] == pytest.approx(hold * 1e9, abs=1e-6)
+    assert not any(name.startswith("top_") for name in pulse)
+    assert pulse["settle_ns"] == max(wake["low_settle_ns"], wake["mid_settle_ns"])
+    assert pulse["settle_ns"] != wake["settle_ns"]
+    assert pulse["phase_cycles"] == pytest.approx(abs(truth.wake_phase(run, "low")), abs=1e-6)
+
+
+def test_pulse_runs_the_top_alone(capsys, tmp_path):
+    wake = passes(capsys, "wake", folder(tmp_path, "wake_lead"), *WAKE_OPTIONS)
+    pulse = passes(capsys, "pulse", folder(tmp_path, "wake_lead"), "--inputs", "top", *PULSE_OPTIONS)
+    assert pulse["settle_ns"] == wake["top_settle_ns"]
+    assert pulse["phase_cycles"] == wake["phase_cycles"]
+
+
+@pytest.mark.parametrize("options, error", [
+    (["--inputs", "low", "mid", "--after", "300n", "301n"], "wake_mid.raw: ends at 600.0000 ns, before 301.0000 ns"),
+    (["--inputs", "low", "low", "--after", "300n"], "name one input twice"),
+    (["--inputs", "low", "mid", "--after", "300n", "300n", "300n"], "--after takes one value or 2, not 3"),
+    (["--inputs", "lowest", "--after", "300n"], "invalid choice"),
+])
+def test_pulse_options(capsys, tmp_path, options, error):
+    arguments = [*options, "--ref-from", "100n", "--ref-to", "250n"]
+    assert error in fails(capsys, "pulse", folder(tmp_path, "wake_ramp"), *arguments)
+
+
 # pd
 def pd_expected(case):
     window = truth.PD["end"] - truth.PD["start"]
