@@ -20,6 +20,11 @@ ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
 
+def spoken(hold):
+    value = spice_number(hold)
+    return f"{value * 1e9:g} ns" if value < 1e-6 else f"{value * 1e6:g} µs"
+
+
 def folder_name(corner, hold):
     return f"{corner}_hold_{hold}_top_1.0"
 
@@ -87,10 +92,10 @@ def write(work, corners, holds, record):
         for label, level in INPUTS:
             for hold in holds:
                 figures, seconds = runs[hold]
-                rows.append(f"| {corner} | {level} | {hold}s | {figures[f'{label}_hold_ns']:.2f} | "
+                rows.append(f"| {corner} | {level} | {spoken(hold)} | {figures[f'{label}_hold_ns']:.2f} | "
                             f"{figures[f'{label}_first_edge_ns']:.1f} | {figures[f'{label}_peak']:.3f} "
                             f"({figures[f'{label}_peak_cycle']:.0f}) | {figures[f'{label}_settle_ns']:.1f} | "
-                            f"{figures[f'{label}_phase_cycles']:+.2f} | {seconds[label]:.0f} |")
+                            f"{figures[f'{label}_phase_cycles']:+.2f} | {seconds[label]:.0f} |".replace("-", "−"))
 
         # worst over the three inputs, for the datasheet's bound against the hold
         for hold in holds:
@@ -99,21 +104,25 @@ def write(work, corners, holds, record):
             ratio = max(figures[f"{label}_peak"] for label, _ in INPUTS)
             wake = max(figures[f"{label}_settle_ns"] for label, _ in INPUTS)
             phase = max((figures[f"{label}_phase_cycles"] for label, _ in INPUTS), key=abs)
-            worst.append(f"| {corner} | {hold}s | {fastest:.0f} | {ratio:.3f} | {wake:.1f} | {phase:+.2f} |")
+            worst.append(f"| {corner} | {spoken(hold)} | {fastest:.0f} | {ratio:.3f} | {wake:.1f} | {phase:+.2f} |".replace("-", "−"))
 
-    made = sorted({(work / f"hold_{hold}.commit").read_text().strip() for hold in holds})
+    made = [f"| {spoken(hold)} | {(work / f'hold_{hold}.commit').read_text().strip()} |" for hold in holds]
 
     text = f"""# Wake record
 
 The drawn macro (cell `tintune`, extracted with capacitance only) leaves power-down after a hold of
-1 ns to 10 µs. Every run is released at 20 ns, runs to a reference window, enters power-down from the
+{spoken(holds[0])} to {spoken(holds[-1])}. Every run is released at 20 ns, runs to a reference window, enters power-down from the
 running ring at a fixed time (185 ns at 0.05 V, 120 ns above) and is released a hold later, so only
 the stopped stretch grows with the hold. The figures are those of the wake bench, judged against the
 clock of the same run before the entry. The hold is measured at the `pd` pin, after the kit buffer
 that drives it. The CPU time is ngspice's analysis time of that input's transient.
 
-Made by `make wake-record` on commit {" and ".join(made)}, from `signoff sim {CONFIG} pulse
---corner C --at hold=H --at top=1` (bench `benches/pulse.sp`), at ff_hot and ss_cold.
+Made by `benches/wake_record.py` (the `make wake-record` target) from `signoff sim {CONFIG} pulse --corner C --at hold=H --at top=1`
+(bench `benches/pulse.sp`) at ff_hot and ss_cold, on these commits:
+
+| hold | commit |
+| --- | --- |
+""" + "\n".join(made) + """
 
 The worst of the three inputs at each hold:
 
