@@ -88,6 +88,12 @@ commit 723ea31 on a clean clone. "Extracted" means the drawn core and buffer wit
 capacitance-only extraction, with the bench's kit cells as schematics, and "macro" the whole drawn
 macro extracted. Limits are the specification's, and the project's own rows are marked.
 
+The netlist column is read from the `cells.spice` of each run folder, which heads every drawn cell
+"extracted by Magic". signoff's own `spec/values.csv` and `spec/table.md` of `signoff/tintune.toml`
+say "schematic" for every row, because that configuration is of the models kind, although its benches
+simulate the extracted core and buffer. That column is wrong for this configuration and stands in
+`signoff/pending` as a `tool:` row, so use the column below.
+
 | row | limit | tt | ss_hot | ss_cold | ff_hot | netlist |
 | --- | --- | --- | --- | --- | --- | --- |
 | smallest over largest tuning gain | at least 0.2 | 0.531 | 0.587 | 0.560 | 0.502 | extracted |
@@ -114,6 +120,29 @@ macro extracted. Limits are the specification's, and the project's own rows are 
 | error after a 100 ns supply ramp (%), project | at most 1 | 0.000 | 0.000 | 0.000 | 0.000 | extracted |
 
 Both stretch rows are met at every corner, the tuning-gain ratio at ff_hot with little to spare.
+
+### Conditions
+
+Every bench drives `vin` from a 2 kΩ source with 1 pF at the pin, drives `pd` from an `sg13g2_buf_1`,
+and loads `clk` with the clock pin of one `sg13g2_dfrbp_1` and 10 fF of wire. The divider flop is held
+in reset while `pd` is high. Each frequency is the mean over the whole cycles of the window, and `pd`
+falls at 20 ns unless the row says otherwise.
+
+| row | inputs and window |
+| --- | --- |
+| tuning-gain ratio, linearity, f at 0.05 V | thirteen VIN levels held in turn (0.05 V, 0.1 V, eleven even steps to VDD − 0.2 V, then VDD − 0.15 V), each read after a 20 ns settle |
+| frequency at VIN = 0 V | 120 ns to 280 ns |
+| frequency at the top, macro | VIN = VDD − 0.15 V, 100 ns to 160 ns |
+| rail gap of `clk` | VIN = VDD − 0.15 V, 100 ns to 160 ns, the highest low level and VDD less the lowest high level, each read in the middle of its half cycle |
+| wake and phase | `pd` held high for 100 ns, entered from the running ring, at VIN = 0.05 V, 0.6 V and VDD − 0.15 V (see Wake) |
+| power-down current | ff_hot, VIN = 0 V, VDD/2 and VDD, `pd` raised at 150 ns from the running ring (at VDD/2 20 ps after a rising `clk` edge), mean of I(vdd) from 550 ns to 850 ns after the entry, largest of the three |
+| supply current | tt, VIN = 1.05 V, mean of I(vdd) over the whole cycles from 100 ns to 160 ns, the part alone (the driver and divider run from their own supply) |
+| reference current after start-up | the reference alone into a copy of the ring's input diode, 1.95 µs after a 100 ns supply ramp, 1.95 µs after a 10 µs ramp and 0.95 µs after a 0.5 µs power-down, the smallest of the three |
+| supply pushing | VIN = 0.6 V, supply at 0.98, 1.00 and 1.02 times VDD (the part, driver and divider together) in three runs, 120 ns to 180 ns, the change between the outer two divided by 4 % |
+| error after a supply ramp | VIN = 0 V, `pd` low, supply from 0 V in 100 ns, frequency over the last 160 ns of a 500 ns hold, against a run with a DC supply |
+| spread | tt, VIN = 0.6 V, 30 mismatch samples with fixed seeds, 70 ns to 110 ns |
+| model against transistors | eleven even VIN levels from 0.05 V to VDD − 0.15 V, each held for the cycles that the slowest corner needs there, model and whole circuit side by side |
+| converter slope ratio | DC sweep of the converter alone in 5 mV steps from 0.05 V to VDD − 0.15 V |
 
 ## Tuning
 
