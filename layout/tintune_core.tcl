@@ -25,6 +25,7 @@ set devices {
     reference XMPU   p {pullup vss vdd vdd}               0.15  20   1
     reference XMCP   n {vss pullup vss vss}               2     1    1
     reference XMPS   p {sense pd pullup vdd}              0.15  0.13 1
+    reference XMPR   p {pullup pd_b vdd vdd}              0.15  0.13 1
     reference XMNSC  n {sense vc sense_tail vss}          2.5   1    1
     reference XMNS   n {sense_tail vn vss vss}            1.25  0.5  1
     reference XMSC   n {sense pd vss vss}                 0.15  0.13 1
@@ -78,7 +79,7 @@ set floorplan(reference) {
            XMNS XMNSC}
     {channel {r6} {s2} {pd_b} {pd} {vb} {d1} {d2} {sense_tail} {sense}
              {pullup} {clamp} {start_b} {vss} {vc} {vn} {vp} {} {ioff}}
-    {row p well=vdd XMIP XMPDP XMPS XMPU XMKP XMKB XMKA XMKD XMKV XMKC XMPB XMP1 XMP2 XMPO}
+    {row p well=vdd XMIP XMPDP XMPR XMPS XMPU XMKP XMKB XMKA XMKD XMKV XMKC XMPB XMP1 XMP2 XMPO}
 }
 set floorplan(converter) {
     {channel {r1b} {r3b} {r2b} {r2d} {r2f} {s3} {vss}}
