@@ -4,11 +4,11 @@
 
 * An AC analysis holds the ring at its balanced operating point instead of running it, so pd low
 * reads the inputs of a ring that is biased but still. 15 fF on clk stands for the divider's clock
-* pin and wire.
+* pin and wire. The pd source's pwl acts only in the transient at the end.
 .param vin=0.05 pd_level=0 vin_ac=1 pd_ac=0
 vdd vdd 0 {vdd}
 vvin vin 0 dc {vin} ac {vin_ac}
-vpd pd 0 dc {pd_level} ac {pd_ac}
+vpd pd 0 dc {pd_level} ac {pd_ac} pwl(0 {vdd} 5n {vdd} 5.1n 0)
 xdut vdd 0 vin pd clk tintune
 cclk clk 0 15f
 
@@ -51,6 +51,16 @@ alterparam pd_level=0
 reset
 ac dec 2 1meg 100meg
 write input_pd_run.raw i(vvin) i(vpd)
+rusage time
+
+* charge that vin draws from an ideal source at 0.6 V over 35 ns after pd falls at 5 ns
+* Power-down lifts MP1's source to vdd, so its channel holds more charge than while running.
+alterparam vin=0.6
+reset
+tran 10p 40n 0 50p
+meas tran release_charge integ i(vvin) from=5n to=40n
+let release_fc = -release_charge * 1e15
+print release_fc
 rusage time
 .endc
 .end
