@@ -43,7 +43,7 @@ XMPDP vp pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum
 * XMPU sits above its switch so that its channel stays charged in power-down. With the long
 * device switched at its gate instead, its channel charge pulled sense to -0.4 V at wake.
 XMPU pullup vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; weak pull-up, 0.3 uA at tt
-XMCP vss pullup vss vss sg13_lv_nmos w=2u l=1u ; gate charge shared onto sense at the release lifts it to 0.75 V at once, where 0.3 uA into its wiring took 25 ns
+XMCP vss pullup vss vss sg13_lv_nmos w=2u l=0.6u ; gate charge shared onto sense at the release lifts it at once, where 0.3 uA into its wiring took 25 ns; 0.6 um long because with pullup at vdd the 1 um gate kicked vp past its working level at ff_hot
 XMPS sense pd pullup vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum switch
 XMPR pullup pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, recharges pullup within a nanosecond of the entry, so a short pd pulse still kicks the reference at the release
 XMNSC sense vc sense_tail vss sg13_lv_nmos w=2.5u l=1u ; half copy of the XMC1 and XM1 branch, so sense falls only once vn and vc are both up

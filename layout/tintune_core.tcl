@@ -23,7 +23,7 @@ set devices {
     reference XMPDC  n {vc pd vss vss}                    0.15  0.13 1
     reference XMPDP  p {vp pd_b vdd vdd}                  0.15  0.13 1
     reference XMPU   p {pullup vss vdd vdd}               0.15  20   1
-    reference XMCP   n {vss pullup vss vss}               2     1    1
+    reference XMCP   n {vss pullup vss vss}               2     0.6  1
     reference XMPS   p {sense pd pullup vdd}              0.15  0.13 1
     reference XMPR   p {pullup pd_b vdd vdd}              0.15  0.13 1
     reference XMNSC  n {sense vc sense_tail vss}          2.5   1    1
