@@ -6,7 +6,8 @@ After the first cut, the frequency plan, the drawn core, the model and the fault
 (DR11 to DR16). With every row met on the extracted core, the plans for the wake, the stretch rows and
 the drawn macro were reviewed once more (DR17 to DR20), and the wake cases were checked on the wake
 bench of the extracted core. Before the macro was drawn, its budgets were recomputed from the figures of
-the ``.ci/run`` of commit 6ea2c39 (DR22 to DR24).
+the ``.ci/run`` of commit 6ea2c39 (DR22 to DR24). DR21, the wake after short power-down pulses, was
+taken up on the drawn macro.
 Each row gives the failing case, its severity, the fix in the circuit or the benches, and the bench or
 test of this project that covers it. Where the covering part is not built yet, the row says so and the
 item stands in ``signoff/pending``.
@@ -194,6 +195,22 @@ item stands in ``signoff/pending``.
        exceeds 5 CPU-minutes.
      - Every input is now held for a count of cycles (see DR24). The README's CPU table gives each
        run's analysis time.
+   * - DR21
+     - After a short ``pd`` pulse the release kicks meet nodes that power-down has only partly reset.
+       On the core of commit 6ea2c39 a 1 ns pulse at ff_hot gave a first cycle of 1.23 times final, and
+       a 4 ns pulse at ss_cold settled to 1 % only 105 ns after the release. On the drawn macro (pulse
+       bench, commit ce0bc53) a 10 ns pulse lost 2.74 cycles at ss_hot and 2.30 at ss_cold, because the
+       reference's start-up node ``pullup`` recharges through the 0.3 µA pull-up alone and a short
+       pulse leaves it low, so the reference restarts without its kick.
+     - medium
+     - ``pullup`` is charged to vdd within a nanosecond of the entry by a minimum PMOS, so every
+       release kicks the reference whatever the hold. With the full precharge the 1 µm ``XMCP`` drove
+       ``vp`` past its working level at ff_hot, so it is 0.6 µm long. Faster cycles after short
+       pulses at ff_hot are bounded in the datasheet against the hold, with the shortest pulse for
+       the 100 ns figures.
+     - ``pulse_wake`` and ``pulse_phase`` project rows on the drawn macro at every corner (10 ns hold,
+       VIN = 0.05 V and 0.6 V); the wake record (``make wake-record``) from 1 ns to 10 µs at ff_hot and
+       ss_cold, and the datasheet's wake table against the hold
    * - DR22
      - The compact ring runs faster, but the time lost before the clock runs at speed after a release
        (6.2 ns at ss_hot and 0.99 V, 6.5 ns at ss_cold and 0.99 V, 8.4 ns at ss_cold and 0.6 V) waits

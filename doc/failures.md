@@ -431,3 +431,46 @@ only to about eight digits between kernels, so parameter files are written with 
 error is 0.83 % of the control current against 0.81 % before. The agreement error of that run is
 0.79 % at tt, and 1.20 % at ff_hot with i_r1_max = 27.3 µA and c_r1 = 1.13 µA (`--corner ff_hot`),
 against 0.77 % and 1.18 % in the `.ci/run` of commit 54b42eb.
+
+## Short power-down pulses and the integrator's figures
+
+The figures in this section come from `signoff sim` on the extracted macro (`signoff/tintune_macro.toml`)
+unless marked.
+
+**A short `pd` pulse left the reference without its kick.** With `pd` held high for 10 ns from the
+running ring (pulse bench, commit ce0bc53), the clock lost 2.74 cycles at ss_hot and 2.30 at ss_cold,
+over the 2 cycles of the `pulse_phase` row, and ran 3 % to 5 % slow at 0.6 V (25 % to 55 % at 0.05 V)
+for 50 ns to 80 ns after the release. The start-up node `pullup` recharges through the 0.3 µA
+pull-up alone, about 15 mV a nanosecond, so a short pulse leaves it low. At the release it then lifts
+`sense` by nothing, the kick line stays at vdd and the reference comes up on its own (probed at
+ff_hot after a 10 ns hold: `pullup` at 0.55 V, `vp` still at vdd 30 ns after the release). A minimum
+PMOS now charges `pullup` to vdd while `pd` is high. At ss_hot the phase came to −1.17 cycles and at
+ss_cold to −1.48.
+
+**The full precharge kicked `vp` too far at ff_hot.** With `pullup` at vdd at every release, `sense`
+rose to 0.94 V instead of 0.73 V after a 100 ns hold at ff_hot, the kick line fell to 0.25 V and `vp`
+went 0.09 V past its working level, so I1 ran high for about 20 ns. At VIN = 0.05 V the clock gained
+1.98 cycles on the wake bench (the core, 100 ns) and 1.96 on the pulse bench, against 1.74 before. A
+1 µs hold before the change already gave +1.87 cycles there, because a long hold charges `pullup` to
+vdd as well. XMCP at 0.75 µm and 0.6 µm long gave 1.93 and 1.89 cycles on the wake bench. The 0.6 µm
+gate was kept. The first cycle at that input still runs at about twice its final rate from the output
+copy's charge share, which this change does not touch.
+
+**The top bench's operating point failed in some mismatch samples.** Starting from the operating point
+with `pd` low (to skip the 35 ns to 40 ns wake), 2 of 30 samples at ss_cold ended in NaN from the
+first iteration, and 1 of 30 at VIN = VDD even with more `.ic` lines (top bench, commit e0c9ee5). A
+1 TΩ shunt on every node (`.option rshunt=1e12`) made all 60 converge and moved no sample by more
+than 4.3e-5 MHz.
+
+**An `.ic` on a schematic inner net found no node on the extracted macro.** The macro's extraction has
+flat net names (`xbed.xdut.xcore_ictl`), so `.ic v(xbed.xdut.xcore.xring.ring1)` did nothing. The top
+bench sets the top cell's own net `ring`, which has one name in both netlists.
+
+**`vin` takes a charge at every release.** In power-down R2 pulls MP1's source to vdd while its drain
+floats, so MP1's 40 µm gate holds more channel charge than while running. At the release `vin` draws
+about 137 fC from its source at tt within about 5 ns (86 fC at ss_cold, 230 fC at ff_hot, a scratch
+deck on commit d8a812c), and gives it back after the entry. On the 1 pF second capacitor alone that is
+a step of 90 mV to 230 mV, which the loop filter's main capacitor shares down. The input bench now
+measures it at every corner, and the datasheet gives it to the loop designer. No circuit fix was
+tried (MP1's source would have to sit near its running level, which follows VIN, while `pd` is high),
+so it stands open in `signoff/pending`.
