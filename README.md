@@ -337,10 +337,13 @@ Run the tests (the measurement, model and rule tests, the layout, our own rule s
 | `make tuning-record` | the model's tuning curve in 5 mV steps at each corner ([record](doc/tuning-record.md)) |
 | `make loop-record` | a closed loop of the model locking at 200 MHz and 250 MHz at each corner ([record](doc/loop-record.md)) |
 | `make noise` | the jitter estimate at VIN = 0.6 V ([record](doc/noise.md)) |
+| `make wake-record` | the wake of the drawn macro after `pd` holds from 1 ns to 10 µs at ff_hot and ss_cold ([record](doc/wake-record.md)) |
+| `make top-record` | the top of the band on the drawn macro under 30 mismatch samples at ss_cold, and the clock with VIN on the rail at every corner and at the fastest crossing ([record](doc/top-record.md)) |
 
-The three records are too long for CI. They read the model's parameters from the agreement bench of the
-last sign-off run (`PARAMS=build/signoff/tintune/spec/agreement` by default), so they follow
-`make signoff`. `.ci/run` installs the Python packages and runs `make test`.
+The tuning, loop and noise records are too long for CI. They read the model's parameters from the
+agreement bench of the last sign-off run (`PARAMS=build/signoff/tintune/spec/agreement` by default), so
+they follow `make signoff`. The wake and top records run the drawn macro themselves, the wake record
+for about two hours on two cores. `.ci/run` installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 

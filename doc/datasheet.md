@@ -70,8 +70,9 @@ line to vdd. Every ring node and every inner node behind an off device is clampe
 holds with the gated NOR stage forced, and the buffer's first stage is gated, so no node sits at mid-rail.
 
 When `pd` falls, every slow node is pushed towards its working level at once, and nothing is pushed past
-it. A charge stored beside the reference's pull-up lifts its sense node, and while the sense node is
-high the start-up device pulls a kick line low, which injects into `vn` and `vc` and pulls `vp` down to
+it. A charge stored beside the reference's pull-up lifts its sense node. A small switch recharges that
+store to vdd as soon as `pd` rises, so a 10 ns pulse already gives the kick of a long hold. While the
+sense node is high the start-up device pulls a kick line low, which injects into `vn` and `vc` and pulls `vp` down to
 no lower than about one threshold above the kick line. The reference therefore comes up in a few
 nanoseconds without the large output current that the old start-up drove into `ictl`. The output copy's
 drain, held at vdd in power-down, lifts `ictl` when its switch closes. Two small gate charges, precharged
