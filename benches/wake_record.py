@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from tintune_measure.__main__ import main as measure, spice_number  # noqa: E402
 
 CONFIG = "signoff/tintune_macro.toml"
+RUN_INPUTS = ("design", "layout", "benches", "signoff", "tintune_measure", "Makefile")
 INPUTS = (("low", "0.05 V"), ("mid", "0.6 V"), ("top", "VDD − 0.15 V"))
 TIMING = ["--after", "299n", "269n", "269n", "--ref-from", "90n", "80n", "80n", "--ref-to", "185n", "120n", "120n"]
 ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
@@ -79,8 +80,9 @@ def corner_supply(work, corner, hold):
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True, capture_output=True,
                           text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, check=True,
-                             capture_output=True, text=True).stdout.strip()
+    # only the files that a run reads, so that a document edited meanwhile does not mark the run
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *RUN_INPUTS],
+                             cwd=ROOT, check=True, capture_output=True, text=True).stdout.strip()
     return head + (" with uncommitted changes" if changed else "")
 
 
