@@ -86,8 +86,8 @@ PARAMS ?= build/signoff/tintune/spec/agreement
 noise:
 	$(PYTHON) -m tintune_model noise --params $(PARAMS) --record doc/noise.md --work build/noise
 
-# wake of the drawn macro against the power-down hold at ff_hot and ss_cold, about two hours on two
-# cores, of which the 10 us hold takes over one (doc/wake-record.md)
+# wake of the drawn macro against the power-down hold at ff_hot and ss_cold, about an hour and a
+# quarter on two cores (doc/wake-record.md)
 WAKE_RECORD_DIR := build/wake-record
 
 wake-record: layout

@@ -21,22 +21,39 @@ ANALYSIS = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
 
+# A hold is "10u", or "10u@50p" for a run at a larger largest step. At 12.5 ps a stopped microsecond
+# costs about 150 s, and signoff sim stops a run after 30 minutes.
+def parts(hold):
+    time, _, step = hold.partition("@")
+    return time, step
+
+
 def spoken(hold):
-    value = spice_number(hold)
-    return f"{value * 1e9:g} ns" if value < 1e-6 else f"{value * 1e6:g} µs"
+    time, step = parts(hold)
+    value = spice_number(time)
+    text = f"{value * 1e9:g} ns" if value < 1e-6 else f"{value * 1e6:g} µs"
+    return f"{text} at a {spice_number(step) * 1e12:g} ps step" if step else text
+
+
+def work_name(hold):
+    time, step = parts(hold)
+    return f"hold_{time}_step_{step}" if step else f"hold_{time}"
 
 
 def folder_name(corner, hold):
-    return f"{corner}_hold_{hold}_top_1.0"
+    time, step = parts(hold)
+    return f"{corner}_hold_{time}_maxstep_{step}_top_1.0" if step else f"{corner}_hold_{time}_top_1.0"
 
 
 def simulate(work, corners, holds, jobs):
     # one call a hold, so that a long hold never holds up the short ones' results
     for hold in holds:
-        out = work / f"hold_{hold}"
+        time, step = parts(hold)
+        out = work / work_name(hold)
         out.mkdir(parents=True, exist_ok=True)
-        (work / f"hold_{hold}.commit").write_text(commit() + "\n")
-        command = ["signoff", "sim", CONFIG, "pulse", "--corner", ",".join(corners), "--at", f"hold={hold}",
+        (work / f"{work_name(hold)}.commit").write_text(commit() + "\n")
+        larger = ["--at", f"maxstep={step}"] if step else []
+        command = ["signoff", "sim", CONFIG, "pulse", "--corner", ",".join(corners), "--at", f"hold={time}", *larger,
                    "--at", "top=1", "-j", str(jobs), "--out", str(out)]
         print(" ".join(command), flush=True)
         # signoff exits non-zero when a row is missed, and the record still wants those figures
@@ -44,7 +61,7 @@ def simulate(work, corners, holds, jobs):
 
 
 def run_folder(work, corner, hold):
-    return work / f"hold_{hold}" / "spec" / "pulse" / folder_name(corner, hold)
+    return work / work_name(hold) / "spec" / "pulse" / folder_name(corner, hold)
 
 
 def read_run(work, corner, hold, vdd):
@@ -108,7 +125,7 @@ def write(work, corners, holds, record):
             phase = max((figures[f"{label}_phase_cycles"] for label, _ in INPUTS), key=abs)
             worst.append(f"| {corner} | {spoken(hold)} | {fastest:.0f} | {ratio:.3f} | {wake:.1f} | {phase:+.2f} |".replace("-", "−"))
 
-    made = [f"| {spoken(hold)} | {(work / f'hold_{hold}.commit').read_text().strip()} |" for hold in holds]
+    made = [f"| {spoken(hold)} | {(work / f'{work_name(hold)}.commit').read_text().strip()} |" for hold in holds]
 
     text = f"""# Wake record
 
@@ -117,7 +134,11 @@ The drawn macro (cell `tintune`, extracted with capacitance only) leaves power-d
 running ring at a fixed time (185 ns at 0.05 V, 120 ns above) and is released a hold later, so only
 the stopped stretch grows with the hold. The figures are those of the wake bench, judged against the
 clock of the same run before the entry. The hold is measured at the `pd` pin, after the kit buffer
-that drives it. The CPU time is ngspice's analysis time of that input's transient.
+that drives it. The CPU time is ngspice's analysis time of that input's transient. A hold marked with
+a step runs at that largest step (`--at maxstep=...`) instead of the bench's 12.5 ps, because a stopped
+microsecond costs about 150 s at 12.5 ps and `signoff sim` stops a run after 30 minutes. The reference
+and the wake are then read at the same step, and the 1 µs hold runs at both steps to show what the
+larger step moves.
 
 Made by `benches/wake_record.py` (the `make wake-record` target) from `signoff sim {CONFIG} pulse --corner C --at hold=H --at top=1`
 (bench `benches/pulse.sp`) at ff_hot and ss_cold, on these commits:
@@ -145,7 +166,7 @@ def main():
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "wake-record")
     parser.add_argument("--record", type=Path, default=ROOT / "doc" / "wake-record.md")
     parser.add_argument("--corners", nargs="+", default=["ff_hot", "ss_cold"])
-    parser.add_argument("--holds", nargs="+", default=["1n", "2n", "4n", "10n", "30n", "100n", "1u", "10u"])
+    parser.add_argument("--holds", nargs="+", default=["1n", "2n", "4n", "10n", "30n", "100n", "1u", "1u@50p", "10u@50p"])
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--measure-only", action="store_true", help="write the record from the runs in --work")
     options = parser.parse_args()

@@ -26,7 +26,7 @@ simulated as drawn. The buffer is its own cell beside the ring's output tap.
 
 ## Macro
 
-The macro is 92.04 µm by 150.38 µm (13,841 µm²), with its lower left corner at the origin. A vdd ring
+The macro is 91.64 µm by 150.38 µm (13,781 µm²), with its lower left corner at the origin. A vdd ring
 and, inside it, a vss ring run round the core and the buffer on Metal5, where the kit's stock power grid
 (straps on Metal1, Metal5 and TopMetal1) can reach them, and a substrate-tie ring runs inside the vss
 ring. The signal pins are on Metal4 at the edge. Positions are in µm from the lower left corner, from
@@ -48,13 +48,13 @@ Five scripts draw the macro by placing each device and drawing each wire where i
 
 | script | lines | draws |
 | --- | --- | --- |
-| `layout/tintune_core.tcl` | 697 | the reference and the converter with their common-centroid resistors and the interdigitated summing mirror, on rows with channel tracks, and the core around them |
+| `layout/tintune_core.tcl` | 698 | the reference and the converter with their common-centroid resistors and the interdigitated summing mirror, on rows with channel tracks, and the core around them |
 | `layout/tintune_ring.tcl` | 255 | the ring: the bias devices and five stage cells side by side (stage 1, the other odd stages, the even stages) |
 | `layout/tintune_buffer.tcl` | 208 | the output buffer |
 | `layout/tintune.tcl` | 219 | the macro: core, buffer, supply and tie rings, pins and LEF |
 | `layout/metal.tcl` | 70 | the drawing procedures that the buffer and macro scripts share |
 
-The core and ring scripts together have 952 lines against the 942 of the channel-routed core that they
+The core and ring scripts together have 953 lines against the 942 of the channel-routed core that they
 replace, so the layout code did not get shorter. The ring's own machinery went, but the ring's direct
 placement, the leg boost and the spacing around `ictl` added back more than it removed.
 `layout/pins.py` finds each port of the core and the buffer by its label, so the macro script does not
@@ -63,10 +63,9 @@ depend on where the core puts them.
 ## Results
 
 Every figure below comes from `signoff run` on the three configurations in the `.ci/run` of commit
-723ea31 on a clean clone with an empty HOME (their `spec/table.md`, `spec/values.csv` and
-`report.json`), which ended in `SIGNOFF PASS` on all three. Only documents, the records, the plots,
-the pending list, two comments in the converter schematic, the MP1 fault patch that follows one of
-them and the measurement's option parser (the same options, defined once) changed after that commit. The whole-circuit benches of `signoff/tintune.toml`
+a81f09c on a clean clone with an empty HOME (their `spec/table.md`, `spec/values.csv` and
+`report.json`), which ended in `SIGNOFF PASS` on all three, unless it names another run. Only
+documents, the records, the plots and the wake record's script changed after that commit. The whole-circuit benches of `signoff/tintune.toml`
 simulate the extracted core and the extracted buffer (capacitance only) with the bench's kit cells as
 schematics, which the `cells.spice` of each run folder shows ("extracted by Magic" heads both drawn
 cells). signoff's own table and `values.csv` of that configuration say "schematic" for every row all
@@ -76,43 +75,50 @@ capacitance-only extraction changes no DC figure and LVS holds the drawn devices
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | netlist | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain_ratio | at least 0.2 | 0.531 | 0.587 | 0.560 | 0.502 | extracted core and buffer | met |
+| gain_ratio | at least 0.2 | 0.531 | 0.586 | 0.560 | 0.502 | extracted core and buffer | met |
 | floor | at least 20 MHz | 88.4 | 85.1 | 72.1 | 96.1 | extracted core and buffer | met |
 | f_top_slow (main bench) | at least 250 MHz at ss_hot | | 450.8 | | | extracted core and buffer | met |
 | f_top_slow (core bench) | at least 250 MHz at ss_hot | | 440.8 | | | extracted core alone, buffer schematic as load | met |
-| f_top_slow (macro bench) | at least 250 MHz at ss_hot | | 449.1 | | | extracted macro | met |
+| f_top_slow (macro bench) | at least 250 MHz at ss_hot | | 449.2 | | | extracted macro | met |
 | linearity | at most 10 % of span | 2.94 | 2.45 | 3.56 | 3.77 | extracted core and buffer | met |
 | main_typical | at most 10 % of VDD at tt | 0.011 | | | | extracted core and buffer | met |
 | main | at most 10 % of VDD | 0.011 | 0.014 | 0.008 | 0.008 | extracted core and buffer | met |
-| wake | at most 250 ns | 13.2 | 40.3 | 40.6 | 31.1 | extracted core and buffer | met |
-| pd_current | at most 200 nA at ff_hot | | | | 134.5 | extracted core and buffer | met |
+| wake | at most 250 ns | 21.0 | 20.1 | 29.8 | 30.7 | extracted core and buffer | met |
+| pd_current | at most 200 nA at ff_hot | | | | 131.9 | extracted core and buffer | met |
 | idd | at most 0.6 mA at tt | 0.228 | | | | extracted core and buffer | met |
 | startup | at least 1 µA | 1.57 | 1.62 | 1.25 | 2.14 | extracted reference cell | met |
-| agreement | at most 5 % | 1.66 | 1.17 | 1.05 | 1.75 | model against the whole circuit, extracted core and buffer | met |
+| agreement | at most 5 % | 1.66 | 1.16 | 1.05 | 1.75 | model against the whole circuit, extracted core and buffer | met |
 | deadband | at least 0.1 V at tt | 0.2 | | | | single-follower baseline schematic, extracted reference | met |
-| gain_ratio_stretch | at least 0.5 (stretch) | 0.531 | 0.587 | 0.560 | 0.502 | extracted core and buffer | met, printed only |
-| pushing | at most 1 %/% (stretch) | 0.05 | 0.47 | 0.86 | 0.77 | extracted core and buffer | met, printed only |
-| spread | sigma/mean at 0.6 V, 30 samples at tt (stretch) | 0.050 | | | | extracted core and buffer | reported |
-| band_low (project) | at most 200 MHz at 0.05 V | 103.4 | 97.8 | 85.2 | 110.1 | extracted core and buffer | met |
+| gain_ratio_stretch | at least 0.5 (stretch) | 0.531 | 0.586 | 0.560 | 0.502 | extracted core and buffer | met, printed only |
+| pushing | at most 1 %/% (stretch) | 0.05 | 0.46 | 0.86 | 0.77 | extracted core and buffer | met, printed only |
+| spread | sigma/mean at 0.6 V, 30 samples at tt (stretch) | 0.049 | | | | extracted core and buffer | reported |
+| band_low (project) | at most 200 MHz at 0.05 V | 103.4 | 97.8 | 85.3 | 110.1 | extracted core and buffer | met |
 | band_high (project) | at least 250 MHz at VDD − 0.15 V | 587.6 | 450.8 | 419.3 | 758.3 | extracted core and buffer | met |
-| band_margin (project, macro) | at least 300 MHz at VDD − 0.15 V | 585.5 | 449.1 | 417.8 | 755.4 | extracted macro | met |
-| wake_phase (project) | at most 2 cycles either way | 1.28 | 1.80 | 1.81 | 1.74 | extracted core and buffer | met |
+| band_margin (project, macro) | at least 300 MHz at VDD − 0.15 V | 585.5 | 449.2 | 417.8 | 755.4 | extracted macro | met |
+| wake_phase (project) | at most 2 cycles either way | 1.20 | 1.57 | 1.72 | 1.89 | extracted core and buffer | met |
 | ramp (project) | at most 1 % | 0.000 | 0.000 | 0.000 | 0.000 | extracted core and buffer | met |
 | handover_slope (project) | at least 0.2 | 0.413 | 0.425 | 0.436 | 0.414 | converter schematic | met |
 | handover_mismatch (project) | at least 0.2 in each of 30 samples at tt and ss_cold | 0.407 | | 0.430 | | converter schematic | met |
+| top_mismatch (project, macro) | at least 250 MHz in each of 30 samples at ss_cold | | | 378.8 | | extracted macro | met |
+| pulse_wake (project, macro) | at most 250 ns after a 10 ns pulse | 45.6 | 33.6 | 45.4 | 46.9 | extracted macro | met |
+| pulse_phase (project, macro) | at most 2 cycles after a 10 ns pulse | 0.87 | 1.25 | 1.46 | 1.86 | extracted macro | met |
+| vin_cap (project, macro) | at most 200 fF | 148.6 | 147.8 | 147.7 | 132.7 | extracted macro | met |
 
 Both stretch rows are met at every corner. The thinnest margins are the gain ratio at ff_hot (0.502
 against 0.5), where the smallest gain is now the bottom step, and pushing at ss_cold (0.86 against 1).
 The bottom of the band at ff_hot (110.1 MHz) is over the 100 MHz that a loop locks to, which stands in
 `signoff/pending` with three attempts (doc/failures.md, "Compact ring and macro"). The spread at 0.6 V
-rose from 0.034 to 0.050 with the faster ring.
+rose from 0.034 to 0.050 with the faster ring and reads 0.049 in this run. The running circuit is the
+same, so we take the change in its samples (344 MHz to 405 MHz, against 340 MHz to 433 MHz) to come from
+the reference's new device, which shifts the fixed seeds' draws onto other devices. The closest project rows are the wake phase at ff_hot (1.89
+cycles against 2, on the core after a 100 ns hold) and after a 10 ns pulse (1.86 on the macro).
 
 `signoff run signoff/tintune_core.toml` ends in `SIGNOFF PASS`: DRC is clean in both cells, LVS matches
-(111 devices and 5 ports in `tintune_core`, 35 devices and 4 ports in `tintune_reference`), and both
+(112 devices and 5 ports in `tintune_core`, 36 devices and 4 ports in `tintune_reference`), and both
 planted layout faults are caught (the ring's substrate ties dropped, by our rule script and by 24 LU.b
 errors of the kit's DRC). `signoff run signoff/tintune_macro.toml` ends in `SIGNOFF PASS`: DRC is clean
-and LVS matches in the macro (119 devices and 5 ports) and in the buffer alone (8 devices and 5 ports),
-and the LEF check passes (5 pins, 92.04 µm by 150.38 µm, no metal outside a pin or an obstruction).
+and LVS matches in the macro (120 devices and 5 ports) and in the buffer alone (8 devices and 5 ports),
+and the LEF check passes (5 pins, 91.64 µm by 150.38 µm, no metal outside a pin or an obstruction).
 `signoff run signoff/tintune.toml` ends in `SIGNOFF PASS`: every row is met, and both planted circuit
 faults are caught (the start-up gate by the startup row at tt, ss_hot and ss_cold, where I1 stays near
 0 µA; MP1's bulk on vdd by the agreement row, 28.2 % to 38.6 % at the four corners).
@@ -125,39 +131,59 @@ entry. The phase is the number of rising `clk` edges after the release, less the
 restarted at the release at the final frequency would have completed by the last of them, so a negative
 phase is lost cycles.
 
-| corner | VIN | first edge (ns) | fastest cycle over final (cycle) | wake to 1 % (ns) | phase at the end (cycles) |
+| corner | VIN | first edge (ns) | fastest cycle over final (cycle after release) | wake to 1 % (ns) | phase at the end (cycles) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.05 V | 2.5 | 1.014 (4) | 55.8 | +0.24 |
-| tt | 0.6 V | 2.5 | 1.004 (8) | 13.2 | −0.89 |
-| tt | 1.05 V | 2.5 | 1.001 (24) | 14.1 | −1.28 |
-| ss_hot | 0.05 V | 4.1 | 1.009 (7) | 57.2 | −0.58 |
-| ss_hot | 0.6 V | 4.1 | 1.002 (21) | 40.3 | −1.51 |
-| ss_hot | 0.99 V | 4.1 | 1.001 (32) | 37.2 | −1.80 |
-| ss_cold | 0.05 V | 10.7 | 1.006 (6) | 58.2 | −0.95 |
-| ss_cold | 0.6 V | 7.7 | 1.003 (21) | 40.6 | −1.65 |
-| ss_cold | 0.99 V | 5.6 | 1.002 (31) | 35.3 | −1.81 |
-| ff_hot | 0.05 V | 1.1 | 1.983 (1) | 47.9 | +1.74 |
-| ff_hot | 0.6 V | 1.1 | 1.043 (5) | 31.1 | +0.48 |
-| ff_hot | 1.17 V | 1.1 | 1.063 (2) | 9.8 | −0.35 |
+| tt | 0.05 V | 2.5 | 1.024 (3) | 54.6 | +0.36 |
+| tt | 0.6 V | 2.5 | 1.012 (5) | 21.0 | −0.80 |
+| tt | 1.05 V | 2.6 | 1.002 (12) | 12.3 | −1.20 |
+| ss_hot | 0.05 V | 4.2 | 1.008 (5) | 32.8 | −0.20 |
+| ss_hot | 0.6 V | 4.2 | 1.003 (13) | 20.1 | −1.23 |
+| ss_hot | 0.99 V | 4.2 | 1.001 (26) | 23.4 | −1.57 |
+| ss_cold | 0.05 V | 11.5 | 1.005 (5) | 44.8 | −0.83 |
+| ss_cold | 0.6 V | 7.8 | 1.003 (18) | 29.8 | −1.55 |
+| ss_cold | 0.99 V | 5.6 | 1.002 (28) | 28.0 | −1.72 |
+| ff_hot | 0.05 V | 1.1 | 2.025 (1) | 46.5 | +1.89 |
+| ff_hot | 0.6 V | 1.1 | 1.062 (5) | 30.7 | +0.63 |
+| ff_hot | 1.17 V | 1.1 | 1.072 (2) | 16.2 | −0.22 |
 
-The compact ring runs about 1.5 times faster than the channel-routed one, so the same time lost at the
-release costs more cycles. The summing diode and its copy now have a quarter less gate, `ictl` is kept
-away from its neighbours, and a leg boost shorts one segment of R1 and of R3 for a few nanoseconds after
-the release, which adds current in proportion to VIN. The slow tops lose 1.80 and 1.81 cycles, about
-4.0 ns and 4.3 ns, against 1.84 cycles (6.2 ns) on the channel-routed ring. The first cycle at ff_hot
-and 0.05 V runs at twice its final frequency (218 MHz against 110 MHz), because `pd` no longer couples
-onto `ictl` and pulls it down at the release, so the charge that `nout` shares onto `ictl` overshoots
-there. That is far below the top that the divider must follow anyway, and the phase stays inside the
-row. The clock runs fastest at the ff_hot top, 1.063 times 758.3 MHz (806 MHz), in its second cycle.
+The summing diode and its copy have a quarter less gate than on the channel-routed ring, `ictl` is kept
+away from its neighbours, and a leg boost shorts one segment of R1 and of R3 for a few nanoseconds
+after the release, which adds current in proportion to VIN. The first cycle at ff_hot and 0.05 V runs
+at about twice its final frequency, because the charge that `nout` shares onto `ictl` overshoots there.
+That is far below the top that the divider must follow anyway.
+
+The reference's start-up node `pullup` is now precharged to vdd by a minimum PMOS while `pd` is high,
+so every release kicks the reference, whatever the hold. Before, it recharged through its 0.3 µA
+pull-up alone, and a 10 ns pulse lost 2.74 cycles at ss_hot and 2.30 at ss_cold on the drawn macro. With
+the full precharge XMCP is 0.6 µm long instead of 1 µm, because the 1 µm gate drove `vp` past its
+working level at ff_hot and the low input gained 1.98 cycles (doc/failures.md, "Short power-down pulses
+and the integrator's figures").
+
+The pulse bench of `signoff/tintune_macro.toml` runs the drawn macro with `pd` held high for 10 ns, at
+VIN = 0.05 V and 0.6 V, for the project rows `pulse_wake` and `pulse_phase`:
+
+| corner | wake at 0.05 V (ns) | phase at 0.05 V (cycles) | wake at 0.6 V (ns) | phase at 0.6 V (cycles) |
+| --- | --- | --- | --- | --- |
+| tt | 45.6 | +0.31 | 21.2 | −0.87 |
+| ss_hot | 33.6 | −0.32 | 23.4 | −1.25 |
+| ss_cold | 45.4 | −0.91 | 29.8 | −1.46 |
+| ff_hot | 46.9 | +1.86 | 30.5 | +0.76 |
+
+The wake record (`make wake-record`, [record](doc/wake-record.md)) runs holds from 1 ns to 10 µs at
+ff_hot and ss_cold, and the datasheet gives its bounds against the hold. Every hold keeps the phase within 1.90 cycles and the wake
+within 81.4 ns. The fastest clock is 811 MHz after holds of 100 ns and longer, and rises to 1067 MHz
+(ff_hot, VDD − 0.15 V, second cycle) after a 1 ns pulse. The 10 µs hold runs at a 50 ps largest step
+(`signoff sim` stops a run after 30 minutes), which moves no figure at 1 µs by more than 0.01 cycles of
+phase.
 
 ### Band and extraction
 
 | figure | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| f at VIN = 0.05 V, extracted core and buffer (MHz) | 103.4 | 97.8 | 85.2 | 110.1 |
+| f at VIN = 0.05 V, extracted core and buffer (MHz) | 103.4 | 97.8 | 85.3 | 110.1 |
 | f at VIN = VDD − 0.15 V, schematic (MHz) | 558.1 | 436.8 | 406.6 | 701.8 |
 | f at VIN = VDD − 0.15 V, extracted core and buffer (MHz) | 587.6 | 450.8 | 419.3 | 758.3 |
-| f at VIN = VDD − 0.15 V, extracted macro (MHz) | 585.5 | 449.1 | 417.8 | 755.4 |
+| f at VIN = VDD − 0.15 V, extracted macro (MHz) | 585.5 | 449.2 | 417.8 | 755.4 |
 | extracted core against schematic | +5.3 % | +3.2 % | +3.1 % | +8.1 % |
 | extracted macro against extracted core | −0.4 % | −0.4 % | −0.4 % | −0.4 % |
 
@@ -176,12 +202,12 @@ folder, run by hand with ngspice after the `.ci/run`) gives 332.3 MHz against 41
 
 | core and macro figure | value |
 | --- | --- |
-| area of `tintune_core` | 8574 µm² |
-| area of `tintune_reference` | 3385 µm² |
-| area of the macro | 13,841 µm² (92.04 µm by 150.38 µm) |
+| area of `tintune_core` | 8520 µm² |
+| area of `tintune_reference` | 3364 µm² |
+| area of the macro | 13,781 µm² (91.64 µm by 150.38 µm) |
 | area of `tintune_buffer` | 57.6 µm² |
-| wiring capacitance of `tintune_core` | 563.1 fF |
-| wiring capacitance of the macro | 628.4 fF |
+| wiring capacitance of `tintune_core` | 566.4 fF |
+| wiring capacitance of the macro | 631.7 fF |
 
 ### Converter handover
 
@@ -206,39 +232,46 @@ against the plan's 0.40 V to 0.48 V), and the two paths overlap from 0.30 V to 0
 ### CPU time
 
 ngspice's own analysis time of each run, in seconds, from `make cpu` after the `.ci/run` of commit
-723ea31 named above (one ngspice thread a run; a deck that runs several analyses prints `rusage time`
+a81f09c named above (one ngspice thread a run; a deck that runs several analyses prints `rusage time`
 after each and `make cpu` adds them up). That whole `.ci/run` on a clean clone with an empty HOME took
-21 min 3 s of wall time on 8 cores and 129.7 CPU-minutes (user and system time of the run and every
-process it started), faults and layout checks included. Its ngspice runs took 121.7 CPU-minutes of
-analysis time in all, of which the MP1 fault's reruns took 1447 s. signoff itself reports wall time per
-check: `signoff run signoff/tintune.toml` took 921 s on its rows and 212 s on its faults, the core's
-configuration 38 s on its row and 16 s on its faults, and the macro's 49 s on its rows. Other runs
-beside the `.ci/run` loaded the machine for a few minutes, and load alone moves a run's CPU time: the
-same whole-circuit agreement run at tt took 264 s in the `.ci/run` of commit 0fe6cb9, the commit
-before, whose whole-circuit deck is the same.
+28 min 55 s of wall time on 8 cores and 157.6 CPU-minutes (user and system time of the run and every
+process it started), faults and layout checks included. Runs of the wake record shared the machine
+for its first half (six ngspice runs at its start, two until about 15 minutes in), and the analysis
+times below add up to 203 minutes, more than that CPU time, which suggests that ngspice's analysis time
+counts time spent waiting under such load. signoff itself
+reports wall time per check: `signoff run signoff/tintune.toml` took 1182 s on its rows and 214 s on
+its faults, the core's configuration 37 s on its row and 16 s on its faults, and the macro's 260 s on
+its rows.
 
 | bench | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| floor | 68 | 66 | 65 | 69 |
-| sweep | 248 | 245 | 233 | 260 |
-| main | 41 | 39 | 38 | 48 |
-| wake, three inputs | 215 | 210 | 206 | 226 |
-| pd, four analyses | | | | 104 |
-| push, three analyses | 123 | 122 | 119 | 124 |
-| ramp, two analyses | 255 | 269 | 260 | 195 |
-| startup | 0.6 | 1.0 | 0.8 | 0.9 |
-| handover | 0.2 | 0.1 | 0.1 | 0.2 |
-| handover, 30 samples | 10.8 in all at the two corners | | | |
-| mid, 30 samples | 739 in all, at most 36 a sample | | | |
-| deadband | 271 | | | |
-| agreement, whole circuit | 307 | 301 | 274 | 290 |
-| agreement, core runs | 212 | 221 | 212 | 203 |
-| agreement, model | 62 | 41 | 52 | 54 |
-| agreement, converter DC | 1.1 | 1.5 | 1.5 | 2.0 |
-| core (tintune_core.toml) | | 35 | | |
-| macro (tintune_macro.toml) | 39 | 36 | 36 | 45 |
+| floor | 139 | 113 | 104 | 129 |
+| sweep | 372 | 390 | 337 | 387 |
+| main | 60 | 76 | 64 | 90 |
+| wake, three inputs | 297 | 283 | 282 | 298 |
+| pd, four analyses | | | | 132 |
+| push, three analyses | 155 | 155 | 160 | 181 |
+| ramp, two analyses | 304 | 308 | 309 | 189 |
+| startup | 1.3 | 0.8 | 0.7 | 1.2 |
+| handover | 0.5 | 0.2 | 0.2 | 0.1 |
+| handover, 30 samples | 14.0 in all at the two corners | | | |
+| mid, 30 samples | 1062 in all, at most 55 a sample | | | |
+| deadband | 333 | | | |
+| agreement, whole circuit | 355 | 359 | 336 | 351 |
+| agreement, core runs | 284 | 267 | 255 | 286 |
+| agreement, model | 52 | 53 | 48 | 41 |
+| agreement, converter DC | 1.9 | 3.3 | 2.9 | 2.7 |
+| agreement, vin AC runs | 6.5 | 8.3 | 13.1 | 9.0 |
+| core (tintune_core.toml) | | 34 | | |
+| macro (tintune_macro.toml) | 38 | 36 | 36 | 44 |
+| top, 30 samples (tintune_macro.toml) | | | 204 in all, at most 9.0 a sample | |
+| pulse, two analyses (tintune_macro.toml) | 206 | 203 | 200 | 208 |
+| input, six AC and one transient (tintune_macro.toml) | 4.5 | 4.1 | 5.2 | 5.1 |
 
-Every input is now held for the cycles that the slowest corner needs at that input plus a settle for
+The macro's configuration runs after the others, when the load had gone, and its runs took about what
+they take alone (the macro bench 36 s to 44 s, as in the run of commit 723ea31).
+
+Every input is held for the cycles that the slowest corner needs at that input plus a settle for
 the source network, and every frequency bench runs at a 12.5 ps largest step. In the main bench at tt
 and ff_hot on the channel-routed core (commit 6ea2c39, VIN = 0.6 V and VDD − 0.15 V, `signoff sim` with
 `--at maxstep=...`), the frequency moved by 0.15 % to 0.63 % between 100 ps and 50 ps and by 0.11 % to
@@ -249,16 +282,15 @@ core at tt and the same 12.5 ps step, the new holds moved every figure by less t
 margin (the sweep's gain ratio from 0.5519 to 0.5517, the wake phase from 1.516 to 1.525 cycles, the
 agreement error from 1.33 % to 1.36 %).
 
-Machines differ by two times or more, so the saving is also given as a ratio. The agreement bench at
-ff_hot ran on commit 6ea2c39 and on commit 723ea31 side by side on this machine after the `.ci/run`, one
-ngspice thread each. The whole circuit took 227.2 s on 6ea2c39 and 205.1 s on 723ea31 (0.90 times), and
-the bench's four runs together 393.8 s and 384.9 s (0.98 times). The new circuit simulates about 1.47
-times more ring cycles in each nanosecond at a step a quarter as long, so each ring cycle costs much
-less than before, while a run costs only a little less.
+Machines differ by two times or more, so the saving was also given as a ratio. The agreement bench at
+ff_hot ran on commit 6ea2c39 and on commit 723ea31 side by side on this machine after the `.ci/run` of
+723ea31, one ngspice thread each. The whole circuit took 227.2 s on 6ea2c39 and 205.1 s on 723ea31
+(0.90 times), and the bench's four runs together 393.8 s and 384.9 s (0.98 times).
 
-The agreement bench's whole circuit at tt and ss_hot (307 s and 301 s) is just over the plan's 5
-CPU-minutes for one run, and the sweep, wake, ramp, deadband and agreement runs are over the 200 s
-that was aimed at. The `.ci/run` is under its 25 minutes but over its 100 CPU-minutes. Both stand in
+The new rows add about 21 CPU-minutes: the pulse bench (about 200 s a corner), the 30 top samples
+(about 200 s in all) and the input bench (a few seconds). The whole-circuit agreement runs, the sweep,
+wake, ramp and deadband runs are over the 200 s that was aimed at, the agreement runs also over the
+plan's 5 CPU-minutes, and the `.ci/run` is over its 25 minutes and its 100 CPU-minutes. Both stand in
 `signoff/pending`.
 
 ## Model
@@ -268,29 +300,31 @@ compiled by OpenVAF (`make model`) and loaded by ngspice as an OSDI device. It i
 cycles on an internal node and uses no events (no `cross`, `timer`, `transition`, `idtmod` or
 `absdelay`). The control current is I1 plus one softplus follower term for each of the R3 and R1
 paths, the frequency follows a fitted ring law of that current, the wake after `pd` falls is first
-order, `clk` is a smooth full-swing function of the phase held low in power-down, and the supply
-current follows the same currents. The [datasheet](doc/datasheet.md) gives the equations and the
+order, `clk` is a smooth full-swing function of the phase held low in power-down, the supply
+current follows the same currents, and `vin` carries the input capacitance `c_vin` for the loop filter. The [datasheet](doc/datasheet.md) gives the equations and the
 parameters at each corner.
 
 The `agreement` bench (`python3 -m tintune_model agreement`, run by signoff at each corner) fits the
-model and judges it. DC runs of the converter and the reference give the follower terms and I1; five
+model and judges it. DC runs of the converter and the reference give the follower terms and I1, an
+AC run of the extracted core at the eleven even inputs gives `c_vin` (76.7 fF to 83.8 fF), and five
 runs of the extracted core, at inputs that are not among those compared, give the ring law against
 the current that the drawn ring carries, the supply terms and the wake. The model and the whole
 circuit then run at the eleven even inputs from 0.05 V to VDD − 0.15 V, and the largest frequency
-error is the row's figure: 1.66 % at tt, 1.17 % at ss_hot, 1.05 % at ss_cold and 1.75 % at ff_hot,
+error is the row's figure: 1.66 % at tt, 1.16 % at ss_hot, 1.05 % at ss_cold and 1.75 % at ff_hot,
 against 5 %. The fitted parameters stay in the run's own folder
 (`build/signoff/tintune/spec/agreement/CORNER/tintune.params`). With MP1's bulk on vdd in the
 converter schematic (the planted fault), the error is 28.2 % to 38.6 % at every corner, so the row
 catches it. The [failures notes](doc/failures.md) give the three fits that led here.
 
 The tuning record, the loop record and the jitter estimate run on the fitted model outside CI (see
-Use). Their copies in `doc/` were made from the parameter files of the `.ci/run` of commit 723ea31.
+Use). Their copies in `doc/` were made from the parameter files of the `.ci/run` of commit a81f09c.
 
 ## Sign-off
 
 The project needs the `signoff` command, the sign-off tool installed on the project's machines. It runs
 every bench of `signoff/tintune.toml` at the four corners, checks DRC and LVS of the drawn core in
-`signoff/tintune_core.toml` and of the drawn macro, its buffer and its LEF in `signoff/tintune_macro.toml`,
+`signoff/tintune_core.toml` and of the drawn macro, its buffer and its LEF in `signoff/tintune_macro.toml`
+(with the macro's own rows: its top, the top under mismatch, the short-pulse wake and the input capacitance),
 holds each figure to the specification's limits, plants the faults of
 `tests/faults/` and prints a verdict on its last line. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
@@ -343,7 +377,7 @@ Run the tests (the measurement, model and rule tests, the layout, our own rule s
 The tuning, loop and noise records are too long for CI. They read the model's parameters from the
 agreement bench of the last sign-off run (`PARAMS=build/signoff/tintune/spec/agreement` by default), so
 they follow `make signoff`. The wake and top records run the drawn macro themselves, the wake record
-for about two hours on two cores. `.ci/run` installs the Python packages and runs `make test`.
+for about an hour and a quarter on two cores. `.ci/run` installs the Python packages and runs `make test`.
 
 ## Layout of the repository
 

@@ -36,14 +36,14 @@ The fitted model runs in the loop above at each corner, with VIN starting at 0.3
 
 | corner | target (MHz) | N | K_VCO (MHz/V) | crossover (MHz) | phase margin (°) | lock time (µs) | settled VIN (V) | VIN from the equations (V) | static phase error (ps) | in 0.05 V to VDD − 0.15 V | status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 200 | 8 | 478 | 2.50 | 60.0 | 0.87 | 0.3046 | 0.3046 | -0.9 | yes | locked |
-| ss_hot | 200 | 8 | 425 | 2.26 | 59.9 | 0.99 | 0.3616 | 0.3616 | -0.3 | yes | locked |
-| ss_cold | 200 | 8 | 438 | 2.32 | 59.9 | 1.07 | 0.4136 | 0.4136 | -0.3 | yes | locked |
-| ff_hot | 200 | 8 | 503 | 2.62 | 60.0 | 0.67 | 0.2723 | 0.2723 | -0.3 | yes | locked |
-| tt | 250 | 10 | 582 | 2.44 | 60.0 | 1.03 | 0.3985 | 0.3985 | -0.2 | yes | locked |
-| ss_hot | 250 | 10 | 479 | 2.06 | 59.5 | 0.87 | 0.4708 | 0.4708 | -0.2 | yes | locked |
+| tt | 200 | 8 | 478 | 2.50 | 60.0 | 0.91 | 0.3046 | 0.3046 | -0.3 | yes | locked |
+| ss_hot | 200 | 8 | 425 | 2.26 | 59.9 | 0.91 | 0.3616 | 0.3616 | -0.3 | yes | locked |
+| ss_cold | 200 | 8 | 438 | 2.32 | 59.9 | 0.95 | 0.4136 | 0.4136 | -0.3 | yes | locked |
+| ff_hot | 200 | 8 | 503 | 2.62 | 60.0 | 0.71 | 0.2723 | 0.2723 | -0.3 | yes | locked |
+| tt | 250 | 10 | 582 | 2.44 | 60.0 | 0.99 | 0.3985 | 0.3985 | 0.4 | yes | locked |
+| ss_hot | 250 | 10 | 479 | 2.06 | 59.5 | 0.87 | 0.4708 | 0.4708 | 0.4 | yes | locked |
 | ss_cold | 250 | 10 | 489 | 2.10 | 59.6 | 0.91 | 0.5197 | 0.5197 | 0.4 | yes | locked |
-| ff_hot | 250 | 10 | 595 | 2.49 | 60.0 | 1.07 | 0.3630 | 0.3630 | -0.1 | yes | locked |
+| ff_hot | 250 | 10 | 595 | 2.49 | 60.0 | 0.99 | 0.3630 | 0.3630 | -0.0 | yes | locked |
 
 The plot shows VIN over the first 4 µs of each run. The spikes are the pump current through R and into C2 during acquisition. The dip just after the release comes from the first divided edge, which arrives before the first reference edge, so the pump first pulls VIN down for up to one reference period.
 

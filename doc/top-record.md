@@ -5,17 +5,17 @@ Magic with its capacitance, and with the bench's kit cells (the pd buffer, the r
 divider's flip-flop) extracted as well. The bench starts from the operating point with `pd` low, so
 that the bias has settled at the start and the ring is kicked off by its output held low. The
 frequency is taken from 5 ns to 25 ns at the fixture's 12.5 ps largest step. `make top-record` made
-this record on commit e0c9ee5, with `-j 2`.
+this record on commit 7e28f39, with `-j 2`.
 
 ## Under mismatch
 
 The project row `top_mismatch` holds every one of 30 fixed-seed mismatch samples at
 ss_cold to at least 250 MHz at VIN = VDD - 0.15 V (0.99 V), because ss_cold has
-the lowest top of the four corners. The slowest sample is still 1.57 times the limit.
+the lowest top of the four corners. The slowest sample is still 1.52 times the limit.
 
 | corner | samples | least (MHz) | mean (MHz) | greatest (MHz) | sigma/mean | slowest sample | CPU, all samples (s) | CPU, largest sample (s) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold | 30 | 392.36 | 417.47 | 443.31 | 3.23 % | 18 (-6.0 %) | 233.1 | 11.4 |
+| ss_cold | 30 | 378.79 | 417.89 | 448.66 | 3.74 % | 1 (-9.4 %) | 211.0 | 9.9 |
 
 The CPU figures are ngspice's own analysis time of each run, one thread a run.
 
@@ -36,4 +36,4 @@ Every run is nominal (no mismatch).
 | ff_cold_high (crossing) | ff | bcs | 0 | 1.32 | 783.8 | 839.2 | +7.1 % |
 
 The highest frequency is 839.2 MHz, at ff_cold_high with VIN on the rail. Each of these runs
-took 5.6 s to 8.2 s of ngspice analysis time.
+took 6.1 s to 8.6 s of ngspice analysis time.

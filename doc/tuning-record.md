@@ -26,14 +26,14 @@ The tuning range is 0.05 V to VDD − 0.15 V, and the largest and smallest K_VCO
 | f at 0.05 V (MHz) | 104.0 | 98.3 | 85.1 | 112.0 |
 | f at VDD − 0.15 V (MHz) | 585.6 | 449.1 | 418.4 | 753.3 |
 | K_VCO at 0.05 V (MHz/V) | 319 | 266 | 267 | 313 |
-| K_VCO at 0.6 V (MHz/V) | 618 | 471 | 477 | 676 |
-| K_VCO at VDD − 0.15 V (MHz/V) | 305 | 234 | 240 | 434 |
+| K_VCO at 0.6 V (MHz/V) | 618 | 471 | 477 | 677 |
+| K_VCO at VDD − 0.15 V (MHz/V) | 306 | 234 | 240 | 432 |
 | largest K_VCO (MHz/V) | 629 | 484 | 490 | 678 |
-| at VIN (V) | 0.520 | 0.510 | 0.530 | 0.635 |
-| smallest K_VCO (MHz/V) | 304 | 234 | 240 | 313 |
+| at VIN (V) | 0.525 | 0.525 | 0.540 | 0.620 |
+| smallest K_VCO (MHz/V) | 303 | 234 | 240 | 313 |
 | at VIN (V) | 1.045 | 0.990 | 0.990 | 0.050 |
 | smallest over largest K_VCO | 0.48 | 0.48 | 0.49 | 0.46 |
-| largest difference from the equations (%) | 0.0066 | 0.0052 | 0.0049 | 0.0089 |
+| largest difference from the equations (%) | 0.0062 | 0.0051 | 0.0052 | 0.0077 |
 
 ![Tuning curve and K_VCO of the model](model_tuning.png)
 
