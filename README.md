@@ -65,7 +65,9 @@ depend on where the core puts them.
 Every figure below comes from `signoff run` on the three configurations in the `.ci/run` of commit
 a81f09c on a clean clone with an empty HOME (their `spec/table.md`, `spec/values.csv` and
 `report.json`), which ended in `SIGNOFF PASS` on all three, unless it names another run. Only
-documents, the records, the plots and the wake record's script changed after that commit. The whole-circuit benches of `signoff/tintune.toml`
+documents, the records, the plots, the pending list and the wake record's script changed after that
+commit. A second `.ci/run`, of commit e95f0bf, gave the same `spec/values.csv` in every configuration
+(CPU time below). The whole-circuit benches of `signoff/tintune.toml`
 simulate the extracted core and the extracted buffer (capacitance only) with the bench's kit cells as
 schematics, which the `cells.spice` of each run folder shows ("extracted by Magic" heads both drawn
 cells). signoff's own table and `values.csv` of that configuration say "schematic" for every row all
@@ -231,45 +233,43 @@ against the plan's 0.40 V to 0.48 V), and the two paths overlap from 0.30 V to 0
 
 ### CPU time
 
-ngspice's own analysis time of each run, in seconds, from `make cpu` after the `.ci/run` of commit
-a81f09c named above (one ngspice thread a run; a deck that runs several analyses prints `rusage time`
-after each and `make cpu` adds them up). That whole `.ci/run` on a clean clone with an empty HOME took
-28 min 55 s of wall time on 8 cores and 157.6 CPU-minutes (user and system time of the run and every
-process it started), faults and layout checks included. Runs of the wake record shared the machine
-for its first half (six ngspice runs at its start, two until about 15 minutes in), and the analysis
-times below add up to 203 minutes, more than that CPU time, which suggests that ngspice's analysis time
-counts time spent waiting under such load. signoff itself
-reports wall time per check: `signoff run signoff/tintune.toml` took 1182 s on its rows and 214 s on
-its faults, the core's configuration 37 s on its row and 16 s on its faults, and the macro's 260 s on
-its rows.
+ngspice's own analysis time of each run, in seconds, from `make cpu` after a second `.ci/run`, of
+commit e95f0bf (the documents of the run above, with the same circuit, benches and configurations), on
+a clean clone with an empty HOME and nothing else running. Its `spec/values.csv` equals that of the
+run of commit a81f09c in all three configurations. One ngspice thread runs for each run, and a deck that
+runs several analyses prints `rusage time` after each, which `make cpu` adds up. That `.ci/run` took
+25 min 53 s of wall time on 8 cores and 159.3 CPU-minutes (user and system time of the run and every
+process it started), faults and layout checks included, against 28 min 55 s and 157.6 CPU-minutes for
+the run of commit a81f09c, which shared the machine with the wake record for its first half. The
+analysis times add up to 175 minutes, more than the CPU time, which suggests that ngspice's analysis
+time is wall time rather than CPU time alone. signoff itself reports wall time per check: `signoff run
+signoff/tintune.toml` took 985 s on its rows and 242 s on its faults, the core's configuration 37 s on
+its row and 16 s on its faults, and the macro's 244 s on its rows.
 
 | bench | tt | ss_hot | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| floor | 139 | 113 | 104 | 129 |
-| sweep | 372 | 390 | 337 | 387 |
-| main | 60 | 76 | 64 | 90 |
-| wake, three inputs | 297 | 283 | 282 | 298 |
-| pd, four analyses | | | | 132 |
-| push, three analyses | 155 | 155 | 160 | 181 |
-| ramp, two analyses | 304 | 308 | 309 | 189 |
-| startup | 1.3 | 0.8 | 0.7 | 1.2 |
-| handover | 0.5 | 0.2 | 0.2 | 0.1 |
-| handover, 30 samples | 14.0 in all at the two corners | | | |
-| mid, 30 samples | 1062 in all, at most 55 a sample | | | |
-| deadband | 333 | | | |
-| agreement, whole circuit | 355 | 359 | 336 | 351 |
-| agreement, core runs | 284 | 267 | 255 | 286 |
-| agreement, model | 52 | 53 | 48 | 41 |
-| agreement, converter DC | 1.9 | 3.3 | 2.9 | 2.7 |
-| agreement, vin AC runs | 6.5 | 8.3 | 13.1 | 9.0 |
+| floor | 64 | 61 | 60 | 63 |
+| sweep | 238 | 236 | 231 | 252 |
+| main | 37 | 35 | 35 | 45 |
+| wake, three inputs | 221 | 220 | 218 | 231 |
+| pd, four analyses | | | | 100 |
+| push, three analyses | 129 | 120 | 125 | 154 |
+| ramp, two analyses | 307 | 292 | 285 | 204 |
+| startup | 0.6 | 0.6 | 0.7 | 0.6 |
+| handover | 0.3 | 0.2 | 0.3 | 0.3 |
+| handover, 30 samples | 11.3 in all at the two corners | | | |
+| mid, 30 samples | 886 in all, at most 38 a sample | | | |
+| deadband | 306 | | | |
+| agreement, whole circuit | 316 | 309 | 314 | 328 |
+| agreement, core runs | 236 | 216 | 220 | 248 |
+| agreement, model | 56 | 59 | 47 | 56 |
+| agreement, converter DC | 1.3 | 2.3 | 1.9 | 2.6 |
+| agreement, vin AC runs | 3.9 | 6.1 | 12.1 | 7.0 |
 | core (tintune_core.toml) | | 34 | | |
-| macro (tintune_macro.toml) | 38 | 36 | 36 | 44 |
-| top, 30 samples (tintune_macro.toml) | | | 204 in all, at most 9.0 a sample | |
-| pulse, two analyses (tintune_macro.toml) | 206 | 203 | 200 | 208 |
-| input, six AC and one transient (tintune_macro.toml) | 4.5 | 4.1 | 5.2 | 5.1 |
-
-The macro's configuration runs after the others, when the load had gone, and its runs took about what
-they take alone (the macro bench 36 s to 44 s, as in the run of commit 723ea31).
+| macro (tintune_macro.toml) | 39 | 38 | 37 | 45 |
+| top, 30 samples (tintune_macro.toml) | | | 206 in all, at most 8.4 a sample | |
+| pulse, two analyses (tintune_macro.toml) | 192 | 189 | 183 | 192 |
+| input, six AC and one transient (tintune_macro.toml) | 4.6 | 4.2 | 5.7 | 5.6 |
 
 Every input is held for the cycles that the slowest corner needs at that input plus a settle for
 the source network, and every frequency bench runs at a 12.5 ps largest step. In the main bench at tt
@@ -287,10 +287,11 @@ ff_hot ran on commit 6ea2c39 and on commit 723ea31 side by side on this machine 
 723ea31, one ngspice thread each. The whole circuit took 227.2 s on 6ea2c39 and 205.1 s on 723ea31
 (0.90 times), and the bench's four runs together 393.8 s and 384.9 s (0.98 times).
 
-The new rows add about 21 CPU-minutes: the pulse bench (about 200 s a corner), the 30 top samples
-(about 200 s in all) and the input bench (a few seconds). The whole-circuit agreement runs, the sweep,
-wake, ramp and deadband runs are over the 200 s that was aimed at, the agreement runs also over the
-plan's 5 CPU-minutes, and the `.ci/run` is over its 25 minutes and its 100 CPU-minutes. Both stand in
+The new rows add about 16 CPU-minutes of analysis time: the pulse bench (183 s to 192 s a corner), the
+30 top samples (206 s in all) and the input bench (a few seconds). The whole-circuit agreement runs and
+the sweep, wake, ramp and deadband runs are over the 200 s that was aimed at, the whole-circuit
+agreement runs (309 s to 328 s) and the ramp runs at tt (307 s) also over the plan's 5 CPU-minutes for
+one run, and the `.ci/run` is over its 25 minutes and its 100 CPU-minutes. Both stand in
 `signoff/pending`.
 
 ## Model

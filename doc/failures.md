@@ -445,7 +445,7 @@ pull-up alone, about 15 mV a nanosecond, so a short pulse leaves it low. At the 
 `sense` by nothing, the kick line stays at vdd and the reference comes up on its own (probed at
 ff_hot after a 10 ns hold: `pullup` at 0.55 V, `vp` still at vdd 30 ns after the release). A minimum
 PMOS now charges `pullup` to vdd while `pd` is high. At ss_hot the phase came to −1.17 cycles and at
-ss_cold to −1.48.
+ss_cold to −1.48 (commit 1f0c82a).
 
 **The full precharge kicked `vp` too far at ff_hot.** With `pullup` at vdd at every release, `sense`
 rose to 0.94 V instead of 0.73 V after a 100 ns hold at ff_hot, the kick line fell to 0.25 V and `vp`
@@ -453,7 +453,8 @@ went 0.09 V past its working level, so I1 ran high for about 20 ns. At VIN = 0.0
 1.98 cycles on the wake bench (the core, 100 ns) and 1.96 on the pulse bench, against 1.74 before. A
 1 µs hold before the change already gave +1.87 cycles there, because a long hold charges `pullup` to
 vdd as well. XMCP at 0.75 µm and 0.6 µm long gave 1.93 and 1.89 cycles on the wake bench. The 0.6 µm
-gate was kept. The first cycle at that input still runs at about twice its final rate from the output
+gate was kept, and in the `.ci/run` of commit a81f09c the pulse bench gives 0.87, 1.25, 1.46 and 1.86
+cycles at tt, ss_hot, ss_cold and ff_hot. The first cycle at that input still runs at about twice its final rate from the output
 copy's charge share, which this change does not touch.
 
 **The top bench's operating point failed in some mismatch samples.** Starting from the operating point
