@@ -344,7 +344,8 @@ cycles lost. The fastest cycle is the one that the divider must follow. All figu
 The slow corners lose most at the top of the range, where `ndio` has the longest way down, and the leg
 boost holds that to 1.72 cycles. At ff_hot and 0.05 V the first cycle runs at about twice its
 final frequency, because the charge that the output copy's drain shares onto `ictl` at the release
-lifts it past its low working level there, and the clock gains 1.89 cycles.
+lifts it past its low working level there. With the reference's kick, which runs I1 a little high for
+about 20 ns at ff_hot, the clock gains 1.89 cycles, the closest figure to the 2 cycles of the row.
 
 ### Against the hold
 
@@ -388,10 +389,10 @@ within 250 ns. The first edge comes 0.9 ns to 11.4 ns after `pd` falls at the pi
 
 ## Mismatch
 
-Thirty mismatch samples at tt with fixed seeds give a frequency spread of 4.9 % (σ/mean), from 344 to 405 MHz about a mean of 376 MHz, at VIN = 0.6 V
-(extracted core). At the top of the band at ss_cold, the corner with the lowest top, 30 samples of the
-drawn macro run from 378.8 MHz to 448.7 MHz about a mean of 417.9 MHz, so the slowest
-sample is 1.52 times the specification's 250 MHz. The converter's handover holds its slope ratio in
+Thirty mismatch samples at tt with fixed seeds give a frequency spread of 4.9 % (σ/mean) at VIN =
+0.6 V, from 344 MHz to 405 MHz about a mean of 376 MHz (extracted core). At the top of the band at
+ss_cold, the corner with the lowest top, 30 samples of the drawn macro run from 378.8 MHz to 448.7 MHz
+about a mean of 417.9 MHz, so the slowest sample is 1.52 times the specification's 250 MHz. The converter's handover holds its slope ratio in
 every one of 30 samples at tt and at ss_cold, the smallest being 0.407 at tt and 0.430 at ss_cold.
 No offset is trimmed.
 
@@ -493,8 +494,10 @@ loop with a behavioural phase-frequency detector, charge pump and second-order f
 | clk | Metal4 | right edge, y = 128.78 |
 
 The supply rings lie on Metal5, where the kit's stock power grid reaches them. `make layout` writes the
-GDS and the LEF abstract (`build/layout/tintune.lef`, written by Magic with every pin on its own metal
-and the rest under obstructions). The reference, converter and ring form the core. R1, R2 and R3 are
+GDS and the LEF abstract (`build/layout/tintune.lef`, written by Magic with `lef write -hide` after the
+ports are labelled, so every pin lies on its own metal and the rest is one obstruction). signoff's `lef`
+check in the `.ci/run` above holds it to the layout: 5 pins, 91.64 µm by 150.38 µm, and no metal outside
+a pin or an obstruction. The reference, converter and ring form the core. R1, R2 and R3 are
 interleaved common-centroid rppd segments with end dummies, and the five ring stages sit side by side
 with only the ring nodes, the bias lines and the rails between them. The buffer sits beside the ring's
 output tap, about 2 µm away on Metal2. On the extracted core the top frequency is 3 % to 8 % above the
