@@ -3,7 +3,8 @@
 signoff runs the four corners of the limits. Before the corners count as closed, the shortest bench of each
 block was also run once at the crossings that the specification's ranges allow, outside CI, by
 `make crossings` (`benches/crossings.sh`), on commit 723ea31, after the compact ring, the bottom trim
-and the leg boost. Every figure below comes from the schematic. The core's blocks carry no wire loads,
+and the leg boost, and again on commit f5be80b, after the reference's precharge of `pullup`, with the same
+figures to the digits below. Every figure below comes from the schematic. The core's blocks carry no wire loads,
 because they are drawn and their wiring comes from the extraction in the sign-off run. Every figure is
 within the limit of its row. No block stopped working at a crossing, so no case was added as a row.
 
