@@ -41,6 +41,14 @@ class Parser(argparse.ArgumentParser):
         raise MeasureError(message)
 
 
+def reference_window(bench, each):
+    """The wake and pulse benches' reference window, before power-down is entered."""
+    bench.add_argument("--ref-from", dest="reference_start", type=spice_number, nargs="+", required=True,
+                       help=f"start of the reference window, after the first release, {each}")
+    bench.add_argument("--ref-to", dest="reference_end", type=spice_number, nargs="+", required=True,
+                       help=f"end of the reference window, before power-down is entered, {each}")
+
+
 def build_parser():
     located = Parser(add_help=False)
     located.add_argument("--dir", help="folder of the raw files (default $SIGNOFF_DIR, else here)")
@@ -80,10 +88,7 @@ def build_parser():
     each = "one value for every input, or one each for the low, mid and top inputs"
     bench.add_argument("--stop", type=spice_number, nargs="+", required=True,
                        help=f"stop time of each input's run, {each}")
-    bench.add_argument("--ref-from", dest="reference_start", type=spice_number, nargs="+", required=True,
-                       help=f"start of the reference window, after the first release, {each}")
-    bench.add_argument("--ref-to", dest="reference_end", type=spice_number, nargs="+", required=True,
-                       help=f"end of the reference window, before power-down is entered, {each}")
+    reference_window(bench, each)
 
     bench = benches.add_parser("pulse", parents=[located], help="wake after a power-down pulse of any hold")
     each = "one value for every input, or one for each input given"
@@ -91,10 +96,7 @@ def build_parser():
                        help="inputs that the deck runs, in the order given")
     bench.add_argument("--after", type=spice_number, nargs="+", required=True,
                        help=f"time that each run goes on after its release, {each}")
-    bench.add_argument("--ref-from", dest="reference_start", type=spice_number, nargs="+", required=True,
-                       help=f"start of the reference window, after the first release, {each}")
-    bench.add_argument("--ref-to", dest="reference_end", type=spice_number, nargs="+", required=True,
-                       help=f"end of the reference window, before power-down is entered, {each}")
+    reference_window(bench, each)
 
     bench = benches.add_parser("startup", parents=[common], help="startup bench")
     bench.add_argument("--at", dest="times", type=spice_number, nargs="+", required=True)

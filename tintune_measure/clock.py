@@ -244,6 +244,14 @@ def each_run(name, values, runs):
     return list(values)
 
 
+def note_input(result, label, vin, found):
+    result.note(f"{label} input {vin:.3f} V: reference {found['f_mhz']:.4f} MHz over "
+                f"{found['reference_cycles']} cycles, power-down from {found['entry_ns']:.3f} ns "
+                f"to {found['release_ns']:.3f} ns")
+    result.note(f"{label} input {vin:.3f} V: settled from cycle {found['settled_from']} of "
+                f"{found['cycles']}, worst {found['worst_pct']:.3f} % after it")
+
+
 def wake(directory, vdd, stops, reference_starts, reference_ends):
     result = Result()
     inputs = {}
@@ -254,11 +262,7 @@ def wake(directory, vdd, stops, reference_starts, reference_ends):
         vin = input_level(vdd)
         found = wake_input(Run(directory, vdd, stop), label, vin, reference_start, reference_end)
         inputs[label] = found
-        result.note(f"{label} input {vin:.3f} V: reference {found['f_mhz']:.4f} MHz over "
-                    f"{found['reference_cycles']} cycles, power-down from {found['entry_ns']:.3f} ns "
-                    f"to {found['release_ns']:.3f} ns")
-        result.note(f"{label} input {vin:.3f} V: settled from cycle {found['settled_from']} of "
-                    f"{found['cycles']}, worst {found['worst_pct']:.3f} % after it")
+        note_input(result, label, vin, found)
 
     for label, found in inputs.items():
         for name in ("f_mhz", "first_edge_ns", "settle_ns", "peak", "peak_cycle", "phase_cycles"):
@@ -287,11 +291,7 @@ def pulse(directory, vdd, labels, afters, reference_starts, reference_ends):
         run = Run(directory, vdd, reference_end)
         found = wake_input(run, label, vin, reference_start, reference_end, after)
         inputs[label] = found
-        result.note(f"{label} input {vin:.3f} V: reference {found['f_mhz']:.4f} MHz over "
-                    f"{found['reference_cycles']} cycles, power-down from {found['entry_ns']:.3f} ns "
-                    f"to {found['release_ns']:.3f} ns")
-        result.note(f"{label} input {vin:.3f} V: settled from cycle {found['settled_from']} of "
-                    f"{found['cycles']}, worst {found['worst_pct']:.3f} % after it")
+        note_input(result, label, vin, found)
 
     for label, found in inputs.items():
         for name in ("f_mhz", "hold_ns", "first_edge_ns", "settle_ns", "peak", "peak_cycle", "phase_cycles"):
