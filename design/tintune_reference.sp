@@ -45,7 +45,7 @@ XMPDP vp pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum
 XMPU pullup vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; weak pull-up, 0.3 uA at tt
 XMCP vss pullup vss vss sg13_lv_nmos w=2u l=0.6u ; gate charge shared onto sense at the release lifts it at once, where 0.3 uA into its wiring took 25 ns; 0.6 um long because with pullup at vdd the 1 um gate kicked vp past its working level at ff_hot
 XMPS sense pd pullup vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum switch
-XMPR pullup pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, recharges pullup within a nanosecond of the entry, so a short pd pulse still kicks the reference at the release
+XMPR pullup pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; minimum, recharges pullup to vdd while pd is high, so a 10 ns pd pulse already kicks the reference at the release
 XMNSC sense vc sense_tail vss sg13_lv_nmos w=2.5u l=1u ; half copy of the XMC1 and XM1 branch, so sense falls only once vn and vc are both up
 XMNS sense_tail vn vss vss sg13_lv_nmos w=1.25u l=0.5u ; half of XM1, sinks about I1/2 against the pull-up
 XMSC sense pd vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum clamp, no start-up current in power-down
