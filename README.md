@@ -172,9 +172,12 @@ VIN = 0.05 V and 0.6 V, for the project rows `pulse_wake` and `pulse_phase`:
 | ff_hot | 46.9 | +1.86 | 30.5 | +0.76 |
 
 The wake record (`make wake-record`, [record](doc/wake-record.md)) runs holds from 1 ns to 10 µs at
-ff_hot and ss_cold, and the datasheet gives its bounds against the hold. Every hold keeps the phase within 1.90 cycles and the wake
-within 81.4 ns. The fastest clock is 811 MHz after holds of 100 ns and longer, and rises to 1067 MHz
-(ff_hot, VDD − 0.15 V, second cycle) after a 1 ns pulse. The 10 µs hold runs at a 50 ps largest step
+ff_hot and ss_cold, and the datasheet gives its bounds against the hold. Every hold from 1 ns to
+10 µs keeps the phase within 1.90 cycles and the wake within 81.4 ns, and longer holds lose more than
+2 cycles at the slow corners with VIN at the top of the range. For VIN up to VDD − 0.15 V the fastest
+clock is 811 MHz after holds of 100 ns and longer, and rises to 1067 MHz (ff_hot, VDD − 0.15 V, second
+cycle) after a 1 ns pulse. With VIN on the rail the shortest pulses give faster first cycles, above
+1.07 GHz at the fast cold crossing. The 10 µs hold runs at a 50 ps largest step
 (`signoff sim` stops a run after 30 minutes), which moves no figure at 1 µs by more than 0.01 cycles of
 phase.
 

@@ -22,7 +22,7 @@ corner. A power-down pin stops every block and holds the clock low.
 | pin | direction | description |
 | --- | --- | --- |
 | vdd, vss | supply | 1.14 V to 1.32 V, 0 °C to 85 °C |
-| vin | input | loop-filter node, 0 V to VDD, tuning range 0.05 V to VDD − 0.15 V, gates only (no DC load), 58 fF to 149 fF (Input capacitance) |
+| vin | input | loop-filter node, 0 V to VDD, tuning range 0.05 V to VDD − 0.15 V, no DC load while running, gate leakage out of `vin` in power-down (largest at ff_hot and low VIN), 58 fF to 149 fF (Input capacitance) |
 | pd | input | power-down, active high, full swing from a standard cell, 78 fF to 80 fF, pulses of at least 1 ns |
 | clk | output | full-swing clock into the divider, low while `pd` is high |
 
@@ -43,19 +43,24 @@ corner. A power-down pin stops every block and holds the clock low.
   must be released within that time, less the flop's recovery time, as one inverter from `pd` does in
   the benches. Otherwise the reset must be held until the wake is over (at most 81.4 ns after any hold
   from 1 ns to 10 µs) and released in step with `clk`, through a reset synchroniser clocked by `clk`.
-- A divider released with `pd` counts the wake cycles. The fastest clock after a release is 811 MHz
-  after holds of 100 ns and longer (ff_hot, VIN = VDD − 0.15 V, second cycle) and rises for shorter
-  holds to 1067 MHz after a 1 ns pulse (table in Wake), which the divider must follow if `pd` can pulse
-  that briefly. The highest steady clock, with VIN on the rail, is 839 MHz (Tuning).
+- A divider released with `pd` counts the wake cycles. For VIN up to VDD − 0.15 V the fastest clock
+  after a release is 811 MHz after holds of 100 ns and longer (ff_hot, VIN = VDD − 0.15 V, second
+  cycle) and rises for shorter holds to 1067 MHz after a 1 ns pulse (table in Wake), which the divider
+  must follow if `pd` can pulse that briefly. With VIN on the rail the shortest pulses give faster
+  first cycles, above 1.07 GHz at the fast cold crossing (ff, best-case passives, 1.32 V, 0 °C). The
+  highest steady clock, with VIN on the rail, is 839 MHz (Highest frequency).
 - By the end of the wake the clock has gained or lost at most 1.90 cycles after any hold from 1 ns to
   10 µs, against a clock that restarted at once at its final frequency, which the loop must absorb as a
-  phase step.
+  phase step. Longer holds lose more than 2 cycles at the slow corners with VIN at the top of the range.
 - `pd` pulses must be at least 1 ns long at the pin. Shorter pulses were not simulated.
 - `clk` is sized for the clock pin of one `sg13g2_dfrbp_1` and 10 fF of wire. The rail gap stays within
   its 10 % of VDD with up to 175 fF more on `clk` at every corner (Clock output).
 - `vin` was characterised from a 2 kΩ source with 1 pF at the pin, the loop filter's own impedance. It
-  loads the filter with 58 fF to 149 fF while running and draws 86 fC to 231 fC from it at each release
-  of power-down (Input capacitance).
+  loads the filter with 58 fF to 149 fF while running. At each release of power-down it draws 86 fC
+  to 231 fC from the filter at VIN = 0.6 V, and more toward the bottom of the range, over 231 fC at
+  VIN = 0.05 V at every corner (Input capacitance). In power-down R2 holds MP1's source and bulk at
+  vdd, so MP1's gate leakage flows out of `vin`, and a filter left floating in power-down drifts
+  upward by it.
 - The supply moves the clock by up to 0.235 MHz per mV at VIN = 0.6 V (ff_hot), and by 0.076 % per mV
   at ss_cold, so the supply should be decoupled as given under Supply current.
 - The supply may ramp from 0 V in 100 ns with `pd` low and `vin` at 0 V. The reference starts by itself,
@@ -203,8 +208,7 @@ crossing of the ranges (ff MOS, fast passives, 0 °C, 1.32 V), which signoff doe
 | crossing | ff | best case | 0 °C | 1.32 V | 783.8 | 839.2 |
 
 The clock rises by 7 % to 8 % from VDD − 0.15 V to the rail, and the highest steady clock is 839.2 MHz
-at the crossing with VIN on the rail. A divider that follows 1.07 GHz for the wake after the shortest
-pulses (Wake) covers it.
+at the crossing with VIN on the rail.
 
 ## Clock output
 
@@ -314,7 +318,8 @@ VIN = 0.6 V, over 35 ns after `pd` falls (input bench, same run):
 | charge drawn by `vin` (fC) | 137 | 105 | 86 | 231 |
 
 On the 1 pF second capacitor alone that is a step of about 86 mV to 231 mV, which the filter's main
-capacitor then shares down by the ratio of the two. It gives the charge back after the next entry. No
+capacitor then shares down by the ratio of the two. The charge is larger toward the bottom of the
+range, over 231 fC at VIN = 0.05 V at every corner. It gives the charge back after the next entry. No
 circuit fix was tried, so this stands open in `signoff/pending`.
 
 ## Wake
@@ -379,13 +384,14 @@ inputs at each hold:
 | ss_cold | 10 µs at a 50 ps step | 417 | 1.006 | 44.8 | −1.71 |
 
 The ring is stopped while `pd` is high, so a long hold costs only the stopped stretch. From 1 µs to
-10 µs the phase of any input moves by at most 0.11 cycles and its wake by at most 3.5 ns, and longer
-holds were not simulated. Holds under 100 ns start from nodes that power-down has only partly reset.
-At ff_hot the top input's second cycle then runs faster, up to 1067 MHz (1.41 times final) after a
-1 ns pulse. At ss_cold a pulse of 1 ns to 2 ns gains a little phase instead of losing it, and the low
-input settles more slowly (81.4 ns after 1 ns). Every hold keeps the phase within 2 cycles and the wake
-within 250 ns. The first edge comes 0.9 ns to 11.4 ns after `pd` falls at the pin. The project rows
-`pulse_wake` and `pulse_phase` hold a 10 ns pulse at every corner (electrical table above).
+10 µs the phase of any input moves by at most 0.11 cycles and its wake by at most 3.5 ns. Longer holds
+lose more than 2 cycles at the slow corners with VIN at the top of the range. Holds under 100 ns start
+from nodes that power-down has only partly reset. At ff_hot the top input's second cycle then runs
+faster, up to 1067 MHz (1.41 times final) after a 1 ns pulse. At ss_cold a pulse of 1 ns to 2 ns gains a
+little phase instead of losing it, and the low input settles more slowly (81.4 ns after 1 ns). Every
+hold from 1 ns to 10 µs keeps the phase within 2 cycles, and every hold keeps the wake within 250 ns.
+The first edge comes 0.9 ns to 11.4 ns after `pd` falls at the pin. The project rows `pulse_wake` and
+`pulse_phase` hold a 10 ns pulse at every corner (electrical table above).
 
 ## Mismatch
 
